@@ -1,0 +1,105 @@
+#!/usr/bin/env python3
+"""Terminal stress over every MOS of a run: vmos_max_v.
+
+The largest voltage between any two terminals (drain, gate, source, body) of any MOS, over the
+whole transient, is what the specification bounds at 5.5 V. The benches take it inside ngspice,
+where every node voltage of the run is at hand:
+
+  1. after `run`, the deck writes the flattened netlist:   listing e > expanded.lst
+  2. it calls                                              shell python3 $ROOT/benches/post/stress.py expanded.lst stress.ctl
+  3. and sources the generated script:                     source stress.ctl
+
+The script takes, for each distinct pair of nodes that share a MOS, the largest absolute
+difference over the run, and prints the greatest as `vmos_max_v = V`, and the pair that set it as
+`vmos_worst: NODE NODE` (no '=', so it is not a figure). A listing with no MOS, or a MOS line that
+cannot be read, is an error (exit 2): the figure is then never printed and the run fails.
+"""
+import re
+import sys
+
+GROUND = {"0", "gnd"}
+# '  2559 : m.x1.xm1.msky130_fd_pr__nfet_g5v0d10v5 y a 0 0 x1.xm1:nhv_model l= ...'
+LINE = re.compile(r"^\s*\d+\s*:\s*(\S+)\s+(.*)$")
+
+
+class ListingError(ValueError):
+    pass
+
+
+def mos_devices(text):
+    """[(name, (d, g, s, b))] for every MOS card of an ngspice `listing e`."""
+    devices = []
+    for raw in text.splitlines():
+        m = LINE.match(raw)
+        if not m:
+            continue
+        name, rest = m.group(1), m.group(2).split()
+        if not name.lower().startswith("m"):
+            continue
+        # d g s b model, then params (with '=' in them)
+        nodes = []
+        for tok in rest:
+            if "=" in tok:
+                break
+            nodes.append(tok)
+        if len(nodes) < 5:
+            raise ListingError(f"MOS line with fewer than four nodes and a model: {raw.strip()[:120]}")
+        devices.append((name, tuple(n.lower() for n in nodes[:4])))
+    if not devices:
+        raise ListingError("no MOS device in the listing")
+    return devices
+
+
+def node_pairs(devices):
+    """Distinct unordered pairs of distinct nodes that share a device, in first-seen order."""
+    seen, pairs = set(), []
+    for _, nodes in devices:
+        for i in range(4):
+            for j in range(i + 1, 4):
+                a, b = nodes[i], nodes[j]
+                if a == b or (a in GROUND and b in GROUND):
+                    continue
+                key = tuple(sorted((a, b)))
+                if key not in seen:
+                    seen.add(key)
+                    pairs.append(key)
+    return pairs
+
+
+def _v(node):
+    return None if node in GROUND else f"v({node})"
+
+
+def control_script(pairs):
+    """An ngspice script (*ng_script) that prints vmos_max_v and the worst pair."""
+    out = ["*ng_script", ".control", "let vmos_best = -1", "set vmos_worst = none"]
+    for a, b in pairs:
+        va, vb = _v(a), _v(b)
+        expr = f"abs({va})" if vb is None else f"abs({vb})" if va is None else f"abs({va}-{vb})"
+        out += [f"let vmos_p = vecmax({expr})",
+                "if vmos_p > vmos_best",
+                "let vmos_best = vmos_p",
+                f"set vmos_worst = \"{a} {b}\"",
+                "end"]
+    out += ['echo "vmos_max_v = $&vmos_best"', 'echo "vmos_worst: $vmos_worst"', ".endc", ""]
+    return "\n".join(out)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: stress.py EXPANDED_LISTING OUT_SCRIPT", file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as f:
+            text = f.read()
+        pairs = node_pairs(mos_devices(text))
+    except (OSError, ListingError) as e:
+        print(f"stress.py: {e}", file=sys.stderr)
+        return 2
+    with open(argv[2], "w") as f:
+        f.write(control_script(pairs))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,28 @@
+adamant-rail bench startlate: the carrier arrives with EN low; EN rises 20 us later (5.0 V, 1 mA)
+* 0 us carrier on with EN low (the gate held at the well); 20 us EN rises; 90 us end.
+* t_us (post): from EN rising to the output's last entry into 3.3 V +- 1 % (no stuck state).
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ip/core.spice
+.include ip/erramp.spice
+.include ip/bias.spice
+.include ip/pgcomp.spice
+.include ip/lshift.spice
+.include ip/divider.spice
+.include ip/rail_analog.spice
+.include benches/adamant_rail.inc
+.include benches/source.inc
+.include benches/harness.inc
+.model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+venv env 0 pwl(0 0 1.25u 5.0)
+ven  en 0 pwl(0 0 20u 0 20.005u {vdd})
+viset iset 0 1
+.tran 2n 90u
+.control
+set projroot = "$ROOT"
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt vout pg
+.include benches/control.inc
+.endc
+.end

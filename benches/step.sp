@@ -1,0 +1,30 @@
+adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corner input)
+* .ic VOUT 3.3 V; EN at 2.5 us; 40 us step up; 80 us step down; 120 us end.
+* Post: settle_us (to within 0.2 %), overshoot_pct (largest opposite lobe over the first
+* deviation), overshoots (opposite lobes outside 0.2 %), the worse of the two steps.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ip/core.spice
+.include ip/erramp.spice
+.include ip/bias.spice
+.include ip/pgcomp.spice
+.include ip/lshift.spice
+.include ip/divider.spice
+.include ip/rail_analog.spice
+.include benches/adamant_rail.inc
+.include benches/source.inc
+.include benches/harness.inc
+.model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+venv env 0 pwl(0 0 1.25u {vin})
+ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
+viset iset 0 pwl(0 0.05 40u 0.05 40.1u 2 80u 2 80.1u 0.05)
+.ic v(vout)=3.3
+.tran 2n 120u
+.control
+set projroot = "$ROOT"
+set wr_singlescale
+set wr_vecnames
+run
+wrdata wave.txt vout
+.include benches/control.inc
+.endc
+.end
