@@ -67,7 +67,10 @@ xk20 0 pb vsl vsl sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 p
 set projroot = "$ROOT"
 set wr_singlescale
 set wr_vecnames
-run
+listing e > expanded.lst
+shell python3 $projroot/benches/post/stress.py expanded.lst stress.ctl run.ctl
+save i(vprobe) i(vsup)
+source run.ctl
 let iunit = i(vprobe)
 let icell = -i(vsup)
 meas tran iunit_on avg iunit from=29u to=30u
@@ -79,8 +82,6 @@ let tran_points = length(time)
 echo "sim_us = $&sim_us"
 echo "tran_points = $&tran_points"
 * terminal stress (benches/post/stress.py)
-listing e > expanded.lst
-shell python3 $projroot/benches/post/stress.py expanded.lst stress.ctl
 source stress.ctl
 .endc
 .end

@@ -1,6 +1,6 @@
-* Lines every bench's .control block runs after `run` (include them there):
-* the run's length and time points, the terminal stress over every MOS (vmos_max_v), the coil
-* ends' extremes and the well's peak. Needs `set projroot = "$ROOT"` before it.
+* Lines every bench's .control block runs after `run` (include them there; prerun.inc must have
+* run before it): the run's length and time points, the terminal stress over every MOS
+* (vmos_max_v), the coil ends' extremes and the well's peak.
 let sim_us = time[length(time) - 1] * 1e6
 let tran_points = length(time)
 echo "sim_us = $&sim_us"
@@ -13,7 +13,4 @@ meas tran vb_max_v max v(xdut.xana.vb)
 compose vac_mins values vac1_min vac2_min
 let vac_min = vecmin(vac_mins)
 echo "vac_min_v = $&vac_min"
-* terminal stress (benches/post/stress.py)
-listing e > expanded.lst
-shell python3 $projroot/benches/post/stress.py expanded.lst stress.ctl
 source stress.ctl

@@ -6,6 +6,11 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 * line_pct     2 mA: |V(5.0 V) - V(5.4 V)| / V(5.4 V)
 * line_mv_per_v the largest |V(5.4 V) - V(5.0 V)| / 0.4 V of the three loads
 * vg_margin_v  0.05 mA, 5.4 V: the highest gate the driver reaches (VB - 0.1 V) less the gate held
+* isub_ua      5.0 V, 2 mA (25-30 us): mean substrate current, the collectors of the three
+*              parasitic PNPs (R10); isub_pct the same as a share of the load current
+* irev_ua      5.0 V, 2 mA and 5.4 V, 0.05 mA: the mean current of MP1 and of MP2 from VOUT back
+*              into their coil end (drain current flowing in), the larger (R3)
+* ovs_duty     the share of each level's last 4 us with the unload shunt's gate over 1 V (R5)
 * eff_pct      (post) 5.0 V, 2 mA, over 67 carrier cycles ending at 30 us: load power plus the
 *              output capacitor's energy change, over the power into both coil terminals
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -27,9 +32,16 @@ viset iset 0 pwl(0 2 30u 2 30.1u 1 50u 1 50.1u 0.05 100u 0.05 100.1u 1 120u 1 12
 .tran 2n 145u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
+save @q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+save @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+save @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+save @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(xdut.xana.xerr.sg)
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 meas tran va2 avg v(vout) from=26u to=30u
 meas tran va1 avg v(vout) from=46u to=50u
 meas tran va0 avg v(vout) from=71u to=75u
@@ -48,6 +60,31 @@ meas tran vgm avg v(xdut.xana.vg) from=96u to=100u
 meas tran vbm avg v(xdut.xana.vb) from=96u to=100u
 let margin = vbm - 0.1 - vgm
 echo "vg_margin_v = $&margin"
+let isub = -(@q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+meas tran isub_a avg isub from=25.059u to=30u
+let isub_ua = isub_a * 1e6
+let isub_pct = isub_a / 2e-3 * 100
+echo "isub_ua = $&isub_ua"
+echo "isub_pct = $&isub_pct"
+let rev1 = (@m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] gt 0) * @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let rev2 = (@m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] gt 0) * @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+meas tran irev1_hi avg rev1 from=25.059u to=30u
+meas tran irev2_hi avg rev2 from=25.059u to=30u
+meas tran irev1_lo avg rev1 from=96u to=100u
+meas tran irev2_lo avg rev2 from=96u to=100u
+compose irevs values irev1_hi irev2_hi irev1_lo irev2_lo
+let irev = vecmax(irevs) * 1e6
+echo "irev_ua = $&irev"
+let sgon = v(xdut.xana.xerr.sg) gt 1.0
+meas tran ovs2 avg sgon from=26u to=30u
+meas tran ovs1 avg sgon from=46u to=50u
+meas tran ovs0 avg sgon from=71u to=75u
+meas tran ovs3 avg sgon from=96u to=100u
+meas tran ovs4 avg sgon from=116u to=120u
+meas tran ovs5 avg sgon from=141u to=145u
+compose ovss values ovs2 ovs1 ovs0 ovs3 ovs4 ovs5
+let ovs_duty = vecmax(ovss)
+echo "ovs_duty = $&ovs_duty"
 let vac1 = v(ac1)
 let vac2 = v(ac2)
 let iac1 = i(v.xsrc.vp1)

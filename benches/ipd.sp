@@ -21,7 +21,9 @@ vhold vout 0 3.3
 .tran 5n 300u
 .control
 set projroot = "$ROOT"
-run
+.include benches/prerun.inc
+save i(vhold)
+source run.ctl
 meas tran ihold avg i(vhold) from=280u to=300u
 let iout = -ihold * 1e6
 echo "iout_ua = $&iout"

@@ -20,7 +20,8 @@ viset iset 0 pwl(0 0.05 40u 0.05 40.1u 2)
 .tran 2n 70u
 .control
 set projroot = "$ROOT"
-run
+.include benches/prerun.inc
+source run.ctl
 meas tran isns_lo avg i(vsns) from=34u to=40u
 meas tran isns_hi avg i(vsns) from=64u to=70u
 compose isns values isns_lo isns_hi

@@ -22,9 +22,10 @@ viset iset 0 1
 .tran 2n 130u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 meas tran vhi1 max v(vout) from=65u to=80u
 meas tran vlo1 min v(vout) from=65u to=80u
 meas tran vhi2 max v(vout) from=115u to=130u

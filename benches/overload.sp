@@ -25,9 +25,10 @@ spull vout pull pc 0 swpull
 .tran 2n 110u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 wrdata wave.txt vout pg
 .include benches/control.inc
 .endc

@@ -22,9 +22,10 @@ viset iset 0 1
 .tran 2n 105u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 wrdata wave.txt vout pg
 .include benches/control.inc
 .endc

@@ -24,9 +24,10 @@ viset iset 0 pwl(0 0.05 25u 0.05 25.1u 0.07 45u 0.07 50u 0.3 70u 0.3 70.1u 0.35
 .tran 2n 180u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 wrdata wave.txt vout
 .include benches/control.inc
 .endc

@@ -20,9 +20,10 @@ viset iset 0 1
 .tran 2n 80u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 meas tran ipk1 max i(v.xsrc.vp1)
 meas tran ipk2 min i(v.xsrc.vp1)
 compose ipks values ipk1 ipk2

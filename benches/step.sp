@@ -21,9 +21,10 @@ viset iset 0 pwl(0 0.05 40u 0.05 40.1u 2 80u 2 80.1u 0.05)
 .tran 2n 120u
 .control
 set projroot = "$ROOT"
+.include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-run
+source run.ctl
 wrdata wave.txt vout
 .include benches/control.inc
 .endc

@@ -4,14 +4,18 @@
 * PGH = VSNS*1.2/3.465 = VSNS*80/231     (window high edge, +5%)
 * PGL = VSNS*1.2/2.97  = VSNS*93.333/231 (window low edge, -10%)
 *
-* One unit resistor throughout: res_high_po w=1.41 l=11, about 2.81 kohm (body plus head) at tt 27 C.
-* Every segment is a whole number of units, and the one-third units are three units in parallel,
-* so each tap ratio is set by unit counts alone; head resistance, sheet resistance, its corner and
-* its temperature coefficient cancel. 231 units in all, about 650 kohm: 5.1 uA at 3.3 V (tt 27 C).
-* Unit area 15.5 um2 (2.06%/sqrt(w*l) body mismatch, 0.52% a unit); total body area sets the
-* ratio spread, not the unit count.
-* Bottom to top: MSW | 80 units to PGH | 4 units to FB | 9 1/3 units to PGL | 137 2/3 units to VSNS.
-* Power-down: DIV_EN low opens MSW; the taps then float up to VSNS through the string.
+* One unit resistor throughout: res_high_po w=1.41 l=11, about 2.81 kohm (body and head)
+* at tt 27 C. Every segment is a whole number of units, and the one-third units are three
+* units in parallel, so each tap ratio is set by unit counts alone: head resistance, sheet
+* resistance, its corner and its temperature coefficient cancel. 231 units in all, about
+* 650 kohm: 5.1 uA at 3.3 V (tt 27 C; 5.3 uA ss -40 C, 4.8 uA ff 125 C).
+* Unit body area 15.5 um2 (2.06%/sqrt(w*l) body mismatch, 0.52% a unit, plus the head's);
+* the total body area sets the ratio spread, not the unit count.
+* Bottom to top: MSW | 80 units to PGH | 4 units to FB | 9 1/3 units to PGL | 137 2/3 units
+* to VSNS. Power-down: DIV_EN low opens MSW; the taps then float up to VSNS.
+* Schematic figures at 3.3 V: FB ratio +0.026% from 1.2/3.3 at tt 27 C (the switch's drop),
+* +0.027% at ss -40 C and at ff 125 C; 0.054% one-sigma over 10 mismatch samples (tt_mm).
+* Power-down current 10 nA at ff 125 C.
 *
 .subckt divider VSNS FB PGL PGH DIV_EN GND
 * power-down switch: 1.8 V logic gate on a 5 V device (its drain goes to VSNS when open).

@@ -2,21 +2,25 @@
 *
 * WIN (VDD18 logic) is high when PGL > VREF and PGH < VREF, i.e. VSNS inside 2.97 to 3.465 V.
 *
-* Two continuous-time comparators on VSNS, biased from NB (NMOS unit w=2 l=4, 1 uA) and
-* PB (PMOS unit w=4 l=4, 1 uA):
+* Two continuous-time comparators on VSNS, biased from NB alone (NMOS unit w=2 l=4, 1 uA);
+* PB is a port of the interface but is not used here:
 *   stage 1: NMOS input pair (inputs at 1.2 V), PMOS mirror load, tail from NB;
 *   stage 2: PMOS common source against an NB sink; its output B is pulled high, to VSNS,
 *            only when that edge is met. A met edge therefore needs a working PMOS with real
 *            VSNS headroom; a starved front end (low VSNS) leaves B at the sink's 0 V.
-* The two B outputs gate a 1 uA current from PB through two NMOS switches in series (the AND),
-* which need B well above 1 V to conduct. That current is the only thing that crosses into the
-* VDD18 domain: a 5 V NMOS mirror sinks twice it from node N1 against a weak always-on VDD18
-* pull-up. Without it (VSNS at 0, bias off or still waking, either edge missed, VSNS too low for
-* the comparators to work) N1 sits at VDD18 and WIN is driven low from the VDD18 side.
-* Hysteresis: when an edge is met, a small NB copy (about 40 nA) is switched onto that
-* comparator's stage-1 output to hold it low; about 2 mV at the input.
-* Current from VSNS about 6 uA inside the window (two 2 uA tails, two 0.5 uA stage-2 sinks,
-* the 1 uA AND current), about 4 uA outside it.
+* The two B outputs steer a 1 uA current (a local PMOS mirror fed from NB) through two NMOS switches in series (the AND),
+* which need B well above 1 V to conduct; otherwise a small dump diode takes it. The part that
+* reaches diode D is the only thing that crosses into the VDD18 domain: a 5 V NMOS mirror,
+* through a cascode whose gate is VDD18, sinks about 2.4 uA from node N1 against a weak
+* always-on VDD18 pull-up. Without it (VSNS at 0, bias off or still waking, either edge missed,
+* VSNS too low for the comparators to work) N1 sits at VDD18 and WIN is driven low from the
+* VDD18 side.
+* Hysteresis: when an edge is met, a 42 nA NB copy is switched onto that comparator's stage-1
+* output to hold it low: about 2.6 mV at the input, 6.4 mV (low edge) and 7.4 mV (high edge)
+* at VSNS (schematic, tt, slow ramp).
+* Current from VSNS about 6.5 uA at 3.3 V (two 2 uA tails, the 1 uA AND current and its 0.5 uA
+* bias, and two 0.5 uA stage-2 sinks while their edges are met); about 0.54 uA from VDD18
+* while WIN is high.
 *
 .subckt pgcomp VSNS VDD18 PGL PGH VREF NB PB WIN GND
 
@@ -40,7 +44,7 @@ XCLL GL GL AL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * keeps AL's capacitance low) and an NB copy w=2 l=8, about 0.5 uA (BL low by default)
 XMCL BL AL VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSL BL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hysteresis: switch (on when BL high) and an NB copy of W/L 1/24 of the unit (about 40 nA)
+* hysteresis: switch (on when BL high) and an NB copy of W/L 1/24 of the unit (42 nA at tt)
 XMHSL AL BL HSL GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHCL HSL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -58,18 +62,34 @@ XMSH BH NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 
 XMHSH AH BH HSH GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHCH HSH NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* ---- AND as a current: PB unit - switch(BL) - switch(BH) - diode D ----
-* one PB unit: 1 uA when both edges are met, nothing when PB is dead
-XMI3 P1 PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* ---- AND as a current: PMOS source - switch(BL) - switch(BH) - diode D ----
+* local PMOS bias from NB (PB itself is not used): an NB copy w=2 l=8 (about 0.5 uA) into a
+* PMOS diode w=4 l=8 (the PB unit's current density), so the AND current exists only while NB
+* is alive, the line every comparator stage runs from; PB alone can never raise WIN
+XMNB PBL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPB PBL PBL VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* PB unit size w=4 l=4 on the local diode: about 1 uA
+XMI3 P1 PBL VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* P1 dump diode w=0.42 l=3.4 (W/L a quarter of the D diode; a small gate, so little charge
+* moves): MI3's current always has a path, so P1 never charges to VSNS while a switch is open
+* (closing would then dump that charge into D, and MI3 leaving saturation would kick its
+* gate line). With the switches closed it takes 0.22 uA and D 0.81 uA (tt); open, it
+* takes it all with P1 a few tenths of a volt above D's on level
+XMCP P1 P1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * NMOS switches w=2 l=0.5: sources near 1 V (D), so each needs B above about 2 V to pass
 * the 1 uA; at B = VSNS (2.97 V or more) they drop a few mV
 XMSWL P2 BL P1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSWH D BH P2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * diode and mirror, NB unit size: D stays near 1 V at most, so the mirror's drain can sit
-* in the VDD18 domain; two mirror units sink 2 uA from N1, about 4 times the pull-up
+* in the VDD18 domain; three mirror units sink about 2.4 uA from N1, over 4 times the pull-up
+* at tt and about 3 times at ff 125 C
 XMND D D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNM1 N1 D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNM2 N1 D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNM1 NX D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNM2 NX D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNM3 NX D GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* cascode, gate at VDD18: D's fast edges couple through the mirror's Cgd into NX, not into
+* N1, which they would otherwise lift above VDD18 at each WIN rise; NX stays under VDD18 - Vt
+XMNC N1 VDD18 NX GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- VDD18 domain ----
 * always-on pull-up of N1, gate at GND: w=0.42 l=20 gives 0.54 uA at tt 1.8 V

@@ -41,6 +41,11 @@ def test_garbled_listings_fail(tmp_path, text):
     assert not (tmp_path / "s.ctl").exists()
 
 
+def test_run_script_saves_every_node_but_ground_then_runs():
+    script = stress.run_script(stress.node_pairs(stress.mos_devices(LISTING)))
+    assert script.splitlines()[2:-1] == ["save v(a)", "save v(vdd)", "save v(y)", "run"]
+
+
 def test_missing_listing_fails(tmp_path):
     assert stress.main(["stress.py", str(tmp_path / "none.lst"), str(tmp_path / "s.ctl")]) == 2
 
@@ -55,9 +60,10 @@ xm1 d1 n 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
 xm2 n g2 n 0 sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
 .tran 20n 1u
 .control
-run
+save v(d1)
 listing e > expanded.lst
-shell python3 {stress} expanded.lst stress.ctl
+shell python3 {stress} expanded.lst stress.ctl run.ctl
+source run.ctl
 source stress.ctl
 .endc
 .end

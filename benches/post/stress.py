@@ -5,9 +5,12 @@ The largest voltage between any two terminals (drain, gate, source, body) of any
 whole transient, is what the specification bounds at 5.5 V. The benches take it inside ngspice,
 where every node voltage of the run is at hand:
 
-  1. after `run`, the deck writes the flattened netlist:   listing e > expanded.lst
-  2. it calls                                              shell python3 $ROOT/benches/post/stress.py expanded.lst stress.ctl
-  3. and sources the generated script:                     source stress.ctl
+  1. before the run, the deck writes the flattened netlist:  listing e > expanded.lst
+  2. it calls       shell python3 $ROOT/benches/post/stress.py expanded.lst stress.ctl run.ctl
+  3. it sources run.ctl, which saves every MOS terminal node (beside the bench's own `save`
+     lines; saving every node, those of the divider string too, costs gigabytes) and runs:
+     ngspice drops `save` lines of a sourced script unless the same script runs the analysis
+  4. after the run, it sources stress.ctl.
 
 The script takes, for each distinct pair of nodes that share a MOS, the largest absolute
 difference over the run, and prints the greatest as `vmos_max_v = V`, and the pair that set it as
@@ -85,9 +88,18 @@ def control_script(pairs):
     return "\n".join(out)
 
 
+def run_script(pairs):
+    """An ngspice script that saves every node of the pairs (ground needs no vector), then runs."""
+    nodes = sorted({n for p in pairs for n in p} - GROUND)
+    out = ["*ng_script", ".control"]
+    out += [f"save v({n})" for n in nodes]
+    out += ["run", ".endc", ""]
+    return "\n".join(out)
+
+
 def main(argv):
-    if len(argv) != 3:
-        print("usage: stress.py EXPANDED_LISTING OUT_SCRIPT", file=sys.stderr)
+    if len(argv) not in (3, 4):
+        print("usage: stress.py EXPANDED_LISTING OUT_SCRIPT [RUN_SCRIPT]", file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as f:
@@ -98,6 +110,9 @@ def main(argv):
         return 2
     with open(argv[2], "w") as f:
         f.write(control_script(pairs))
+    if len(argv) == 4:
+        with open(argv[3], "w") as f:
+            f.write(run_script(pairs))
     return 0
 
 

@@ -1,0 +1,85 @@
+# Design failures
+
+Each failure met while building the macro, with its cause and its fix. Figures are schematic
+(ngspice 45, kit models, estimated junction areas), from the run named.
+
+## bias
+
+1. **A 1 uA core settled too slowly.** After the start-up kick the core settled with a time
+   constant of about 0.2 us against 20 unit gates on each line: 1.45 us from a VSNS ramp.
+   Fix: each core branch two units wide (2 uA): 1.12 us (bench biasup, tt).
+2. **A stacked weak pull-up over-stressed itself.** Four PMOS of W 0.42, L 20 in series, gated by
+   BIAS_EN, had their inner nodes kicked to -2.8 V and +4.3 V by the 5 ns edges: 6.1 V across a
+   device. Fix: a PMOS diode over a single PMOS; the cell's largest stress is now 3.8 V.
+
+## lshift
+
+3. **The latch drew current with VDD18 at 0.** Node B floated at 0.59 V, coupled up by the VB
+   ramp, and the output inverter drew 107 nA from VB. Fix: cross-coupled NMOS keepers: 41 pA.
+4. **A minimum-length input inverter leaked** 0.22 uA from VDD18 at ff, 125 C. Fix: L 0.5 um:
+   15 pA.
+5. **HB went negative when VDD18 and HOLD fell together** (-0.16 V, putting 5.16 V across MNB at
+   VB 5.0 V). Fix: 50 fF (MIM) on HB: 5.02 V.
+6. **Open: the latch reaches 5.52 V for a few ns with VB at 5.5 V** (node A dips 17 mV below
+   ground on the HOLD edges). It stays within 5.5 V for VB up to about 5.45 V; the whole-macro
+   benches print the figure (vmos_max_v).
+
+## pgcomp
+
+7. **WIN rose at VSNS = 1.27 V at ss, -40 C** during a 0 to 3.3 V ramp: with the second stage
+   built as "low = edge met", its PMOS had no headroom while the NB sinks were alive. Fix: the
+   polarity reversed, so that "met" needs a high output, which a starved front end cannot make.
+8. **Response was 1.3 us** at 1 % overdrive (1 uA tail, 12 mV hysteresis, a large second-stage
+   gate). Fix: 2 uA tail, a clamp diode, a small second-stage gate, 42 nA of hysteresis current:
+   0.75 us at worst (ss).
+9. **The AND's node N1 was kicked to 2.04-2.17 V at ff** (VDD18 1.98 V), with an 80 mV blip on the
+   bias line: open switches let the current source's output charge to VSNS and dump into the
+   diode when they closed. Fix: a dump diode, and a cascode whose gate is VDD18.
+10. **pgcomp could raise WIN with only PB alive.** Fix: the AND's current comes from a local PMOS
+    fed from NB, so PB is not used.
+
+## core and erramp (the power loop)
+
+14. **The well switch at W 1, L 2 conducted at every carrier edge**: 1.3 uA of VB load, about
+    18 uA of substrate current. Fix: W 0.42, L 10.
+15. **The well switch's middle node was pumped to -6.5 V with VOUT low** (9.2 V across MS1; in
+    the first whole-macro run, 10.8 V between VB and that node). Fix: a keeper diode (MS3) on it.
+16. **VG rippled 0.8 V p-p at 13.56 MHz** through the pass devices' gate-to-well coupling; its dips
+    tripped the detector and the loop lost its pull-down. Fix: 20 pF on VB, 4 pF from VG to VB,
+    0.2 pF averaging on DET.
+17. **VG lagged VB while the carrier rose, and the inrush reached 40 mA** with VG's capacitor to
+    GND. Fix: that capacitor moved to VB (inrush 23 mA at tt, 5.2 V).
+18. **A cold start locked at 2.6 V**: the anti-windup diode pulled VG 1 V under the floor and the
+    pass devices conducted backwards (also seen in the first whole-macro run of bench main, which
+    stayed at 2.6 V). Fix: a native floor clamp from VB driven by DET.
+19. **The DET reference as two stacked devices** let its floating middle node charge to 8 V.
+    Fix: a single device.
+20. **The pull-up of the sink's cut switch came from the signal mirror**, so it vanished whenever
+    the amplifier pulled down and the sink stayed cut for 20 us after a hold. Fix: a fixed 0.1 uA.
+21. **A boost current injected at the integrator's output made VG jump 1.9 V**, and the start-up
+    ended in a relaxation cycle. Fix: the boost charges the compensation capacitor directly.
+22. **RZ of 9.4 Mohm** put a pole near 100 kHz through its substrate capacitance and the loop
+    rang. Fix: 4.7 Mohm with twice the input pair's gm.
+23. **The start-up replica, always connected, drew microamps from VB.** Fix: switched in only
+    during start-up.
+24. **The unload trip was soft** (0.25 V per mV at FB). Fix: two gain stages after the comparator.
+25. **Loop gain below the plan**: the pass stage's transconductance at 1 mA measured 2.9 mS (the
+    plan's arithmetic gave about 7 mS), a 44 kHz crossover. Fix: twice the input pair's gm.
+26. **The native follower has no headroom in regulation**, as the design review predicted (R2):
+    it is kept, and the PMOS pull-up from VB carries the top of VG's range.
+27. **Open: the parasitic PNPs scaled by m carry m times the unit's junction capacitance** too:
+    about 5 pF emitter-base and 7 pF collector-base per coil end, some 40 times the junction they
+    replace. It adds VB ripple and about 3 mA of reactive coil current at light load. The kit has
+    no PNP whose saturation current and capacitance scale apart.
+
+## Simulation and measurement
+
+11. **ngspice drops `save` lines of a sourced script** unless that script also runs the analysis:
+    the first stress scripts saved nothing, and the bias bench's stress figure lost its nodes.
+    Fix: benches/post/stress.py writes run.ctl with the saves and the `run` (tests/test_stress.py).
+12. **Saving every node cost 1.8 GB in bench main** (the divider string alone has 480 nodes).
+    Fix: the benches save the MOS terminal nodes and the nodes they read, and nothing else.
+13. **d_cosim more than doubles the time points** of the whole-macro benches (34,000 against
+    14,600 points in the first 20 us of bench main at tt, with the sequencer's outputs replaced by
+    equal sources). Not mended: the sequencer runs in Icarus as the plan requires, and the
+    benches' lengths are kept short instead.
