@@ -1,17 +1,18 @@
 adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
-* .ic VOUT 3.3 V; EN at 2.5 us. 5.0 V: 2 mA to 30 us, 1 mA to 50 us, 0.05 mA to 75 us;
-* 75-76.25 us the EMF rises to 5.4 V; 5.4 V: 0.05 mA to 100 us, 1 mA to 120 us, 2 mA to 145 us.
+* .ic VOUT 3.3 V; EN at 2.5 us. 5.0 V: 2 mA to 40 us, 1 mA to 60 us, 0.05 mA to 85 us;
+* 85-86.25 us the EMF rises to 5.4 V; 5.4 V: 0.05 mA to 110 us, 1 mA to 130 us, 2 mA to 155 us.
 * Each level is read as the output's mean over its last 4 us (the carrier ripple averages out).
 * err_pct      worst distance from 3.3 V over the six levels
 * line_pct     2 mA: |V(5.0 V) - V(5.4 V)| / V(5.4 V)
 * line_mv_per_v the largest |V(5.4 V) - V(5.0 V)| / 0.4 V of the three loads
 * vg_margin_v  0.05 mA, 5.4 V: the highest gate the driver reaches (VB - 0.1 V) less the gate held
-* isub_ua      5.0 V, 2 mA (25-30 us): mean substrate current, the collectors of the three
+* isub_ua      5.0 V, 2 mA (35-40 us): mean substrate current, the collectors of the three
 *              parasitic PNPs (R10); isub_pct the same as a share of the load current
 * irev_ua      5.0 V, 2 mA and 5.4 V, 0.05 mA: the mean current of MP1 and of MP2 from VOUT back
-*              into their coil end (drain current flowing in), the larger (R3)
+*              into their coil end, the larger (R3). The kit PMOS's @m[id] is positive when
+*              current leaves the drain (forward, coil end to VOUT), so reverse is id < 0.
 * ovs_duty     the share of each level's last 4 us with the unload shunt's gate over 1 V (R5)
-* eff_pct      (post) 5.0 V, 2 mA, over 67 carrier cycles ending at 30 us: load power plus the
+* eff_pct      (post) 5.0 V, 2 mA, over 67 carrier cycles ending at 40 us: load power plus the
 *              output capacitor's energy change, over the power into both coil terminals
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
@@ -25,11 +26,11 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 .include benches/source.inc
 .include benches/harness.inc
 .model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
-venv env 0 pwl(0 5.0 75u 5.0 76.25u 5.4)
+venv env 0 pwl(0 5.0 85u 5.0 86.25u 5.4)
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
-viset iset 0 pwl(0 2 30u 2 30.1u 1 50u 1 50.1u 0.05 100u 0.05 100.1u 1 120u 1 120.1u 2)
+viset iset 0 pwl(0 2 40u 2 40.1u 1 60u 1 60.1u 0.05 110u 0.05 110.1u 1 130u 1 130.1u 2)
 .ic v(vout)=3.3
-.tran 2n 145u
+.tran 2n 155u
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc
@@ -42,12 +43,12 @@ save v(xdut.xana.xerr.sg)
 set wr_singlescale
 set wr_vecnames
 source run.ctl
-meas tran va2 avg v(vout) from=26u to=30u
-meas tran va1 avg v(vout) from=46u to=50u
-meas tran va0 avg v(vout) from=71u to=75u
-meas tran vb0 avg v(vout) from=96u to=100u
-meas tran vb1 avg v(vout) from=116u to=120u
-meas tran vb2 avg v(vout) from=141u to=145u
+meas tran va2 avg v(vout) from=36u to=40u
+meas tran va1 avg v(vout) from=56u to=60u
+meas tran va0 avg v(vout) from=81u to=85u
+meas tran vb0 avg v(vout) from=106u to=110u
+meas tran vb1 avg v(vout) from=126u to=130u
+meas tran vb2 avg v(vout) from=151u to=155u
 compose vlev values va2 va1 va0 vb0 vb1 vb2
 let err = vecmax(abs(vlev - 3.3)) / 3.3 * 100
 echo "err_pct = $&err"
@@ -56,32 +57,32 @@ echo "line_pct = $&line"
 compose dline values vb2-va2 vb1-va1 vb0-va0
 let linemv = vecmax(abs(dline)) / 0.4 * 1000
 echo "line_mv_per_v = $&linemv"
-meas tran vgm avg v(xdut.xana.vg) from=96u to=100u
-meas tran vbm avg v(xdut.xana.vb) from=96u to=100u
+meas tran vgm avg v(xdut.xana.vg) from=106u to=110u
+meas tran vbm avg v(xdut.xana.vb) from=106u to=110u
 let margin = vbm - 0.1 - vgm
 echo "vg_margin_v = $&margin"
 let isub = -(@q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
-meas tran isub_a avg isub from=25.059u to=30u
+meas tran isub_a avg isub from=35.059u to=40u
 let isub_ua = isub_a * 1e6
 let isub_pct = isub_a / 2e-3 * 100
 echo "isub_ua = $&isub_ua"
 echo "isub_pct = $&isub_pct"
-let rev1 = (@m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] gt 0) * @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-let rev2 = (@m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] gt 0) * @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
-meas tran irev1_hi avg rev1 from=25.059u to=30u
-meas tran irev2_hi avg rev2 from=25.059u to=30u
-meas tran irev1_lo avg rev1 from=96u to=100u
-meas tran irev2_lo avg rev2 from=96u to=100u
+let rev1 = (@m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id] lt 0) * (-@m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id])
+let rev2 = (@m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id] lt 0) * (-@m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id])
+meas tran irev1_hi avg rev1 from=35.059u to=40u
+meas tran irev2_hi avg rev2 from=35.059u to=40u
+meas tran irev1_lo avg rev1 from=106u to=110u
+meas tran irev2_lo avg rev2 from=106u to=110u
 compose irevs values irev1_hi irev2_hi irev1_lo irev2_lo
 let irev = vecmax(irevs) * 1e6
 echo "irev_ua = $&irev"
 let sgon = v(xdut.xana.xerr.sg) gt 1.0
-meas tran ovs2 avg sgon from=26u to=30u
-meas tran ovs1 avg sgon from=46u to=50u
-meas tran ovs0 avg sgon from=71u to=75u
-meas tran ovs3 avg sgon from=96u to=100u
-meas tran ovs4 avg sgon from=116u to=120u
-meas tran ovs5 avg sgon from=141u to=145u
+meas tran ovs2 avg sgon from=36u to=40u
+meas tran ovs1 avg sgon from=56u to=60u
+meas tran ovs0 avg sgon from=81u to=85u
+meas tran ovs3 avg sgon from=106u to=110u
+meas tran ovs4 avg sgon from=126u to=130u
+meas tran ovs5 avg sgon from=151u to=155u
 compose ovss values ovs2 ovs1 ovs0 ovs3 ovs4 ovs5
 let ovs_duty = vecmax(ovss)
 echo "ovs_duty = $&ovs_duty"

@@ -1,5 +1,6 @@
 adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corner input)
-* .ic VOUT 3.3 V; EN at 2.5 us; 40 us step up; 80 us step down; 120 us end.
+* .ic VOUT 3.3 V; EN at 2.5 us; 60 us step up (the loop has settled from its wake-up);
+* 100 us step down; 140 us end.
 * Post: settle_us (to within 0.2 %), overshoot_pct (largest opposite lobe over the first
 * deviation), overshoots (opposite lobes outside 0.2 %), the worse of the two steps.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -16,9 +17,9 @@ adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corn
 .model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 venv env 0 pwl(0 0 1.25u {vin})
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
-viset iset 0 pwl(0 0.05 40u 0.05 40.1u 2 80u 2 80.1u 0.05)
+viset iset 0 pwl(0 0.05 60u 0.05 60.1u 2 100u 2 100.1u 0.05)
 .ic v(vout)=3.3
-.tran 2n 120u
+.tran 2n 140u
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc

@@ -35,16 +35,24 @@ XMPD DET VG VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 p
 XMW1 AC1 AC1 VB GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2 AC2 AC2 VB GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Well switch: ties VB to VOUT while both coil ends sit low (carrier absent). Two in series, so
-* one of them is off whenever a coil end is high. w 0.42, l 10: at the carrier's edges both gates
-* pass through mid levels and the pair conducts from VB to VOUT; at w 1, l 2 that was 1.3 uA of
-* VB load (schematic transient, tt, 5.2 V, 0.05 mA), each uA of it paid about 15 times in the
-* substrate. Fully on (gates at 0 V, VOUT 3.3 V) it still carries a few uA.
-XMS1 WS AC1 VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS2 VB AC2 WS VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* Keeper for the switch's middle node: while VOUT is low both switches can be off at once and
-* the gates' swing pumps WS down (to -6.5 V, 9.2 V across MS1, in a cold-start transient at tt
-* without it); the diode holds WS within |Vtp| of VB.
-XMS3 WS WS VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Well switch: ties VB to VOUT while the carrier is absent, so that the pass devices' drains are
+* not forward-biased into the well and their gates (held at VB in power-down) sit at their
+* sources. A carrier detector drives it. Two series PMOS with gates on the coil ends did this
+* before; in power-down with the carrier off one coil end floated up to 2 V on leakage, the pair
+* went half off, VB sagged 0.3 V under VOUT and 3 to 5 uA flowed from the output at 125 C
+* (bench ipd, tt; 0.44 uA with this detector).
+* Detector: natives from each coil end charge CD to the coil peak less a Vt (w 1, l 4, as the well
+* rectifier: little reverse current when hot).
+XMC1 AC1 AC1 CD GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMC2 AC2 AC2 CD GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Leaker: a long NMOS (gate VOUT, a few tenths of a uA) empties CD within a few us once the carrier
+* stops; 200 fF (MIM 10 x 10 um) holds CD within tens of mV over a carrier period.
+XMCL CD VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCCD CD GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* The switch: on while CD sits more than |Vtp| under VOUT. With the carrier on, CD is at least
+* the coil peak less a native Vt (about VOUT + 0.4 V - 0.7 V at 2 mA and 5.0 V, higher at lighter
+* load), so Vsg stays under |Vtp| and it is off. w 2, l 1: VB's leakage (well to substrate and
+* what hangs on VB) at 125 C drops a few mV across it.
+XMS1 VB CD VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends core

@@ -44,9 +44,12 @@ XCLL GL GL AL GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 * keeps AL's capacitance low) and an NB copy w=2 l=8, about 0.5 uA (BL low by default)
 XMCL BL AL VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSL BL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* hysteresis: switch (on when BL high) and an NB copy of W/L 1/24 of the unit (42 nA at tt)
-XMHSL AL BL HSL GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHCL HSL NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hysteresis: an NB copy of W/L 1/24 of the unit (42 nA at tt) from AL, then the switch (on when
+* BL high) to GND. The copy sits on AL's side so that its channel ties HSL to AL once NB is up:
+* with the switch on AL's side, HSL floated between two off devices while the bias slept, and
+* the long copy's gate charge kicked it to 8.4 V when NB rose (bench step, tt)
+XMHCL AL NB HSL GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHSL HSL BL GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- high edge: met when PGH < VREF (VREF on the output side: PGH low lets AH fall) ----
 * sizes as the low edge, for the same reasons
@@ -59,8 +62,8 @@ XML2H AH GH VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.
 XCLH GH GH AH GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCH BH AH VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSH BH NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHSH AH BH HSH GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMHCH HSH NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHCH AH NB HSH GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHSH HSH BH GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * ---- AND as a current: PMOS source - switch(BL) - switch(BH) - diode D ----
 * local PMOS bias from NB (PB itself is not used): an NB copy w=2 l=8 (about 0.5 uA) into a

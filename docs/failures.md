@@ -38,6 +38,12 @@ Each failure met while building the macro, with its cause and its fix. Figures a
 10. **pgcomp could raise WIN with only PB alive.** Fix: the AND's current comes from a local PMOS
     fed from NB, so PB is not used.
 
+11. **A hysteresis leg's middle node was kicked to 8.4 V when the bias woke** (bench step, tt,
+    the first whole-macro runs; vmos_max_v 8.6 V): the switch sat on the comparator's side, so
+    the node floated between two off devices while NB was 0, and the long NB copy's gate charge
+    lifted it when NB rose. Fix: the NB copy on the comparator's side, the switch to GND; the
+    thresholds moved by under 0.5 mV (the earlier pgcomp decks, rerun).
+
 ## core and erramp (the power loop)
 
 14. **The well switch at W 1, L 2 conducted at every carrier edge**: 1.3 uA of VB load, about
@@ -67,6 +73,12 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     plan's arithmetic gave about 7 mS), a 44 kHz crossover. Fix: twice the input pair's gm.
 26. **The native follower has no headroom in regulation**, as the design review predicted (R2):
     it is kept, and the PMOS pull-up from VB carries the top of VG's range.
+28. **Power-down current 3 uA at 125 C, limit 2 uA** (bench ipd, tt): with the carrier off one
+    coil end floated up to 2 V on leakage, so the series well switch (gates on the coil ends) went
+    half off, VB sagged 0.3 V under VOUT, the VOUT-side parasitic PNP carried 3.7 uA and the pass
+    devices leaked 1.2 uA with their gates at VB. Fix: the well switch driven by a carrier
+    detector (natives charging a node from the coil ends, a leaker, 200 fF): 0.44 uA (a copy of the
+    ipd run with the new core).
 27. **Open: the parasitic PNPs scaled by m carry m times the unit's junction capacitance** too:
     about 5 pF emitter-base and 7 pF collector-base per coil end, some 40 times the junction they
     replace. It adds VB ripple and about 3 mA of reactive coil current at light load. The kit has
