@@ -11,6 +11,7 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 * irev_ua      5.0 V, 2 mA and 5.4 V, 0.05 mA: the mean current of MP1 and of MP2 from VOUT back
 *              into their coil end, the larger (R3). The kit PMOS's @m[id] is positive when
 *              current leaves the drain (forward, coil end to VOUT), so reverse is id < 0.
+* inat_rev_na  5.4 V, 0.05 mA: the mean reverse current (well to coil end) of the two natives (R9)
 * ovs_duty     the share of each level's last 4 us with the unload shunt's gate over 1 V (R5)
 * eff_pct      (post) 5.0 V, 2 mA, over 67 carrier cycles ending at 40 us: load power plus the
 *              output capacitor's energy change, over the power into both coil terminals
@@ -34,12 +35,9 @@ viset iset 0 pwl(0 2 40u 2 40.1u 1 60u 1 60.1u 0.05 110u 0.05 110.1u 1 130u 1 13
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc
-save @q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-save @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-save @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
-save @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
-save @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 save v(xdut.xana.xerr.sg)
+save @m.xdut.xana.xcore.xmw1.msky130_fd_pr__nfet_05v0_nvt[id]
+save @m.xdut.xana.xcore.xmw2.msky130_fd_pr__nfet_05v0_nvt[id]
 set wr_singlescale
 set wr_vecnames
 source run.ctl
@@ -76,6 +74,10 @@ meas tran irev2_lo avg rev2 from=106u to=110u
 compose irevs values irev1_hi irev2_hi irev1_lo irev2_lo
 let irev = vecmax(irevs) * 1e6
 echo "irev_ua = $&irev"
+let nrev = (@m.xdut.xana.xcore.xmw1.msky130_fd_pr__nfet_05v0_nvt[id] lt 0) * (-@m.xdut.xana.xcore.xmw1.msky130_fd_pr__nfet_05v0_nvt[id]) + (@m.xdut.xana.xcore.xmw2.msky130_fd_pr__nfet_05v0_nvt[id] lt 0) * (-@m.xdut.xana.xcore.xmw2.msky130_fd_pr__nfet_05v0_nvt[id])
+meas tran inat_rev avg nrev from=106u to=110u
+let inat_rev_na = inat_rev * 1e9
+echo "inat_rev_na = $&inat_rev_na"
 let sgon = v(xdut.xana.xerr.sg) gt 1.0
 meas tran ovs2 avg sgon from=36u to=40u
 meas tran ovs1 avg sgon from=56u to=60u
