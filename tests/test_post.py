@@ -47,10 +47,13 @@ def test_settle_time_known_exponential():
     assert rp.settle_time(t, v2, 0.0, 0.0066, 3.3) == pytest.approx(5e-6 * math.log(10), rel=2e-3)
 
 
-def test_settle_never_inside_fails():
+def test_never_settling_is_a_lower_bound_that_says_so(capsys):
     t = np.linspace(0, 10e-6, 101)
-    with pytest.raises(rp.PostError):
-        rp.settle_time(t, 3.4 + 0 * t, 0.0, 0.0066, 3.3)
+    s = rp.settle_time(t, 3.4 + 0 * t, 2e-6, 0.0066, 3.3)
+    assert isinstance(s, rp.Bound) and s == pytest.approx(8e-6)
+    rp.emit("settle_us", rp.scaled(s, 1e6))
+    out = capsys.readouterr().out.splitlines()
+    assert out[0] == "settle_us = 8" and out[1].startswith("note: settle_us is a lower bound")
 
 
 def test_step_figures_count_and_ratio_of_a_known_ring():
@@ -86,10 +89,12 @@ def test_last_entry_and_first_crossing():
     v = np.clip(3.3 * t / 50e-6, 0, 3.3)  # reaches 3.267 (1 % low) at 49.5 us
     assert rp.last_entry(t, v, 0.0, 0.99 * 3.3, 1.01 * 3.3) == pytest.approx(49.5e-6, abs=2e-8)
     assert rp.first_crossing(t, v, 10e-6, 2.97) == pytest.approx(45e-6 - 10e-6, abs=1e-9)
-    with pytest.raises(rp.PostError):
-        rp.last_entry(t, 3.0 + 0 * t, 0.0, 3.267, 3.333)
-    with pytest.raises(rp.PostError):
-        rp.first_crossing(t, 0 * t, 0.0, 2.97)
+    # an output that never arrives: the record's span after t0, marked as a bound
+    le = rp.last_entry(t, 3.0 + 0 * t, 10e-6, 3.267, 3.333)
+    assert isinstance(le, rp.Bound) and le == pytest.approx(90e-6)
+    fc = rp.first_crossing(t, 0 * t, 0.0, 2.97)
+    assert isinstance(fc, rp.Bound) and fc == pytest.approx(100e-6)
+    assert not isinstance(rp.last_entry(t, v, 0.0, 0.99 * 3.3, 1.01 * 3.3), rp.Bound)
 
 
 def test_time_high_outside_counts_only_bad_time():

@@ -101,15 +101,22 @@ def window(t, v, t0, t1):
     return t[sel], v[sel]
 
 
+class Bound(float):
+    """A figure that the record could only bound from below: the event (settling, entry) did not
+    happen before the record ended, and the value is the record's span after t0. It fails any
+    row that the event would have had to meet within the record; `emit` says so on its own line."""
+
+
 def settle_time(t, v, t0, band, final):
-    """Time from t0 to the last sample outside final +- band (0 if never outside)."""
+    """Time from t0 to the last sample outside final +- band (0 if never outside); a Bound of the
+    record's span after t0 if the last sample is still outside."""
     tw, vw = window(t, v, t0, t[-1])
     out = np.abs(vw - final) > band
     if not np.any(out):
         return 0.0
     last = np.nonzero(out)[0][-1]
     if last == len(tw) - 1:
-        raise PostError("never settles inside the record")
+        return Bound(tw[-1] - t0)
     return tw[last + 1] - t0
 
 
@@ -165,11 +172,12 @@ def second_order_pm(ratio):
 
 
 def last_entry(t, v, t0, lo, hi):
-    """Time from t0 until v last enters [lo, hi] and stays to the end of the record."""
+    """Time from t0 until v last enters [lo, hi] and stays to the end of the record; a Bound of
+    the record's span after t0 if it ends outside."""
     tw, vw = window(t, v, t0, t[-1])
     outside = (vw < lo) | (vw > hi)
     if outside[-1]:
-        raise PostError(f"ends outside [{lo:g}, {hi:g}] at {vw[-1]:g}")
+        return Bound(tw[-1] - t0)
     if not np.any(outside):
         return 0.0
     return tw[np.nonzero(outside)[0][-1] + 1] - t0
@@ -183,7 +191,7 @@ def first_crossing(t, v, t0, level, rising=True):
         return 0.0
     idx = np.nonzero(above)[0]
     if not len(idx):
-        raise PostError(f"never {'rises to' if rising else 'falls to'} {level:g}")
+        return Bound(tw[-1] - t0)
     i = idx[0]
     ta, tb, va, vb = tw[i - 1], tw[i], vw[i - 1], vw[i]
     return ta + (level - va) * (tb - ta) / (vb - va) - t0
@@ -215,10 +223,17 @@ def efficiency(t, p_in, vout, iload, t0, t1, c_out=C_OUT):
 # ---------------------------------------------------------------------------------------------
 # benches
 
+def scaled(value, factor):
+    """value * factor, still a Bound if it was one."""
+    return Bound(value * factor) if isinstance(value, Bound) else value * factor
+
+
 def emit(name, value):
     if not np.isfinite(value):
         raise PostError(f"{name} is not a number")
     print(f"{name} = {value:.6g}")
+    if isinstance(value, Bound):
+        print(f"note: {name} is a lower bound: the record ended before the event")
 
 
 def run_step(wave, args):
@@ -230,8 +245,8 @@ def run_step(wave, args):
     for t0, t1 in zip(edges[:-1], edges[1:]):
         s, o, n, _ = step_figures(tu, va, t0, t1, band)
         cur = (s, o, n)
-        worst = cur if worst is None else tuple(max(a, b) for a, b in zip(worst, cur))
-    emit("settle_us", worst[0] * 1e6)
+        worst = cur if worst is None else tuple(max(a, b, key=float) for a, b in zip(worst, cur))
+    emit("settle_us", scaled(worst[0], 1e6))
     emit("overshoot_pct", worst[1] * 100)
     emit("overshoots", worst[2])
 
@@ -260,16 +275,16 @@ def run_stab(wave, args):
 def run_start(wave, args):
     t, vout = column(wave, "time"), column(wave, "vout")
     tu, va = cycle_average(t, vout)
-    emit("t_us", last_entry(tu, va, args.t0, 0.99 * V_TARGET, 1.01 * V_TARGET) * 1e6)
+    emit("t_us", scaled(last_entry(tu, va, args.t0, 0.99 * V_TARGET, 1.01 * V_TARGET), 1e6))
     run_window(wave, args)
 
 
 def run_pdn(wave, args):
     t, vout, pg = column(wave, "time"), column(wave, "vout"), column(wave, "pg")
     tu, va = cycle_average(t, vout)
-    emit("vout_us", last_entry(tu, va, args.en, 0.99 * V_TARGET, 1.01 * V_TARGET) * 1e6)
-    emit("entry_us", first_crossing(tu, va, args.en, WIN_LO) * 1e6)
-    emit("pg_us", first_crossing(t, pg, args.en, args.vdd / 2) * 1e6)
+    emit("vout_us", scaled(last_entry(tu, va, args.en, 0.99 * V_TARGET, 1.01 * V_TARGET), 1e6))
+    emit("entry_us", scaled(first_crossing(tu, va, args.en, WIN_LO), 1e6))
+    emit("pg_us", scaled(first_crossing(t, pg, args.en, args.vdd / 2), 1e6))
     run_window(wave, args)
 
 
@@ -296,8 +311,8 @@ def run_biasup(wave, args):
         final = float(np.mean(iw[tw >= t1 - 0.1e-6]))
         if final <= 0:
             raise PostError(f"no unit current at the end of the phase from {t0:g} s")
-        worst = max(worst, settle_time(tw, iw, t0, 0.1 * final, final))
-    emit("start_us", worst * 1e6)
+        worst = max(worst, settle_time(tw, iw, t0, 0.1 * final, final), key=float)
+    emit("start_us", scaled(worst, 1e6))
 
 
 BENCHES = {"biasup": run_biasup, "step": run_step, "stab": run_stab, "start": run_start, "pdn": run_pdn,

@@ -91,7 +91,8 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     Fix: benches/post/stress.py writes run.ctl with the saves and the `run` (tests/test_stress.py).
 12. **Saving every node cost 1.8 GB in bench main** (the divider string alone has 480 nodes).
     Fix: the benches save the MOS terminal nodes and the nodes they read, and nothing else.
-13. **d_cosim more than doubles the time points** of the whole-macro benches (34,000 against
-    14,600 points in the first 20 us of bench main at tt, with the sequencer's outputs replaced by
-    equal sources). Not mended: the sequencer runs in Icarus as the plan requires, and the
-    benches' lengths are kept short instead.
+13. **Any XSPICE bridge more than doubles the time points** of the whole-macro benches: 34,000
+    against 14,600 in the first 20 us of bench main at tt. It is not d_cosim itself: with the
+    sequencer's outputs from equal sources and no bridge the run took 14,600 points, and a single
+    adc_bridge on a constant node brought back 34,000. Not mended: the sequencer runs in Icarus
+    through d_cosim, as the plan requires; the benches are kept short instead.
