@@ -3,13 +3,14 @@
 #   make sim BENCH=dc CORNER=ss_cold   one bench at one corner (no mismatch samples)
 #   make test                  the unit tests, then `signoff run` on each configuration
 #   make step-mismatch         bench step over 10 fixed-seed mismatch samples (recorded, not in CI)
+#   make plots RUN="..."       docs/main_tt.png from the last whole run (needs matplotlib)
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BENCH    ?= main
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps main sim test signoff step-mismatch runtable clean
+.PHONY: all build deps main sim test signoff step-mismatch plots clean
 
 all: build
 
@@ -39,6 +40,10 @@ signoff: build deps
 
 step-mismatch: build deps
 	$(SIGNOFF) sim signoff/rail.toml step --corner tt --samples 10
+
+# The datasheet's main curve, from the last `make test` (or `signoff run`) at typical.
+plots:
+	$(PYTHON) docs/plot_main.py build/signoff/rail/spec/main/tt/wave.txt docs/main_tt.png "$(RUN)"
 
 clean:
 	rm -rf build

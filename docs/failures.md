@@ -46,53 +46,74 @@ Each failure met while building the macro, with its cause and its fix. Figures a
 
 ## core and erramp (the power loop)
 
-14. **The well switch at W 1, L 2 conducted at every carrier edge**: 1.3 uA of VB load, about
+12. **The well switch at W 1, L 2 conducted at every carrier edge**: 1.3 uA of VB load, about
     18 uA of substrate current. Fix: W 0.42, L 10.
-15. **The well switch's middle node was pumped to -6.5 V with VOUT low** (9.2 V across MS1; in
+13. **The well switch's middle node was pumped to -6.5 V with VOUT low** (9.2 V across MS1; in
     the first whole-macro run, 10.8 V between VB and that node). Fix: a keeper diode (MS3) on it.
-16. **VG rippled 0.8 V p-p at 13.56 MHz** through the pass devices' gate-to-well coupling; its dips
+14. **VG rippled 0.8 V p-p at 13.56 MHz** through the pass devices' gate-to-well coupling; its dips
     tripped the detector and the loop lost its pull-down. Fix: 20 pF on VB, 4 pF from VG to VB,
     0.2 pF averaging on DET.
-17. **VG lagged VB while the carrier rose, and the inrush reached 40 mA** with VG's capacitor to
+15. **VG lagged VB while the carrier rose, and the inrush reached 40 mA** with VG's capacitor to
     GND. Fix: that capacitor moved to VB (inrush 23 mA at tt, 5.2 V).
-18. **A cold start locked at 2.6 V**: the anti-windup diode pulled VG 1 V under the floor and the
+16. **A cold start locked at 2.6 V**: the anti-windup diode pulled VG 1 V under the floor and the
     pass devices conducted backwards (also seen in the first whole-macro run of bench main, which
     stayed at 2.6 V). Fix: a native floor clamp from VB driven by DET.
-19. **The DET reference as two stacked devices** let its floating middle node charge to 8 V.
+17. **The DET reference as two stacked devices** let its floating middle node charge to 8 V.
     Fix: a single device.
-20. **The pull-up of the sink's cut switch came from the signal mirror**, so it vanished whenever
+18. **The pull-up of the sink's cut switch came from the signal mirror**, so it vanished whenever
     the amplifier pulled down and the sink stayed cut for 20 us after a hold. Fix: a fixed 0.1 uA.
-21. **A boost current injected at the integrator's output made VG jump 1.9 V**, and the start-up
+19. **A boost current injected at the integrator's output made VG jump 1.9 V**, and the start-up
     ended in a relaxation cycle. Fix: the boost charges the compensation capacitor directly.
-22. **RZ of 9.4 Mohm** put a pole near 100 kHz through its substrate capacitance and the loop
+20. **RZ of 9.4 Mohm** put a pole near 100 kHz through its substrate capacitance and the loop
     rang. Fix: 4.7 Mohm with twice the input pair's gm.
-23. **The start-up replica, always connected, drew microamps from VB.** Fix: switched in only
+21. **The start-up replica, always connected, drew microamps from VB.** Fix: switched in only
     during start-up.
-24. **The unload trip was soft** (0.25 V per mV at FB). Fix: two gain stages after the comparator.
-25. **Loop gain below the plan**: the pass stage's transconductance at 1 mA measured 2.9 mS (the
+22. **The unload trip was soft** (0.25 V per mV at FB). Fix: two gain stages after the comparator.
+23. **Loop gain below the plan**: the pass stage's transconductance at 1 mA measured 2.9 mS (the
     plan's arithmetic gave about 7 mS), a 44 kHz crossover. Fix: twice the input pair's gm.
-26. **The native follower has no headroom in regulation**, as the design review predicted (R2):
+24. **The native follower has no headroom in regulation**, as the design review predicted (R2):
     it is kept, and the PMOS pull-up from VB carries the top of VG's range.
-28. **Power-down current 3 uA at 125 C, limit 2 uA** (bench ipd, tt): with the carrier off one
+25. **Power-down current 3 uA at 125 C, limit 2 uA** (bench ipd, tt): with the carrier off one
     coil end floated up to 2 V on leakage, so the series well switch (gates on the coil ends) went
     half off, VB sagged 0.3 V under VOUT, the VOUT-side parasitic PNP carried 3.7 uA and the pass
     devices leaked 1.2 uA with their gates at VB. Fix: the well switch driven by a carrier
     detector (natives charging a node from the coil ends, a leaker, 200 fF): 0.44 uA (a copy of the
     ipd run with the new core).
-27. **Open: the parasitic PNPs scaled by m carry m times the unit's junction capacitance** too:
+26. **Open: the parasitic PNPs scaled by m carry m times the unit's junction capacitance** too:
     about 5 pF emitter-base and 7 pF collector-base per coil end, some 40 times the junction they
     replace. It adds VB ripple and about 3 mA of reactive coil current at light load. The kit has
     no PNP whose saturation current and capacitance scale apart.
 
 ## Simulation and measurement
 
-11. **ngspice drops `save` lines of a sourced script** unless that script also runs the analysis:
+27. **ngspice drops `save` lines of a sourced script** unless that script also runs the analysis:
     the first stress scripts saved nothing, and the bias bench's stress figure lost its nodes.
     Fix: benches/post/stress.py writes run.ctl with the saves and the `run` (tests/test_stress.py).
-12. **Saving every node cost 1.8 GB in bench main** (the divider string alone has 480 nodes).
+28. **Saving every node cost 1.8 GB in bench main** (the divider string alone has 480 nodes).
     Fix: the benches save the MOS terminal nodes and the nodes they read, and nothing else.
-13. **Any XSPICE bridge more than doubles the time points** of the whole-macro benches: 34,000
+29. **Any XSPICE bridge more than doubles the time points** of the whole-macro benches: 34,000
     against 14,600 in the first 20 us of bench main at tt. It is not d_cosim itself: with the
     sequencer's outputs from equal sources and no bridge the run took 14,600 points, and a single
     adc_bridge on a constant node brought back 34,000. Not mended: the sequencer runs in Icarus
     through d_cosim, as the plan requires; the benches are kept short instead.
+
+## Open after the first run at every corner
+
+The whole run of commit e50cfd9 (`bash .ci/run` on a clean clone, schematic) misses these rows;
+each stands in signoff/pending with its figure. None has had a second attempt yet.
+
+30. **The loop rings with a period near 10 us and does not decay at 2 mA** (row stability 0.04
+    deg; bench start at tt reaches 3.3 V by 45 us, then swings +-30 mV, so its last entry into
+    1 % is 69.7 us against 60 us; pdnlong, startlate, pd_output and pd_pg follow from it). Likely
+    cause: the unload shunt, its on/off integrator boost and the PI loop relaxing against each
+    other. A second cut of the amplifier's dynamics was started and not finished in this run.
+31. **A full load step settles in 22.5 to 40 us** (limit 20 us) and overshoots: the PI
+    integrator moves VG slowly over the 1.35 V it must travel (second review, case S2).
+32. **The coil floor reaches -0.386 V at ss_cold** (limit -0.3 V): in the first 0.2 us of a cold
+    start the floating source splits across both coil ends before either clamp has gate drive.
+33. **5.72 to 5.85 V across a MOS at ss_cold** in benches pdn, pdnlong and startlate (the clamp's
+    drain to gate while the gate is held at the well and the coil is unloaded).
+34. **Substrate current 2.17 % of the load at ff_hot** (limit 1 %), and **the unload shunt on 15 %
+    of a steady level at ss_cold** (limit 0): both corner-dependent; not analysed yet.
+35. **Line regulation 0.90 % at ff_hot** (limit 0.2 %) and one mismatch sample at 2.41 % (limit
+    2 %): read while the loop still rings (item 30).

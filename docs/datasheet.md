@@ -1,0 +1,54 @@
+# adamant-rail datasheet (preliminary)
+
+A SKY130 hard macro: a floating, series-tuned 13.56 MHz pickup coil in, a regulated 3.3 V rail at
+up to 2 mA out, with power-good. One 5 V PMOS per coil end rectifies and regulates; a
+cross-coupled 5 V NMOS pair clamps the other end; the sequencer (1.8 V logic) sequences wake-up,
+power-down and power-good.
+
+**Every figure here is schematic**: ngspice 45 with the kit's models, estimated junction areas and
+estimated wire loads, from one run, `bash .ci/run` on a clean clone of commit e50cfd9
+(2026-12-22). No figure is extracted (the core is not drawn yet), and none comes from a model (the
+cycle-averaged model is not built yet). Rows marked "missed" are open (signoff/pending).
+
+## Pins
+
+| pin | domain | function |
+|---|---|---|
+| AC1, AC2 | coil | coil ends (series-tuned by 14.7 pF off chip) |
+| VOUT | power | output; 100 nF with at most 0.1 ohm ESR outside |
+| VSNS | sense | Kelvin sense of the output at the capacitor |
+| VREF | 1.2 V | reference input |
+| VDD18, CLK, EN | 1.8 V | logic supply, 1 MHz clock, enable (low = power-down and reset); hold EN low for 2 clocks after VDD18 rises |
+| PG | 1.8 V | power-good: high after 16 consecutive in-window samples of 2.97 to 3.465 V, low after 2 misses, low while EN is low |
+| GND | | ground and substrate |
+
+## Operating conditions
+
+Input (EMF differential peak) 5.0 to 5.4 V; -40 to 125 C; load 0.05 to 2 mA; VDD18 1.62 to 1.98 V.
+The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us.
+
+## Characteristics (schematic; worst of tt, ss_cold, ff_hot unless a corner is named)
+
+| figure | limit | value | status |
+|---|---|---|---|
+| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.49 % tt, 0.61 % worst | met |
+| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 1.06 % | met |
+| the same over 10 mismatch samples | at most 2 % | 2.41 % | missed |
+| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.90 % (0.30 % tt) | missed |
+| efficiency, 5.0 V, 2 mA | at least 70 % | 78.4 % (84.0 % best) | met |
+| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 22.5 to 40 us | missed |
+| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 69.7 us tt (50.3 us ss_cold, 56.2 us ff_hot) | missed at tt |
+| output within 1 % after EN rises (50 us power-down) | at most 25 us | 19.0 us tt, 30 us ss_cold | missed at ss_cold |
+| PG high after EN rises | at most 25 us | 21.0 us tt, 30 us ss_cold | missed at ss_cold |
+| current from the output beyond the load, tt | at most 120 uA | 18.2 uA | met |
+| power-down current at 125 C | at most 2 uA | 0.38 uA | met |
+| loop phase margin (second-order equivalent of small steps) | at least 45 deg | 0.04 deg (limit cycle at 2 mA) | missed |
+| bias start-up | at most 2 us | 1.20 us | met |
+| largest voltage across any MOS, benches main, dc, step, start, iq, ipd, stab | at most 5.5 V | 5.28 V | met |
+| the same, bench pdn | at most 5.5 V | 5.85 V ss_cold | missed |
+| peak coil current at cold start | at most 30 mA (plan) | 28.7 mA | met |
+
+![bench main at typical](main_tt.png)
+
+The main curve: bench main at tt (5.2 V, 1 mA), schematic, from the same run; drawn by
+docs/plot_main.py (`make plots RUN="..."`).
