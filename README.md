@@ -30,8 +30,10 @@ Every figure below is **schematic** (ngspice 45, kit models, estimated junction 
 loads; the core is not drawn yet). They are the CI run's `spec/table.md`: `bash .ci/run` on a clean
 clone of commit e50cfd9 (2026-12-22), `signoff run signoff/rail.toml` over the corners tt (5.2 V,
 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples.
-Its verdict: the locked row main_tt (and main, at every corner) is met; the rows missed and the
-parts not built yet are listed, with their figures and causes, in `signoff/pending`.
+In that run the locked row main_tt (and main, at every corner) is met. The rows it missed, and
+the parts not built yet, are listed with their figures and causes in `signoff/pending`, which was
+written from that run's report after it ended (that run itself ended SIGNOFF FAIL, on the earlier,
+shorter list).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
