@@ -3,7 +3,7 @@
 #   make sim BENCH=dc CORNER=ss_cold   one bench at one corner (no mismatch samples)
 #   make test                  the unit tests, then `signoff run` on each configuration
 #   make step-mismatch         bench step over 10 fixed-seed mismatch samples (recorded, not in CI)
-#   make plots RUN="..."       docs/main_tt.png from the last whole run (needs matplotlib)
+#   make plots RUN="..."       doc/main_tt.png from the last whole run (needs matplotlib)
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BENCH    ?= main
@@ -43,7 +43,7 @@ step-mismatch: build deps
 
 # The datasheet's main curve, from the last `make test` (or `signoff run`) at typical.
 plots:
-	$(PYTHON) docs/plot_main.py build/signoff/rail/spec/main/tt/wave.txt docs/main_tt.png "$(RUN)"
+	$(PYTHON) doc/plot_main.py build/signoff/rail/spec/main/tt/wave.txt doc/main_tt.png "$(RUN)"
 
 clean:
 	rm -rf build

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Draws the datasheet's main curve, docs/main_tt.png: the output of bench main (cold start at
+"""Draws the datasheet's main curve, doc/main_tt.png: the output of bench main (cold start at
 1 mA, a 10 us carrier gap, a new burst) and PG, from that bench's wave.txt.
 
-    python3 docs/plot_main.py build/signoff/rail/spec/main/tt/wave.txt docs/main_tt.png "LABEL"
+    python3 doc/plot_main.py build/signoff/rail/spec/main/tt/wave.txt doc/main_tt.png "LABEL"
 
 LABEL names the run that made the waveform; it is printed on the plot."""
 import sys

@@ -87,7 +87,7 @@ shorter list).
 | mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 0 | uA | tt | 0 | 0 | met on the schematic |
 | share of steady-state time the unload shunt is on (R5) | at most 0 | 0.15147 |  | ss_cold | 0 | 0.15147 | missed on the schematic |
 
-![bench main at typical](docs/main_tt.png)
+![bench main at typical](doc/main_tt.png)
 
 How long each bench simulates (the same run; `make test` prints this table after `signoff run`):
 
@@ -108,7 +108,7 @@ How long each bench simulates (the same run; `make test` prints this table after
 
 The whole `signoff run` took 44 minutes on 8 cores (2,624 s for the specification rows), over the
 30 minutes aimed at: each whole-macro run takes 3 to 10 CPU-minutes, about twice the time points
-that the same circuit takes without XSPICE bridges (docs/failures.md).
+that the same circuit takes without XSPICE bridges (doc/failures.md).
 
 ## Set-up on a fresh machine
 
@@ -135,4 +135,4 @@ While designing: `make sim BENCH=dc CORNER=ss_cold` runs one bench at one corner
 | benches/ | the ngspice decks, their shared includes (the macro with the sequencer, the coil source, the harness, the common control lines) and post/ (measurement scripts) |
 | signoff/ | rail.toml (kind models), rail.limits.toml (copy of the locked rows), pending |
 | tests/ | pytest: the measurement scripts, the stress figure, the parasitic PNPs; cases/, fixtures/, faults/ |
-| docs/ | datasheet.md (preliminary, schematic figures), design-review.md (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), main_tt.png and its generator plot_main.py |
+| doc/ | datasheet.md (preliminary, schematic figures), design-review.md (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), main_tt.png and its generator plot_main.py |

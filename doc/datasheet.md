@@ -51,4 +51,4 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 ![bench main at typical](main_tt.png)
 
 The main curve: bench main at tt (5.2 V, 1 mA), schematic, from the same run; drawn by
-docs/plot_main.py (`make plots RUN="..."`).
+doc/plot_main.py (`make plots RUN="..."`).
