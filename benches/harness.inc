@@ -2,16 +2,17 @@
 * The deck itself sets: the envelope node env (the EMF's differential peak, volts), the EN source
 * `ven en 0 ...`, the load setting iset (mA, a node), .tran and .control.
 * coil:   EMF of peak v(env) at 13.56 MHz, 2 x (4.7 uH, 20 ohm, 29.4 pF), floating (source.inc)
-* output: 100 nF with 0.1 ohm ESR; VSNS tied to VOUT at the capacitor through vsns (its current
-*         is the VSNS current)
+* output: 100 nF with 0.1 ohm ESR; VSNS and the VOUT pin tied to VOUT at the capacitor through
+*         vsns and vpin (their currents are the VSNS and the VOUT pin currents)
 * load:   v(iset) mA drawn from VOUT, with the edges of the iset node; below 0.4 V it eases to 0
 *         (tanh(VOUT/0.2 V)) so that a cold start from 0 V does not drive the output negative
 * logic:  VDD18 = {vdd}; CLK 1 MHz and EN through 50 ohm with 5 ns edges; PG loaded by a gate
 * VREF:   1.2 V through 1 kohm
 xsrc  ac1 ac2 env 0 coil
-xdut  ac1 ac2 vout vsns_p vref_p vdd18 clk_p en_p pg 0 adamant_rail
+xdut  ac1 ac2 vout_p vsns_p vref_p vdd18 clk_p en_p pg 0 adamant_rail
 xcap  vout 0 outcap
 vsns  vout vsns_p 0
+vpin  vout vout_p 0
 bload vout 0 i = v(iset) * 1e-3 * tanh(max(v(vout), 0) / 0.2)
 vref  vref 0 1.2
 rref  vref vref_p 1k

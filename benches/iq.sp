@@ -1,6 +1,8 @@
 adamant-rail bench iq: current drawn from the output beyond the load, in regulation (corner input)
 * .ic VOUT 3.3 V; EN at 2.5 us; 0.05 mA to 40 us, then 2 mA to 70 us.
-* iout_ua: the larger of the VSNS current's means over 34-40 us (0.05 mA) and 64-70 us (2 mA).
+* Post (benches/post/rail_post.py iq): iout_ua, everything drawn from the output beyond the load
+* (VSNS, the shunt, the detector, the VOUT-side PNP), the larger of its means over 34-40 us
+* (0.05 mA) and 64-70 us (2 mA).
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
 .include ip/erramp.spice
@@ -21,12 +23,16 @@ viset iset 0 pwl(0 0.05 40u 0.05 40.1u 2)
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc
+set wr_singlescale
+set wr_vecnames
 source run.ctl
-meas tran isns_lo avg i(vsns) from=34u to=40u
-meas tran isns_hi avg i(vsns) from=64u to=70u
-compose isns values isns_lo isns_hi
-let iout = vecmax(isns) * 1e6
-echo "iout_ua = $&iout"
+let vac1 = v(ac1)
+let vac2 = v(ac2)
+let isns = i(vsns)
+let ipin = i(vpin)
+let idmp1 = @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
+let idmp2 = @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata wave.txt vout vac1 vac2 isns ipin idmp1 idmp2
 .include benches/control.inc
 .endc
 .end

@@ -6,7 +6,7 @@
 * `source run.ctl`, which saves every MOS terminal node and runs the deck's .tran.
 listing e > expanded.lst
 shell python3 $projroot/benches/post/stress.py expanded.lst stress.ctl run.ctl
-save v(ac1) v(ac2) v(vout) v(pg) v(iset) v(en) i(v.xsrc.vp1) i(v.xsrc.vp2) i(vsns)
+save v(ac1) v(ac2) v(vout) v(pg) v(iset) v(en) i(v.xsrc.vp1) i(v.xsrc.vp2) i(vsns) i(vpin)
 save v(xdut.xana.vb) v(xdut.xana.vg)
 save @q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 save @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]

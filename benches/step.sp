@@ -26,7 +26,7 @@ set projroot = "$ROOT"
 set wr_singlescale
 set wr_vecnames
 source run.ctl
-wrdata wave.txt vout
+wrdata wave.txt vout iset
 .include benches/control.inc
 .endc
 .end

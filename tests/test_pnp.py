@@ -8,15 +8,11 @@ cards by ngspice (showmod) at tt; m from ip/rail_analog.spice. A second run chec
 honours a fractional m on the kit's PNP subcircuit."""
 import os
 import re
-import shutil
 import subprocess
 
 import pytest
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.exists(KIT),
-                                reason="needs ngspice and the kit: CI installs both")
 
 
 def instance(path, name):
@@ -46,9 +42,9 @@ def ngspice(tmp_path, deck):
                           text=True, timeout=300).stdout
 
 
-def card_values(tmp_path):
+def card_values(tmp_path, kit):
     out = ngspice(tmp_path, f"""cards
-.lib {KIT} tt
+.lib {kit} tt
 ve e 0 0.5
 xq 0 0 e sky130_fd_pr__pnp_05v5_W3p40L3p40
 xm 0 0 e e sky130_fd_pr__pfet_g5v0d10v5 w=480 l=0.5 nf=48
@@ -68,8 +64,8 @@ showmod m.xm.msky130_fd_pr__pfet_g5v0d10v5 : jss jsws
     return vals
 
 
-def test_pnp_saturation_currents_equal_the_replaced_junctions(tmp_path):
-    card = card_values(tmp_path)
+def test_pnp_saturation_currents_equal_the_replaced_junctions(tmp_path, kit):
+    card = card_values(tmp_path, kit)
     core = os.path.join(ROOT, "ip", "core.spice")
     rail = os.path.join(ROOT, "ip", "rail_analog.spice")
     drain_is = 0.0
@@ -86,9 +82,9 @@ def test_pnp_saturation_currents_equal_the_replaced_junctions(tmp_path):
     assert m_out * card["is"] == pytest.approx(drain_is, rel=0.01), "XQOUT"
 
 
-def test_ngspice_honours_a_fractional_m_on_the_kit_pnp(tmp_path):
+def test_ngspice_honours_a_fractional_m_on_the_kit_pnp(tmp_path, kit):
     out = ngspice(tmp_path, f"""m
-.lib {KIT} tt
+.lib {kit} tt
 ve1 e1 0 0.5
 ve2 e2 0 0.5
 xq1 0 0 e1 sky130_fd_pr__pnp_05v5_W3p40L3p40

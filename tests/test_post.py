@@ -56,25 +56,6 @@ def test_never_settling_is_a_lower_bound_that_says_so(capsys):
     assert out[0] == "settle_us = 8" and out[1].startswith("note: settle_us is a lower bound")
 
 
-def test_step_figures_count_and_ratio_of_a_known_ring():
-    t = np.linspace(0, 100e-6, 100001)
-    zeta = 0.3  # successive opposite peaks: exp(-pi z / sqrt(1 - z^2)) = 0.372
-    v = damped(t, 10e-6, -0.05, zeta, 100e3)
-    settle, over, n, final = rp.step_figures(t, v, 10e-6, 100e-6, 0.0066)
-    assert final == pytest.approx(3.3, abs=1e-4)
-    assert over == pytest.approx(math.exp(-math.pi * zeta / math.sqrt(1 - zeta ** 2)), rel=0.03)
-    assert n == 1  # the second opposite lobe (0.372^3 of 50 mV = 2.6 mV) stays inside 6.6 mV
-    assert 0 < settle < 90e-6
-
-
-def test_step_figures_no_ring():
-    t = np.linspace(0, 60e-6, 6001)
-    v = 3.3 + 0.03 * np.exp(-np.clip(t - 5e-6, 0, None) / 3e-6) * (t >= 5e-6)
-    settle, over, n, _ = rp.step_figures(t, v, 5e-6, 60e-6, 0.0066)
-    assert (over, n) == (0.0, 0)
-    assert settle == pytest.approx(3e-6 * math.log(0.03 / 0.0066), rel=0.01)
-
-
 def test_second_order_pm_known_points():
     assert rp.second_order_pm(0.0) == pytest.approx(76.35, abs=0.05)  # zeta = 1
     # zeta 0.5 -> ratio 0.163 -> 51.8 deg ; zeta 0.3 -> 0.372 -> 33.3 deg
@@ -82,19 +63,6 @@ def test_second_order_pm_known_points():
     assert rp.second_order_pm(math.exp(-math.pi * 0.3 / math.sqrt(0.91))) == pytest.approx(33.27, abs=0.05)
     with pytest.raises(rp.PostError):
         rp.second_order_pm(1.2)
-
-
-def test_last_entry_and_first_crossing():
-    t = np.linspace(0, 100e-6, 10001)
-    v = np.clip(3.3 * t / 50e-6, 0, 3.3)  # reaches 3.267 (1 % low) at 49.5 us
-    assert rp.last_entry(t, v, 0.0, 0.99 * 3.3, 1.01 * 3.3) == pytest.approx(49.5e-6, abs=2e-8)
-    assert rp.first_crossing(t, v, 10e-6, 2.97) == pytest.approx(45e-6 - 10e-6, abs=1e-9)
-    # an output that never arrives: the record's span after t0, marked as a bound
-    le = rp.last_entry(t, 3.0 + 0 * t, 10e-6, 3.267, 3.333)
-    assert isinstance(le, rp.Bound) and le == pytest.approx(90e-6)
-    fc = rp.first_crossing(t, 0 * t, 0.0, 2.97)
-    assert isinstance(fc, rp.Bound) and fc == pytest.approx(100e-6)
-    assert not isinstance(rp.last_entry(t, v, 0.0, 0.99 * 3.3, 1.01 * 3.3), rp.Bound)
 
 
 def test_time_high_outside_counts_only_bad_time():
@@ -122,48 +90,18 @@ def test_efficiency_known_ratio_and_cap_energy():
         rp.efficiency(t, -p_in, vout, iload, 0, 10e-6)
 
 
-def test_step_bench_picks_the_worse_step_in_either_order(tmp_path, capsys):
-    t = np.linspace(0, 120e-6, 240001)
-    slow = damped(t, 10e-6, -0.06, 0.3, 60e3) - 3.3   # rings more and longer
-    fast = damped(t, 60e-6, 0.03, 0.7, 150e3) - 3.3
-    for order in ((slow, fast), (damped(t, 10e-6, -0.03, 0.7, 150e3) - 3.3,
-                                 damped(t, 60e-6, 0.06, 0.3, 60e3) - 3.3)):
-        v = 3.3 + np.where(t < 60e-6, order[0], 0) + order[1]
-        path = write_wave(tmp_path / "wave.txt", {"time": t, "vout": v})
-        assert rp.main(["step", "--wave", path, "--at", "10e-6", "--at", "60e-6"]) == 0
-        out = dict(line.split(" = ") for line in capsys.readouterr().out.strip().splitlines())
-        assert float(out["overshoot_pct"]) == pytest.approx(37.2, abs=1.5)
-        assert float(out["overshoots"]) == 1
-
-
 def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
-    assert rp.main(["window", "--wave", str(tmp_path / "none.txt")]) == 2
+    assert rp.main(["window", "--vdd", "1.8", "--wave", str(tmp_path / "none.txt")]) == 2
     bad = tmp_path / "bad.txt"
     bad.write_text("time vout pg\n0 3.3 0\n1e-6 three 0\n")
-    assert rp.main(["window", "--wave", str(bad)]) == 2
+    assert rp.main(["window", "--vdd", "1.8", "--wave", str(bad)]) == 2
     short = tmp_path / "short.txt"
     short.write_text("time vout\n0 3.3\n1e-6 3.3\n")
-    assert rp.main(["window", "--wave", str(short)]) == 2  # no pg column
+    assert rp.main(["window", "--vdd", "1.8", "--wave", str(short)]) == 2  # no pg column
     ragged = tmp_path / "ragged.txt"
     ragged.write_text("time vout pg\n0 3.3 0\n1e-6 3.3\n")
-    assert rp.main(["window", "--wave", str(ragged)]) == 2
+    assert rp.main(["window", "--vdd", "1.8", "--wave", str(ragged)]) == 2
     assert "figure" not in capsys.readouterr().out
-
-
-def test_stab_reports_the_worst_margin_in_either_order(tmp_path, capsys):
-    t = np.linspace(0, 60e-6, 120001)
-    lo = damped(t, 5e-6, -0.004, 0.5, 100e3) - 3.3      # 51.8 deg
-    hi = damped(t, 35e-6, -0.004, 0.3, 100e3) - 3.3     # 33.3 deg
-    for a, b in ((lo, hi), (damped(t, 5e-6, -0.004, 0.3, 100e3) - 3.3,
-                            damped(t, 35e-6, -0.004, 0.5, 100e3) - 3.3)):
-        v = 3.3 + np.where(t < 35e-6, a, 0) + b
-        path = write_wave(tmp_path / "wave.txt", {"time": t, "vout": v})
-        assert rp.main(["stab", "--wave", path, "--at", "5e-6", "--at", "35e-6", "--span", "25e-6"]) == 0
-        out = capsys.readouterr().out
-        pm = float([l for l in out.splitlines() if l.startswith("pm_deg")][0].split("=")[1])
-        # the final value comes from the window's last fifth, where a little ringing is left:
-        # the figure reads about 1 deg low (on the safe side); 51.8 or a factor of 2 would fail
-        assert pm == pytest.approx(33.3, abs=1.5)
 
 
 def test_biasup_start_is_the_slower_stimulus_in_either_order(tmp_path, capsys):
@@ -183,3 +121,248 @@ def test_biasup_without_current_fails(tmp_path):
     t = np.linspace(0, 30e-6, 301)
     path = write_wave(tmp_path / "wave.txt", {"time": t, "iunit": 0 * t})
     assert rp.main(["biasup", "--wave", path, "--at", "0.1e-6", "--span", "9.8e-6"]) == 2
+
+
+def figures(capsys):
+    return {k.strip(): float(v) for k, v in (line.split(" = ") for line in capsys.readouterr().out.splitlines()
+                                              if " = " in line and not line.startswith("note"))}
+
+
+def response(t, t0, zeta, fn, amp, tail=0.0, tau=30e-6):
+    """The output's change after a load step at t0: a damped cosine that starts at amp and ends
+    at 0, plus a slow exponential tail that moves the final value by tail."""
+    x = np.clip(t - t0, 0, None)
+    sigma, wd = zeta * 2 * math.pi * fn, 2 * math.pi * fn * math.sqrt(1 - zeta ** 2)
+    return np.where(t >= t0, amp * np.exp(-sigma * x) * np.cos(wd * x) + tail * (1 - np.exp(-x / tau)), 0.0)
+
+
+def carrier(t, amp=0.01):
+    return amp * np.sin(2 * math.pi * rp.F_CARRIER * t)
+
+
+def test_first_crossing_times_from_t0_and_fails_when_already_past():
+    t = np.linspace(0, 100e-6, 10001)
+    v = np.clip(3.3 * t / 50e-6, 0, 3.3)  # 2.97 V at 45 us
+    assert rp.first_crossing(t, v, 10e-6, 2.97) == pytest.approx(35e-6, abs=1e-9)
+    assert rp.last_entry(t, v, 0.0, 0.99 * 3.3, 1.01 * 3.3) == pytest.approx(49.5e-6, abs=2e-8)
+    fc = rp.first_crossing(t, 0 * t, 0.0, 2.97)
+    assert isinstance(fc, rp.Bound) and fc == pytest.approx(100e-6)
+    with pytest.raises(rp.PostError):
+        rp.first_crossing(t, v, 60e-6, 2.97)  # already above at t0: a PG stuck high
+
+
+def test_step_lobes_from_the_load_edge_with_a_pre_step_offset():
+    t = np.linspace(0, 60e-6, 60001)
+    # 10 mV above the final value before the step, then a -50 mV dip ringing +22 and -9.9 mV
+    dev = np.where(t < 10e-6, 0.010, 0.0)
+    for t_peak, amp in ((12e-6, -0.050), (20e-6, 0.022), (28e-6, -0.0099)):
+        dev += amp * np.exp(-((t - t_peak) / 1.5e-6) ** 2)
+    v = 3.3 + dev
+    settle, over, n, final = rp.step_figures(t, v, 10e-6, 60e-6, 0.0066, -1)
+    assert final == pytest.approx(3.3, abs=1e-6)
+    assert over == pytest.approx(22 / 50, rel=0.02)  # not 50/10
+    assert n == 2  # both later lobes are outside the band
+    assert 18e-6 < settle < 22e-6
+    with pytest.raises(rp.PostError):
+        rp.step_figures(t, 3.3 + 0 * t, 10e-6, 60e-6, 0.0066, -1)  # no response
+
+
+def step_record(tmp_path, up, down, t_up=20e-6, t_down=80e-6, t_end=140e-6):
+    t = np.arange(0, t_end, 1 / rp.F_CARRIER / 8)
+    iset = np.where((t >= t_up) & (t < t_down), 2.0, 0.05)
+    v = 3.3 + np.where(t < t_down, up(t), 0) + down(t) + carrier(t)
+    return write_wave(tmp_path / "wave.txt", {"time": t, "vout": v, "iset": iset})
+
+
+def test_step_bench_settling_band_and_the_worse_step_in_either_order(tmp_path, capsys):
+    # dips of 33 mV decaying with 2 us and 4 us: inside 6.6 mV (0.2 %) after tau ln 5
+    slow = lambda t0, sign: (lambda t: sign * 0.033 * np.exp(-np.clip(t - t0, 0, None) / 4e-6) * (t >= t0))
+    fast = lambda t0, sign: (lambda t: sign * 0.033 * np.exp(-np.clip(t - t0, 0, None) / 2e-6) * (t >= t0))
+    for up, down, worst in ((slow(20e-6, -1), fast(80e-6, 1), 4), (fast(20e-6, -1), slow(80e-6, 1), 4)):
+        path = step_record(tmp_path, up, down)
+        assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "80e-6"]) == 0
+        out = figures(capsys)
+        assert out["settle_us"] == pytest.approx(worst * math.log(5), rel=0.02)
+        assert out["overshoot_pct"] == 0 and out["overshoots"] == 0
+
+
+def test_step_bench_ring_count_and_ratio_in_either_order(tmp_path, capsys):
+    ring = lambda t0, sign, zeta: (lambda t: sign * response(t, t0, zeta, 60e3, 0.05))
+    for up, down in ((ring(20e-6, -1, 0.3), ring(80e-6, 1, 0.7)), (ring(20e-6, -1, 0.7), ring(80e-6, 1, 0.3))):
+        path = step_record(tmp_path, up, down)
+        assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "80e-6"]) == 0
+        out = figures(capsys)
+        # the damped cosine's first opposite extreme: 19.5 mV of 50 mV
+        x = np.linspace(0, 20e-6, 200001)
+        ratio = np.max(-response(x, 0, 0.3, 60e3, 1.0))
+        assert ratio == pytest.approx(0.390, abs=0.002)
+        assert out["overshoot_pct"] == pytest.approx(100 * ratio, abs=1)
+        assert out["overshoots"] == 2  # +19.5 mV and then -7.6 mV, both outside 6.6 mV
+
+
+def test_step_bench_without_a_load_step_fails(tmp_path):
+    t = np.arange(0, 60e-6, 1 / rp.F_CARRIER / 8)
+    v = 3.3 + response(t, 20e-6, 0.5, 60e3, -0.05)
+    path = write_wave(tmp_path / "wave.txt", {"time": t, "vout": v, "iset": 0.05 + 0 * t})
+    assert rp.main(["step", "--wave", path, "--at", "20e-6"]) == 2
+
+
+def stab_record(tmp_path, zetas, tails, steps=(10e-6, 70e-6), t_end=130e-6, amp=-0.003):
+    t = np.arange(0, t_end, 1 / rp.F_CARRIER / 8)
+    v = 3.3 + carrier(t)
+    iset = 0.05 + 0 * t
+    for t0, zeta, tail in zip(steps, zetas, tails):
+        v = v + response(t, t0, zeta, 100e3, amp, tail)
+        iset = iset + 0.02 * (t >= t0)
+    return write_wave(tmp_path / "wave.txt", {"time": t, "vout": v, "iset": iset})
+
+
+def test_pm_from_zeta_known_points():
+    assert rp.pm_from_zeta(0.5) == pytest.approx(51.83, abs=0.05)
+    assert rp.pm_from_zeta(0.3) == pytest.approx(33.27, abs=0.05)
+    with pytest.raises(rp.PostError):
+        rp.pm_from_zeta(0.0)
+
+
+@pytest.mark.parametrize("tails", [(0.0, 0.0), (0.002, -0.002)])
+def test_stab_fits_the_damping_in_either_order_with_and_without_a_slow_tail(tmp_path, capsys, tails):
+    for zetas in ((0.5, 0.3), (0.3, 0.5)):
+        path = stab_record(tmp_path, zetas, tails)
+        assert rp.main(["stab", "--wave", path, "--at", "10e-6", "--at", "70e-6", "--span", "60e-6"]) == 0
+        assert figures(capsys)["pm_deg"] == pytest.approx(33.27, abs=0.5)  # 51.8 would be the best
+
+
+def test_stab_fails_without_a_step_a_mode_or_enough_window(tmp_path):
+    t = np.arange(0, 60e-6, 1 / rp.F_CARRIER / 8)
+    flat = write_wave(tmp_path / "flat.txt", {"time": t, "vout": 3.3 + carrier(t), "iset": 0.05 + 0.02 * (t >= 10e-6)})
+    assert rp.main(["stab", "--wave", flat, "--at", "10e-6", "--span", "45e-6"]) == 2
+    noedge = stab_record(tmp_path, (0.3,), (0.0,), steps=(10e-6,), t_end=60e-6)
+    data = rp.load(noedge)
+    data["iset"][:] = 0.05
+    path = write_wave(tmp_path / "noedge.txt", data)
+    assert rp.main(["stab", "--wave", path, "--at", "10e-6", "--span", "45e-6"]) == 2
+    # an overdamped response (two real poles) fits no oscillating mode
+    x = np.clip(t - 10e-6, 0, None)
+    over = 3.3 - 0.003 * (np.exp(-x / 2e-6) - np.exp(-x / 8e-6)) + carrier(t)
+    path = write_wave(tmp_path / "over.txt", {"time": t, "vout": over, "iset": 0.05 + 0.02 * (t >= 10e-6)})
+    assert rp.main(["stab", "--wave", path, "--at", "10e-6", "--span", "45e-6"]) == 2
+    # a window shorter than one period of the mode
+    short = stab_record(tmp_path, (0.3,), (0.0,), steps=(10e-6,), t_end=60e-6)
+    assert rp.main(["stab", "--wave", short, "--at", "10e-6", "--span", "6e-6"]) == 2
+
+
+def test_pdn_times_from_en_and_fails_on_pg_high_at_en(tmp_path, capsys):
+    t = np.arange(0, 105e-6, 1 / rp.F_CARRIER / 8)
+    # output falls to 2.8 V in power-down, climbs from EN (75 us) to 3.3 V at 85 us
+    vout = np.interp(t, [0, 25e-6, 75e-6, 85e-6, 105e-6], [3.3, 3.3, 2.8, 3.3, 3.3]) + carrier(t)
+    pg = np.where(t >= 95e-6, 1.8, 0.0)
+    path = write_wave(tmp_path / "wave.txt", {"time": t, "vout": vout, "pg": pg})
+    assert rp.main(["pdn", "--wave", path, "--en", "75e-6", "--vdd", "1.8"]) == 0
+    out = figures(capsys)
+    # 3.267 V (1 % low) is reached 9.34 us after EN; 2.97 V at 3.4 us; PG at 20 us
+    assert out["vout_us"] == pytest.approx(10 * (3.267 - 2.8) / 0.5, abs=0.05)
+    assert out["entry_us"] == pytest.approx(10 * (2.97 - 2.8) / 0.5, abs=0.05)
+    assert out["pg_us"] == pytest.approx(20, abs=0.01)
+    stuck = write_wave(tmp_path / "stuck.txt", {"time": t, "vout": vout, "pg": 1.8 + 0 * t})
+    assert rp.main(["pdn", "--wave", stuck, "--en", "75e-6", "--vdd", "1.8"]) == 2
+
+
+def test_arguments_zero_is_given_and_vdd_is_needed(tmp_path, monkeypatch):
+    t = np.arange(0, 20e-6, 1 / rp.F_CARRIER / 8)
+    path = write_wave(tmp_path / "wave.txt", {"time": t, "vout": 3.3 + 0 * t, "pg": 0 * t})
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    with pytest.raises(SystemExit):
+        rp.main(["window", "--wave", path])
+    assert rp.main(["window", "--wave", path, "--vdd", "1.8"]) == 0
+    assert rp.main(["start", "--wave", path, "--t0", "0", "--vdd", "1.8"]) == 0  # 0 is a time, not a gap
+    monkeypatch.setenv("SIGNOFF_VDD", "1.62")
+    assert rp.main(["window", "--wave", path]) == 0
+
+
+T8 = 1 / rp.F_CARRIER / 8
+LEVELS = [("5.0", "2", "2e-6", "6e-6"), ("5.0", "0.05", "8e-6", "12e-6"),
+          ("5.4", "0.05", "14e-6", "18e-6"), ("5.4", "2", "20e-6", "24e-6")]
+
+
+def dc_record(tmp_path, outs, flip=False):
+    """A dc record: the output's (low, high) in each level of LEVELS, ramping inside the level;
+    a coil that delivers 7.656 mW (3.83 V square ends, 3.14 mA sine); 2 mA load."""
+    t = np.arange(0, 24e-6 + T8, T8 / 8)
+    vout = 3.3 + 0 * t
+    for (lo, hi), (_, _, a, b) in zip(outs, LEVELS):
+        a, b = float(a), float(b)
+        sel = (t >= a - 1e-6) & (t <= b + 1e-6)
+        vout[sel] = lo + (hi - lo) * np.clip((t[sel] - a) / (b - a), 0, 1)
+    phase = np.sin(2 * math.pi * rp.F_CARRIER * t)
+    vac1, vac2 = 3.83 * (phase > 0), 3.83 * (phase < 0)
+    iac1 = 3.14e-3 * phase
+    # pass devices: forward 6 mA while their end is above the output, reverse 5 and 3 uA below it
+    idmp1 = np.where(vac1 > vout, 6e-3, 5e-6)
+    idmp2 = np.where(vac2 > vout, 6e-3, 3e-6)
+    sg = np.where((t >= 15e-6) & (t < 16e-6), 1.8, 0.0)
+    cols = {"time": t, "vout": vout + carrier(t), "vac1": vac1, "iac1": iac1, "vac2": vac2,
+            "iac2": iac1 if flip else -iac1, "iload": 2e-3 + 0 * t, "icsub": -2e-6 + 0 * t,
+            "idmp1": idmp1, "idmp2": idmp2, "sg": sg}
+    return write_wave(tmp_path / "wave.txt", cols)
+
+
+def dc_args(path):
+    args = ["dc", "--wave", path, "--eff-from", str(27 / rp.F_CARRIER), "--eff-to", str(81 / rp.F_CARRIER)]
+    for level in LEVELS:
+        args += ["--level", *level]
+    return args
+
+
+def test_dc_bench_known_answers_in_either_order(tmp_path, capsys):
+    base = [(3.300, 3.300), (3.300, 3.301), (3.302, 3.303), (3.300, 3.300)]
+    for outs, err, line in ((base, 0.003, 0.0), ([(3.29, 3.30), (3.30, 3.30), (3.30, 3.30), (3.30, 3.31)], 0.01, 0.02)):
+        assert rp.main(dc_args(dc_record(tmp_path, outs))) == 0
+        out = figures(capsys)
+        assert out["err_pct"] == pytest.approx(err / 3.3 * 100, rel=0.02)
+        assert out["line_pct"] == pytest.approx(line / 3.305 * 100, rel=0.01, abs=1e-6)
+    # the 0.05 mA levels move 3 mV between inputs: the largest of the loads, per volt
+    assert rp.main(dc_args(dc_record(tmp_path, base))) == 0
+    out = figures(capsys)
+    assert out["line_mv_per_v"] == pytest.approx(3 / 0.4, rel=0.02)
+    assert out["eff_pct"] == pytest.approx(6.6 / (3.83 * 3.14 * 2 / math.pi) * 100, abs=0.3)  # 86.2 %
+    assert out["isub_ua"] == pytest.approx(2) and out["isub_pct"] == pytest.approx(0.1)
+    assert out["irev_ua"] == pytest.approx(5, rel=1e-3)  # MP1's, not MP2's 3 uA
+    assert out["irev_pk_ma"] == pytest.approx(0.005, rel=1e-3)
+    assert out["ovs_duty"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_dc_bench_fails_on_a_flipped_coil_current_or_missing_levels(tmp_path, capsys):
+    base = [(3.3, 3.3)] * 4
+    assert rp.main(dc_args(dc_record(tmp_path, base, flip=True))) == 2
+    with pytest.raises(SystemExit):
+        rp.main(["dc", "--wave", dc_record(tmp_path, base), "--eff-from", "1e-6", "--eff-to", "2e-6"])
+
+
+def test_reverse_current_follows_the_terminals_not_the_sign_of_id():
+    t = np.linspace(0, 10e-6, 10001)
+    vout = 3.3 + 0 * t
+    vend = np.where(t < 2.5e-6, 3.6, 3.0)            # below VOUT for 3/4 of the time
+    idabs = np.where(t < 2.5e-6, 2e-3, 4e-6)           # reverse 4 uA there
+    mean, peak = rp.reverse_mean(t, idabs, vout, vend, 0, 10e-6)
+    assert mean == pytest.approx(4e-6, rel=1e-3) and peak == pytest.approx(4e-6)
+    mean, _ = rp.reverse_mean(t, idabs, vout, vout + 0.5, 0, 10e-6)
+    assert mean == 0.0
+
+
+def test_iq_counts_everything_drawn_from_the_output_in_either_order(tmp_path, capsys):
+    t = np.arange(0, 20e-6, T8)
+    phase = np.sin(2 * math.pi * rp.F_CARRIER * t)
+    vout = 3.3 + 0 * t
+    vac1, vac2 = 3.3 + 0.5 * (phase > 0) - 0.5 * (phase <= 0), 3.3 - 0.5 * (phase > 0) + 0.5 * (phase <= 0)
+    idmp1 = np.where(vac1 > vout, 4e-3, 1e-6)          # 1 uA back into the low end
+    idmp2 = np.where(vac2 > vout, 4e-3, 1e-6)
+    net_pass = np.where(vac1 > vout, 4e-3, -1e-6) + np.where(vac2 > vout, 4e-3, -1e-6)
+    for drawn in ((30e-6, 70e-6), (70e-6, 30e-6)):
+        other = np.where(t < 10e-6, drawn[0], drawn[1])   # shunt, detector, PNP: beyond VSNS
+        ipin = -(net_pass - other)                         # into the pin: the pass devices' surplus out
+        path = write_wave(tmp_path / "wave.txt", {"time": t, "vout": vout, "vac1": vac1, "vac2": vac2,
+                                                  "idmp1": idmp1, "idmp2": idmp2, "isns": 20e-6 + 0 * t,
+                                                  "ipin": ipin})
+        assert rp.main(["iq", "--wave", path, "--level", "5.2", "0.05", "1e-6", "9e-6",
+                        "--level", "5.2", "2", "11e-6", "19e-6"]) == 0
+        assert figures(capsys)["iout_ua"] == pytest.approx(90, rel=0.01)

@@ -1,7 +1,6 @@
 """Short tests of the terminal-stress figure (benches/post/stress.py): known answers through a real
 ngspice run, unequal stresses in both orders, and listings that must fail."""
 import os
-import shutil
 import subprocess
 import sys
 
@@ -11,8 +10,6 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 STRESS = os.path.join(HERE, "..", "benches", "post", "stress.py")
 sys.path.insert(0, os.path.dirname(STRESS))
 import stress  # noqa: E402
-
-KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 
 LISTING = """\
   2559 : m.x1.xm1.msky130_fd_pr__nfet_g5v0d10v5 y a 0 0 x1.xm1:nhv_model l= 5.0e-01 w= 1.0e+00
@@ -70,13 +67,11 @@ source stress.ctl
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.exists(KIT),
-                    reason="needs ngspice and the kit: CI installs both; a missing tool fails there")
 @pytest.mark.parametrize("a1,a2,worst", [(4.2, 2.9, 4.2), (2.9, 4.2, 4.2)])
-def test_known_stress_through_ngspice(tmp_path, a1, a2, worst):
+def test_known_stress_through_ngspice(tmp_path, kit, a1, a2, worst):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = tmp_path / "t.sp"
-    deck.write_text(DECK.format(kit=KIT, a1=a1, a2=a2, stress=os.path.abspath(STRESS)))
+    deck.write_text(DECK.format(kit=kit, a1=a1, a2=a2, stress=os.path.abspath(STRESS)))
     out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300).stdout
     line = [l for l in out.splitlines() if l.startswith("vmos_max_v =")]

@@ -1,25 +1,5 @@
 #!/usr/bin/env python3
-"""Figures that the benches take from their waveforms, after the run.
-
-Each bench's deck writes `wave.txt` in its run folder with ngspice's
-`wrdata` (wr_singlescale and wr_vecnames set: a header of names, then one row per time point),
-and names this script as its post step with the bench's own event times:
-
-    python3 benches/post/rail_post.py step  --at 40e-6 --at 80e-6
-    python3 benches/post/rail_post.py start --t0 0
-    python3 benches/post/rail_post.py pdn   --en 70e-6
-    python3 benches/post/rail_post.py stab  --at 25e-6 --at 70e-6 ... --span 20e-6
-    python3 benches/post/rail_post.py dc    --eff-from 50e-6 --eff-to 55e-6
-    python3 benches/post/rail_post.py window
-    python3 benches/post/rail_post.py biasup --at 0.1e-6 --at 20e-6 --span 9.8e-6
-
-Every figure is printed as `name = number`. A missing file or column, a garbled row, a window
-with no samples or a waveform that never does what the figure needs is an error (exit 2), and
-the figure is not printed: a check that can't run fails.
-
-The carrier ripple (13.56 MHz) is taken out by a moving average over one carrier period before
-settling and overshoot are judged.
-"""
+"""Waveform figures of the rail benches."""
 import argparse
 import math
 import os
@@ -138,37 +118,82 @@ def lobes(t, v, t0, band, final):
     return res
 
 
-def step_figures(t, v, t0, t_end, band):
-    """settle (s), overshoot (share of the first deviation), overshoots (count) for one step.
+def load_edge(t, iset, t0, delay=0.5e-6):
+    """(before, after): the load setting's mean over the 1 us before t0 and over the 1 us from
+    t0 + delay. A change of 1 % of the larger level or less is no step, and an error."""
+    _, ib = window(t, iset, t0 - 1e-6, t0)
+    _, ia = window(t, iset, t0 + delay, t0 + delay + 1e-6)
+    before, after = float(np.mean(ib)), float(np.mean(ia))
+    if abs(after - before) <= 0.01 * max(abs(before), abs(after)):
+        raise PostError(f"no load step at {t0:g} s (load setting {before:g} -> {after:g})")
+    return before, after
 
-    The final value is the mean of the last fifth of [t0, t_end]; the first lobe outside the band
-    is the first deviation; an overshoot is a later lobe on the other side of the final value."""
+
+def step_figures(t, v, t0, t_end, band, sign):
+    """settle (s), overshoot (the largest later lobe over the first deviation), overshoots (the
+    count of later lobes outside the band) and the final value, for one load step at t0.
+
+    sign is the side the output first moves to (-1 when the load rises). The final value is the
+    mean of the last fifth of [t0, t_end]. The first deviation is the first lobe outside the band
+    on that side; a lobe before it on the other side is the level held before the step, not a
+    response. Every lobe after the first deviation counts, on either side."""
     tw, vw = window(t, v, t0, t_end)
     tail = tw >= t_end - (t_end - t0) / 5
     final = float(np.mean(vw[tail]))
     ls = lobes(tw, vw, t0, band, final)
-    if not ls:
-        return 0.0, 0.0, 0, final
-    first_sign, first_peak = ls[0]
-    opposite = [p for s, p in ls[1:] if s != first_sign]
+    first = next((k for k, (s, _) in enumerate(ls) if s == sign), None)
+    if first is None:
+        raise PostError(f"no deviation beyond {band:g} V on the expected side after the step at {t0:g} s")
+    later = [p for _, p in ls[first + 1:]]
     settle = settle_time(tw, vw, t0, band, final)
-    over = max(opposite) / first_peak if opposite else 0.0
-    return settle, over, len(opposite), final
+    over = max(later) / ls[first][1] if later else 0.0
+    return settle, over, len(later), final
+
+
+def pm_from_zeta(z):
+    """Phase margin (deg) of the second-order loop of damping z (0 < z):
+    PM = atan(2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2))."""
+    if not z > 0:
+        raise PostError(f"damping {z:g}: not a damped loop")
+    return math.degrees(math.atan(2 * z / math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z ** 2)))
 
 
 def second_order_pm(ratio):
-    """Phase margin (deg) of the second-order loop whose successive opposite peaks have this ratio.
-
-    ratio = exp(-pi z / sqrt(1 - z^2)); PM = atan(2 z / sqrt(sqrt(1 + 4 z^4) - 2 z^2)).
-    No overshoot is taken as z = 1 (76.3 deg), the least that such a response allows."""
+    """Phase margin (deg) of the second-order loop whose successive opposite peaks have this ratio,
+    ratio = exp(-pi z / sqrt(1 - z^2)). No overshoot is taken as z = 1 (76.3 deg)."""
     if ratio < 0 or ratio >= 1:
         raise PostError(f"peak ratio {ratio:g} outside [0, 1): not a damped loop")
     if ratio == 0:
-        z = 1.0
-    else:
-        ln = math.log(ratio)
-        z = -ln / math.sqrt(math.pi ** 2 + ln ** 2)
-    return math.degrees(math.atan(2 * z / math.sqrt(math.sqrt(1 + 4 * z ** 4) - 2 * z ** 2)))
+        return pm_from_zeta(1.0)
+    ln = math.log(ratio)
+    return pm_from_zeta(-ln / math.sqrt(math.pi ** 2 + ln ** 2))
+
+
+def fit_modes(t, v, points=400, order=4):
+    """Fit v with a constant, a real exponential and a damped sinusoid,
+        v = c + a exp(p t) + b exp(-sigma t) cos(omega t + phi),
+    from the matrix pencil's poles (order 4, on a uniform grid of `points` samples) and least
+    squares for the amplitudes. Of the complex poles, the one that carries the most energy is the
+    oscillating mode. Returns (sigma, omega, rms of the residual, fitted curve on the grid).
+    A record with no complex pole fits no oscillating mode, and is an error."""
+    tg = np.linspace(t[0], t[-1], points)
+    y = np.interp(tg, t, v)
+    x = tg - tg[0]
+    lag = points // 3
+    hankel = np.array([y[i:i + lag + 1] for i in range(points - lag)])
+    _, _, vh = np.linalg.svd(hankel, full_matrices=False)
+    vec = vh[:order].T
+    z = np.linalg.eigvals(np.linalg.pinv(vec[:-1]) @ vec[1:]).astype(complex)
+    poles = np.log(z) / (x[1] - x[0])
+    basis = np.exp(np.clip(np.outer(x, poles.real), -700, 50)) * np.exp(1j * np.outer(x, poles.imag))
+    coef, *_ = np.linalg.lstsq(basis, y.astype(complex), rcond=None)
+    fit = (basis @ coef).real
+    energy = np.abs(coef) ** 2 * np.mean(np.abs(basis) ** 2, axis=0)
+    osc = [k for k, p in enumerate(poles) if p.imag > 1e-6 * abs(p)]
+    if not osc:
+        raise PostError("the record fits no oscillating mode")
+    pole = poles[max(osc, key=lambda k: energy[k])]
+    return -pole.real, pole.imag, float(np.sqrt(np.mean((y - fit) ** 2))), (tg, fit)
 
 
 def last_entry(t, v, t0, lo, hi):
@@ -184,11 +209,12 @@ def last_entry(t, v, t0, lo, hi):
 
 
 def first_crossing(t, v, t0, level, rising=True):
-    """Time from t0 until v first crosses level in the given direction (interpolated)."""
+    """Time from t0 until v first crosses level in the given direction (interpolated). A signal
+    already past the level at t0 is an error: the event it should time did not happen there."""
     tw, vw = window(t, v, t0, t[-1])
     above = vw >= level if rising else vw <= level
     if above[0]:
-        return 0.0
+        raise PostError(f"already {'above' if rising else 'below'} {level:g} at {t0:g} s: no crossing to time")
     idx = np.nonzero(above)[0]
     if not len(idx):
         return Bound(tw[-1] - t0)
@@ -237,38 +263,56 @@ def emit(name, value):
 
 
 def run_step(wave, args):
-    t, vout = column(wave, "time"), column(wave, "vout")
+    t, vout, iset = column(wave, "time"), column(wave, "vout"), column(wave, "iset")
     tu, va = cycle_average(t, vout)
     band = 0.002 * V_TARGET
     edges = sorted(args.at) + [t[-1]]
     worst = None
     for t0, t1 in zip(edges[:-1], edges[1:]):
-        s, o, n, _ = step_figures(tu, va, t0, t1, band)
-        cur = (s, o, n)
+        before, after = load_edge(t, iset, t0)
+        cur = step_figures(tu, va, t0, t1, band, -1 if after > before else 1)[:3]
+        print(f"step at {t0 * 1e6:g} us ({before:g} -> {after:g}): settle {float(cur[0]) * 1e6:.3g} us, "
+              f"overshoot {cur[1] * 100:.3g} %, {cur[2]} later lobes")
         worst = cur if worst is None else tuple(max(a, b, key=float) for a, b in zip(worst, cur))
     emit("settle_us", scaled(worst[0], 1e6))
     emit("overshoot_pct", worst[1] * 100)
     emit("overshoots", worst[2])
 
 
+def stab_margin(tu, va, t0, t_avail, floor, periods=4.0):
+    """Phase margin (deg) of one small step at t0, from the damping of the oscillating mode fitted
+    to the cycle-averaged output, with the window sized to `periods` of that mode where the record
+    allows: (pm, period, window). A response under `floor`, a window of less than one period, or a
+    fit whose residual exceeds 5 % of the response is an error."""
+    start = t0 + 0.2e-6
+    tw, vw = window(tu, va, start, t_avail)
+    if np.max(np.abs(vw - vw[-1])) < floor:
+        raise PostError(f"no response over {floor:g} V to the step at {t0:g} s")
+    sigma, omega, _, _ = fit_modes(tw, vw)
+    period = 2 * math.pi / omega
+    if t_avail - start < period:
+        raise PostError(f"the window after {t0:g} s holds less than one period ({period:g} s) of the mode")
+    end = min(t_avail, start + periods * period)
+    tw, vw = window(tu, va, start, end)
+    sigma, omega, rms, _ = fit_modes(tw, vw)
+    response = float(np.max(np.abs(vw - np.mean(vw[-max(len(vw) // 10, 1):]))))
+    if rms > 0.05 * response:
+        raise PostError(f"the fit after {t0:g} s leaves {rms:g} V of {response:g} V: no single mode")
+    return pm_from_zeta(sigma / math.hypot(sigma, omega)), 2 * math.pi / omega, end - start
+
+
 def run_stab(wave, args):
-    t, vout = column(wave, "time"), column(wave, "vout")
+    t, vout, iset = column(wave, "time"), column(wave, "vout"), column(wave, "iset")
     tu, va = cycle_average(t, vout)
+    steps = sorted(args.at)
     pms = []
-    for t0 in sorted(args.at):
-        t1 = min(t0 + args.span, t[-1])
-        # a small step: judge the ringing against a band well under its first deviation
-        tw, vw = window(tu, va, t0, t1)
-        final = float(np.mean(vw[tw >= t1 - (t1 - t0) / 5]))
-        first = float(np.max(np.abs(vw - final)))
-        if first <= 0:
-            raise PostError(f"no response to the step at {t0:g} s")
-        ls = lobes(tw, vw, t0, 0.05 * first, final)
-        opposite = [p for s, p in ls[1:] if s != ls[0][0]]
-        ratio = (opposite[0] / ls[0][1]) if opposite else 0.0
-        pms.append(second_order_pm(min(ratio, 0.999)))
-    for k, pm in enumerate(pms):
-        print(f"stab step {k}: pm {pm:.1f} deg")
+    for k, t0 in enumerate(steps):
+        load_edge(t, iset, t0)
+        t_avail = min(steps[k + 1] if k + 1 < len(steps) else t[-1], t0 + args.span)
+        pm, period, span = stab_margin(tu, va, t0, t_avail, args.floor)
+        print(f"stab step at {t0 * 1e6:g} us: pm {pm:.1f} deg, period {period * 1e6:.3g} us, "
+              f"window {span * 1e6:.3g} us")
+        pms.append(pm)
     emit("pm_deg", min(pms))
 
 
@@ -293,11 +337,112 @@ def run_window(wave, args):
     emit("pg_false_us", time_high_outside(t, column(wave, "pg"), column(wave, "vout"), args.vdd) * 1e6)
 
 
+def signed_drain_current(id_abs, v_drain, v_source):
+    """Current into a MOS's drain terminal. ngspice reports @m[id] of the kit's devices as a
+    magnitude in either direction (tests/test_sign.py), so the direction comes from the terminals."""
+    return id_abs * np.sign(v_drain - v_source)
+
+
+def level_windows(args):
+    """[(vin, ma, t0, t1)] from --level VIN MA T0 T1."""
+    if not args.level:
+        raise PostError("no --level given")
+    return [tuple(float(x) for x in lv) for lv in args.level]
+
+
+def reverse_mean(t, id_abs, v_out, v_end, t0, t1):
+    """Mean (A) of a pass device's reverse current, from VOUT back into its coil end, over the
+    part of [t0, t1] in which the coil end is below VOUT; 0 if it never is. Also the peak (A)."""
+    tw, iw = window(t, id_abs, t0, t1)
+    _, vo = window(t, v_out, t0, t1)
+    _, ve = window(t, v_end, t0, t1)
+    rev = np.maximum(-signed_drain_current(iw, ve, vo), 0.0)  # into the coil end: out of VOUT
+    below = (vo > ve).astype(float)
+    dt = np.diff(tw)
+    held = np.sum(0.5 * (below[1:] + below[:-1]) * dt)
+    if held <= 0:
+        return 0.0, 0.0
+    return float(np.sum(0.5 * (rev[1:] * below[1:] + rev[:-1] * below[:-1]) * dt) / held), float(np.max(rev))
+
+
 def run_dc(wave, args):
-    t = column(wave, "time")
-    p_in = column(wave, "vac1") * column(wave, "iac1") + column(wave, "vac2") * column(wave, "iac2")
-    eff = efficiency(t, p_in, column(wave, "vout"), column(wave, "iload"), args.eff_from, args.eff_to)
+    t, vout = column(wave, "time"), column(wave, "vout")
+    tu, va = cycle_average(t, vout)
+    levels = level_windows(args)
+
+    # regulation and line: extremes of the settled, carrier-averaged output
+    ext = {}
+    for vin, ma, t0, t1 in levels:
+        _, vw = window(tu, va, t0, t1)
+        ext[(vin, ma)] = (float(np.min(vw)), float(np.max(vw)), float(np.mean(vw)))
+        print(f"level {vin:g} V {ma:g} mA: {ext[(vin, ma)][0]:.5f} to {ext[(vin, ma)][1]:.5f} V")
+    emit("err_pct", max(max(abs(lo - V_TARGET), abs(hi - V_TARGET)) for lo, hi, _ in ext.values()) / V_TARGET * 100)
+    vins = sorted({vin for vin, _, _, _ in levels})
+    if len(vins) != 2:
+        raise PostError(f"line needs levels at two inputs, got {vins}")
+    pairs = [ma for ma in sorted({ma for _, ma, _, _ in levels}) if (vins[0], ma) in ext and (vins[1], ma) in ext]
+    if not pairs:
+        raise PostError("no load is held at both inputs")
+
+    def apart(ma):
+        lo0, hi0, _ = ext[(vins[0], ma)]
+        lo1, hi1, _ = ext[(vins[1], ma)]
+        return max(abs(hi0 - lo1), abs(hi1 - lo0))
+    emit("line_pct", apart(max(pairs)) / ext[(vins[1], max(pairs))][2] * 100)
+    emit("line_mv_per_v", max(apart(ma) for ma in pairs) / (vins[1] - vins[0]) * 1000)
+
+    # efficiency at the first input's largest load
+    iac1, iac2 = column(wave, "iac1"), column(wave, "iac2")
+    _, i1 = window(t, iac1, args.eff_from, args.eff_to)
+    _, i2 = window(t, iac2, args.eff_from, args.eff_to)
+    if np.mean(np.abs(i1 + i2)) > 0.01 * np.mean(np.abs(i1)):
+        raise PostError("the coil currents do not sum to zero: a column or a sign is wrong")
+    p_in = column(wave, "vac1") * iac1 + column(wave, "vac2") * iac2
+    eff = efficiency(t, p_in, vout, column(wave, "iload"), args.eff_from, args.eff_to)
     emit("eff_pct", eff * 100)
+
+    # substrate: the parasitic PNPs' collector currents (into the collector, so negative)
+    _, isub = window(t, -column(wave, "icsub"), args.eff_from, args.eff_to)
+    _, il = window(t, column(wave, "iload"), args.eff_from, args.eff_to)
+    emit("isub_ua", float(np.mean(isub)) * 1e6)
+    emit("isub_pct", float(np.mean(isub)) / float(np.mean(il)) * 100)
+
+    # reverse current of the pass devices, at every level
+    rev, peak = [], []
+    for _, _, t0, t1 in levels:
+        for k in (1, 2):
+            m, pk = reverse_mean(t, column(wave, f"idmp{k}"), vout, column(wave, f"vac{k}"), t0, t1)
+            rev.append(m)
+            peak.append(pk)
+    emit("irev_ua", max(rev) * 1e6)
+    emit("irev_pk_ma", max(peak) * 1e3)
+
+    # unload shunt: share of each level with its gate over 1 V
+    sg = column(wave, "sg")
+    duty = []
+    for _, _, t0, t1 in levels:
+        tw, gw = window(t, sg, t0, t1)
+        on = (gw > 1.0).astype(float)
+        duty.append(float(np.sum(0.5 * (on[1:] + on[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])))
+    emit("ovs_duty", max(duty))
+
+
+def run_iq(wave, args):
+    """iout_ua: everything the macro draws from the output beyond the load, the larger of the
+    levels' means: the VSNS current, plus the pass devices' net current into VOUT, less the
+    current that the VOUT pin delivers (ipin, into the pin from the output)."""
+    t, vout = column(wave, "time"), column(wave, "vout")
+    net = column(wave, "isns") + column(wave, "ipin")
+    for k in (1, 2):
+        # the drain is VOUT: its current out of the drain is the pass device's net current into VOUT
+        net = net - signed_drain_current(column(wave, f"idmp{k}"), vout, column(wave, f"vac{k}"))
+    worst = None
+    for _, ma, t0, t1 in level_windows(args):
+        tw, nw = window(t, net, t0, t1)
+        mean = float(np.trapezoid(nw, tw) / (tw[-1] - tw[0]))
+        print(f"level {ma:g} mA: {mean * 1e6:.4g} uA drawn beyond the load")
+        worst = mean if worst is None else max(worst, mean)
+    emit("iout_ua", worst * 1e6)
 
 
 def run_biasup(wave, args):
@@ -316,24 +461,30 @@ def run_biasup(wave, args):
 
 
 BENCHES = {"biasup": run_biasup, "step": run_step, "stab": run_stab, "start": run_start, "pdn": run_pdn,
-           "dc": run_dc, "window": run_window}
+           "dc": run_dc, "iq": run_iq, "window": run_window}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("bench", choices=sorted(BENCHES))
     ap.add_argument("--wave", help="waveform file (default: $SIGNOFF_DIR/wave.txt, else ./wave.txt)")
-    ap.add_argument("--at", type=float, action="append", default=[], help="step times (s)")
-    ap.add_argument("--span", type=float, default=20e-6, help="stab: window after each step (s)")
-    ap.add_argument("--t0", type=float, default=0.0, help="start time (s)")
-    ap.add_argument("--en", type=float, help="time EN rises (s)")
+    ap.add_argument("--at", type=float, action="append", default=[], help="load or stimulus edges (s)")
+    ap.add_argument("--span", type=float, default=20e-6, help="stab: longest window after a step (s)")
+    ap.add_argument("--floor", type=float, default=1e-4, help="stab: least response to a step (V)")
+    ap.add_argument("--t0", type=float, help="start: time the run starts from (s)")
+    ap.add_argument("--en", type=float, help="pdn: time EN rises (s)")
+    ap.add_argument("--level", nargs=4, action="append", default=[], metavar=("VIN", "MA", "T0", "T1"),
+                    help="dc, iq: a settled level (input V, load mA, window in s)")
     ap.add_argument("--eff-from", type=float)
     ap.add_argument("--eff-to", type=float)
-    ap.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    ap.add_argument("--vdd", type=float, help="logic supply (default $SIGNOFF_VDD)")
     args = ap.parse_args(argv)
-    need = {"biasup": ["at"], "step": ["at"], "stab": ["at"], "pdn": ["en"], "dc": ["eff_from", "eff_to"]}
+    if args.vdd is None and os.environ.get("SIGNOFF_VDD"):
+        args.vdd = float(os.environ["SIGNOFF_VDD"])
+    need = {"biasup": ["at"], "step": ["at"], "stab": ["at"], "start": ["t0", "vdd"], "pdn": ["en", "vdd"],
+            "window": ["vdd"], "dc": ["level", "eff_from", "eff_to"], "iq": ["level"]}
     for key in need.get(args.bench, []):
-        if not getattr(args, key):
+        if getattr(args, key) in (None, []):
             ap.error(f"{args.bench} needs --{key.replace('_', '-')}")
     path = args.wave or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "wave.txt")
     try:
