@@ -16,7 +16,7 @@ meas tran vb_max_v max v(xdut.xana.vb)
 compose vac_mins values vac1_min vac2_min
 let vac_min = vecmin(vac_mins)
 echo "vac_min_v = $&vac_min"
-let isub_all = -(@q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+let isub_all = -(@q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqaw1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqaw2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
 meas tran qsub_c integ isub_all
 let qsub_nc = qsub_c * 1e9
 echo "qsub_nc = $&qsub_nc"

@@ -7,8 +7,8 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 * line_pct     2 mA: |V(5.0 V) - V(5.4 V)| / V(5.4 V)
 * line_mv_per_v the largest |V(5.4 V) - V(5.0 V)| / 0.4 V of the three loads
 * vg_margin_v  0.05 mA, 5.4 V: the highest gate the driver reaches (VB - 0.1 V) less the gate held
-* isub_ua      5.0 V, 2 mA (30-35 us): mean substrate current, the collectors of the three
-*              parasitic PNPs (R10); isub_pct the same as a share of the load current
+* isub_ua      5.0 V, 2 mA (30-35 us): mean substrate current, the collectors of the five
+*              parasitic PNPs (pass devices and active well switches, R10); isub_pct the same as a share of the load current
 * irev_ua      5.0 V, 2 mA and 5.4 V, 0.05 mA: the mean current of MP1 and of MP2 from VOUT back
 *              into their coil end, the larger (R3). The kit PMOS's @m[id] is positive when
 *              current leaves the drain (forward, coil end to VOUT), so reverse is id < 0.
@@ -60,7 +60,7 @@ meas tran vgm avg v(xdut.xana.vg) from=76u to=80u
 meas tran vbm avg v(xdut.xana.vb) from=76u to=80u
 let margin = vbm - 0.1 - vgm
 echo "vg_margin_v = $&margin"
-let isub = -(@q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
+let isub = -(@q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqaw1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqaw2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic])
 meas tran isub_a avg isub from=30.059u to=35u
 let isub_ua = isub_a * 1e6
 let isub_pct = isub_a / 2e-3 * 100

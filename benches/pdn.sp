@@ -3,6 +3,7 @@ adamant-rail bench pdn: 50 us of power-down at 1 mA and 5.0 V, then EN rises
 * 75 us EN rises; 105 us end.
 * Post: vout_us (EN rising to the output's last entry into 3.3 V +- 1 %), entry_us (to the
 * window's low edge 2.97 V), pg_us (to PG high), pg_false_us (PG high outside the window).
+* vmos_en_v: the largest stress in the first 2 us after EN rises.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
 .include ip/erramp.spice
@@ -28,5 +29,8 @@ set wr_vecnames
 source run.ctl
 wrdata wave.txt vout pg
 .include benches/control.inc
+* largest stress in the first 2 us after EN rises
+shell python3 $projroot/benches/post/stress.py expanded.lst stress_en.ctl --window vmos_en_v 7.5e-05 7.7e-05
+source stress_en.ctl
 .endc
 .end

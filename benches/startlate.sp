@@ -1,6 +1,7 @@
 adamant-rail bench startlate: the carrier arrives with EN low; EN rises 20 us later (5.0 V, 1 mA)
 * 0 us carrier on with EN low (the gate held at the well); 20 us EN rises; 90 us end.
 * t_us (post): from EN rising to the output's last entry into 3.3 V +- 1 % (no stuck state).
+* vmos_en_v: the largest stress in the first 2 us after EN rises.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
 .include ip/erramp.spice
@@ -25,5 +26,8 @@ set wr_vecnames
 source run.ctl
 wrdata wave.txt vout pg
 .include benches/control.inc
+* largest stress in the first 2 us after EN rises
+shell python3 $projroot/benches/post/stress.py expanded.lst stress_en.ctl --window vmos_en_v 2e-05 2.2e-05
+source stress_en.ctl
 .endc
 .end

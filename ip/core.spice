@@ -1,6 +1,7 @@
 * core: the power path of adamant-rail.
-* Cross-coupled clamp pair, one 5 V PMOS per coil end that rectifies and regulates (gate VG,
-* n-well on VB), the overdrive detector MPD, the native well rectifier and the well switch.
+* Cross-coupled clamp pair with its native pre-clamp, one 5 V PMOS per coil end that rectifies and
+* regulates (gate VG, n-well on VB), the overdrive detector MPD, the well rectifier (natives and an
+* active switch per coil end), the carrier-absent well switch and the field limiter.
 * Pass devices: fingers of 10 um, L 0.5 um. Junction areas of every MOS except the pass devices
 * follow the kit's schematic convention for fingered devices (0.29 um of diffusion per side of a
 * finger): ad = int((nf+1)/2)*wf*0.29, as = int((nf+2)/2)*wf*0.29, pd = 2*int((nf+1)/2)*(wf+0.29),
@@ -10,14 +11,24 @@
 * same convention):
 *   coil-end side (source, 25 strips): area 72.5 um2, perimeter 514.5 um
 *   VOUT side (drain, 24 strips):      area 69.6 um2, perimeter 493.92 um
-* Ports: AC1 AC2 coil ends; VOUT pass drains; VG shared gate; VB n-well rail; DET detector drain.
-.subckt core AC1 AC2 VOUT VG VB DET GND
+* The active well switches MA1 and MA2 carry as = ps = 0 on their coil-end side for the same
+* reason (one strip of 4 um: area 1.16 um2, perimeter 8.58 um each).
+* Ports: AC1 AC2 coil ends; VOUT pass drains; VG shared gate; VB n-well rail; DET detector drain;
+* VREF 1.2 V reference (gates only).
+.subckt core AC1 AC2 VOUT VG VB DET VREF GND
 
 * Clamp pair: each end is pulled to GND while the other is high.
 * 40 x 10 um, L 0.5: 30 mA of inrush at 2.0 V of gate drive gives 0.27 V (operating point at
 * tt: 3 mA in 100 um at Vgs 2.0 V drops 0.107 V), under the 0.3 V allowed.
 XMN1 AC1 AC2 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
 XMN2 AC2 AC1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=400 l=0.5 nf=40 ad=58 as=60.9 pd=411.6 ps=432.18
+
+* Native pre-clamp
+* In the first carrier cycles neither 5 V clamp has gate drive (Vt 0.91 V at ss, -40 C) and the
+* floating EMF splits across both ends. Natives need almost none. w 10, l 2: the low end stays
+* above -0.2 V; 0.62 uA each at ff, 125 C with 3.3 V across and the gate at 0.
+XMQ1 AC1 AC2 GND GND sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMQ2 AC2 AC1 GND GND sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Pass devices: 48 x 10 um, L 0.5. At ss, -40 C a 10 um finger carries 81 uA at Vsd 0.4 V with
 * VG at the floor (VOUT - |Vtp| + 0.1 V, |Vtp| 1.10 V) and the well 0.35 V under the coil end,
@@ -30,29 +41,129 @@ XMP2 VOUT VG AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=480 l=0.5 nf=48 ad=0 as=0 pd=
 * device is held near 48 x 0.1 uA = 4.8 uA (budget 10 uA).
 XMPD DET VG VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Well rectifier: diode-connected natives from each coil end to VB. w 1, l 4: 35 nA of reverse
-* current each at ff, 125 C, Vgs 0, Vds 4.5 V (operating point); 70 nA in total (limit 0.2 uA).
+* Well rectifier
+* Natives from each coil end to VB carry the well before the carrier detector wakes. w 1, l 4: 35 nA
+* of reverse current each at ff, 125 C, Vgs 0, Vds 4.5 V; 70 nA in total (limit 0.2 uA).
 XMW1 AC1 AC1 VB GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMW2 AC2 AC2 VB GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Well switch: ties VB to VOUT while the carrier is absent, so that the pass devices' drains are
-* not forward-biased into the well and their gates (held at VB in power-down) sit at their
-* sources. A carrier detector drives it. Two series PMOS with gates on the coil ends did this
-* before; in power-down with the carrier off one coil end floated up to 2 V on leakage, the pair
-* went half off, VB sagged 0.3 V under VOUT and 3 to 5 uA flowed from the output at 125 C
-* (bench ipd, tt; 0.44 uA with this detector).
-* Detector: natives from each coil end charge CD to the coil peak less a Vt (w 1, l 4, as the well
-* rectifier: little reverse current when hot).
+* Carrier detector
+* Natives from each coil end charge CD to the coil peak less a Vt (w 1, l 4, as the well rectifier:
+* little reverse current when hot).
 XMC1 AC1 AC1 CD GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMC2 AC2 AC2 CD GND sky130_fd_pr__nfet_05v0_nvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Leaker: a long NMOS (gate VOUT, a few tenths of a uA) empties CD within a few us once the carrier
 * stops; 200 fF (MIM 10 x 10 um) holds CD within tens of mV over a carrier period.
 XMCL CD VOUT GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XCCD CD GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* The switch: on while CD sits more than |Vtp| under VOUT. With the carrier on, CD is at least
-* the coil peak less a native Vt (about VOUT + 0.4 V - 0.7 V at 2 mA and 5.0 V, higher at lighter
-* load), so Vsg stays under |Vtp| and it is off. w 2, l 1: VB's leakage (well to substrate and
-* what hangs on VB) at 125 C drops a few mV across it.
+
+* Carrier-absent well switch
+* Ties VB to VOUT while CD sits more than |Vtp| under VOUT, so that the pass devices' drains are
+* not forward-biased into the well and their gates (held at VB in power-down) sit at their
+* sources. With the carrier on, CD is the coil peak less a native Vt (about VOUT - 0.2 V at 2 mA
+* and 5.0 V, higher at lighter load): off. w 2, l 1: VB's leakage at 125 C drops a few mV.
 XMS1 VB CD VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Carrier-present enable CDB
+* CD inverted in the well. The pull-up is MS1's own bias (source VOUT, gate CD) at twice its width,
+* and the pull-down is held to about 0.15 uA by a VREF-biased device, so CDB is high, and the
+* active switches off, whenever MS1 carries more than about 0.1 uA. Pulled up from VB instead, the
+* inverter tripped 0.5 V before MS1 and both switches could conduct at once.
+XMIP CDB CD VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMIN CDB CD NI GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIR NI VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Active well switches
+* Each coil end feeds VB through a channel while it is the high end: the gate is the other coil
+* end, so it is off while its own end is low and never returns VB's charge into a low end. ME1 and
+* ME2 open them while the carrier is absent. w 4, l 0.5: 30 uA at 50 mV with 3.8 V of gate drive,
+* so VB sits within tens of mV of the peak at a 10 uA load.
+XMA1 WA1 AC2 AC1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=0 pd=8.58 ps=0
+XME1 VB CDB WA1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMA2 WA2 AC1 AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=0 pd=8.58 ps=0
+XME2 VB CDB WA2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Field limiter
+* Each coil end is divided by 3/13 (capacitors for the carrier, resistors of the same ratio for
+* DC) and compared with VREF: the knee is 1.2 V x 13/3 = 5.2 V on either end, 5.2 to 5.3 V across
+* the ends with the low end's dip. The comparator's output mirror is an eighth of its diode, so LG
+* rises only while a peak passes the knee and falls slowly otherwise. Below the knee LG sits at
+* GND and the limiter NMOS carry nothing. Everything here is enabled by CD: nothing draws from VB
+* with the carrier absent.
+* dividers: 13 resistor units of 400 um (about 5.3 Mohm) and 13 MIM units (8 x 8 um) per end
+XRT1_1 AC1 D1_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_2 D1_1 D1_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_3 D1_2 D1_3 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_4 D1_3 D1_4 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_5 D1_4 D1_5 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_6 D1_5 D1_6 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_7 D1_6 D1_7 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_8 D1_7 D1_8 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_9 D1_8 D1_9 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT1_10 D1_9 X1 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRB1_1 X1 E1_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRB1_2 E1_1 E1_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRB1_3 E1_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=400
+XCT1_1 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT1_2 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT1_3 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_1 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_2 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_3 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_4 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_5 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_6 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_7 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_8 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_9 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB1_10 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRT2_1 AC2 D2_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_2 D2_1 D2_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_3 D2_2 D2_3 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_4 D2_3 D2_4 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_5 D2_4 D2_5 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_6 D2_5 D2_6 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_7 D2_6 D2_7 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_8 D2_7 D2_8 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_9 D2_8 D2_9 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRT2_10 D2_9 X2 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRB2_1 X2 E2_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRB2_2 E2_1 E2_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
+XRB2_3 E2_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=400
+XCT2_1 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT2_2 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCT2_3 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_1 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_2 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_3 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_4 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_5 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_6 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_7 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_8 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_9 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XCB2_10 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XMRE RE CD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* comparator: the higher of X1 and X2 against VREF; mirror on VB; OA falls while a peak passes
+XMLA1 OA X1 TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLA2 OA X2 TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLB OB VREF TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMLM OB OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLO OA OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* tail: two VREF-biased units, 0.2 to 0.4 uA over the corners
+XMLT1 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLT2 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLTE TE CD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* gate driver: an inverter on VB, so LG is released as fast as it is raised; the long NMOS holds
+* the crossing current to a few uA while the limiter regulates. CDB grounds LG with the carrier
+* absent.
+XMLP LG OA VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLS LG OA GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLK LG CDB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Miller capacitor, about 1 pF
+XCLC LG OA sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* limiter NMOS: about 10 mA at 2 V of gate drive takes the harmonics' peaks off the coil ends
+XML1 AC1 LG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
+XML2 AC2 LG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
 
 .ends core

@@ -86,6 +86,22 @@ def test_pnp_saturation_currents_equal_the_replaced_junctions(tmp_path):
     assert m_out * card["is"] == pytest.approx(drain_is, rel=0.01), "XQOUT"
 
 
+def test_well_switch_pnps_carry_the_coil_side_junctions(tmp_path):
+    """The active well switches' coil-end diffusions sit in the same well: their junctions are in
+    XQAW1 and XQAW2 (one strip each, as = w x 0.29, ps = 2 (w + 0.29)), not in the MOS."""
+    card = card_values(tmp_path)
+    core = os.path.join(ROOT, "ip", "core.spice")
+    rail = os.path.join(ROOT, "ip", "rail_analog.spice")
+    for ma, q, end in (("XMA1", "XQAW1", "AC1"), ("XMA2", "XQAW2", "AC2")):
+        line = instance(core, ma)
+        assert line.split()[3].upper() == end, f"{ma}: source is not {end}"
+        p = params(line)
+        assert p["as"] == 0 and p["ps"] == 0, f"{ma} still carries its coil-side junction"
+        junction_is = card["jss"] * p["w"] * 0.29e-12 + card["jsws"] * 2 * (p["w"] + 0.29) * 1e-6
+        m = params(instance(rail, q))["m"]
+        assert m * card["is"] == pytest.approx(junction_is, rel=0.01), q
+
+
 def test_ngspice_honours_a_fractional_m_on_the_kit_pnp(tmp_path):
     out = ngspice(tmp_path, f"""m
 .lib {KIT} tt

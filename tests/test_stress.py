@@ -84,3 +84,55 @@ def test_known_stress_through_ngspice(tmp_path, a1, a2, worst):
     assert float(line[0].split("=")[1]) == pytest.approx(worst, abs=1e-3)
     who = [l for l in out.splitlines() if l.startswith("vmos_worst:")][0]
     assert set(who.split(":")[1].split()) == ({"0", "d1"} if a1 > a2 else {"0", "g2"})
+
+
+def test_window_script_masks_time_and_names_its_figure():
+    pairs = stress.node_pairs(stress.mos_devices(LISTING))
+    script = stress.control_script(pairs, ("vmos_en_v", 7.5e-05, 7.7e-05))
+    assert "let vmos_mask = (time ge 7.5e-05) * (time le 7.7e-05)" in script
+    assert "vecmax(abs(v(y)) * vmos_mask)" in script
+    assert 'echo "vmos_en_v = $&vmos_best"' in script and "vmos_max_v" not in script
+
+
+@pytest.mark.parametrize("window", [["--window", "vmos_en_v", "2e-6", "1e-6"],
+                                    ["--window", "vmos_en_v", "1e-6"],
+                                    ["--window", "Bad-name", "0", "1e-6"]])
+def test_bad_windows_fail(tmp_path, window):
+    lst = tmp_path / "x.lst"
+    lst.write_text(LISTING)
+    assert stress.main(["stress.py", str(lst), str(tmp_path / "s.ctl")] + window) == 2
+    assert not (tmp_path / "s.ctl").exists()
+
+
+WINDOW_DECK = """window stress test deck
+.lib {kit} tt
+* m1 sees 4.2 V drain to source at 1 us and 2.9 V from 1.5 us on
+va d1 0 pwl(0 0 1u 4.2 1.2u 4.2 1.5u 2.9 3u 2.9)
+xm1 d1 0 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5
+.tran 20n 3u
+.control
+listing e > expanded.lst
+shell python3 {stress} expanded.lst stress.ctl run.ctl
+source run.ctl
+shell python3 {stress} expanded.lst late.ctl --window vmos_late_v {t0} 3e-6
+source stress.ctl
+source late.ctl
+.endc
+.end
+"""
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.exists(KIT),
+                    reason="needs ngspice and the kit: CI installs both; a missing tool fails there")
+@pytest.mark.parametrize("t0,late", [(1.6e-6, 2.9), (0.9e-6, 4.2)])
+def test_window_through_ngspice(tmp_path, t0, late):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    deck = tmp_path / "t.sp"
+    deck.write_text(WINDOW_DECK.format(kit=KIT, stress=os.path.abspath(STRESS), t0=t0))
+    out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                         text=True, timeout=300).stdout
+    whole = [l for l in out.splitlines() if l.startswith("vmos_max_v =")]
+    part = [l for l in out.splitlines() if l.startswith("vmos_late_v =")]
+    assert whole and part, out[-2000:]
+    assert float(whole[0].split("=")[1]) == pytest.approx(4.2, abs=1e-3)
+    assert float(part[0].split("=")[1]) == pytest.approx(late, abs=1e-3)

@@ -16,6 +16,10 @@ The script takes, for each distinct pair of nodes that share a MOS, the largest 
 difference over the run, and prints the greatest as `vmos_max_v = V`, and the pair that set it as
 `vmos_worst: NODE NODE` (no '=', so it is not a figure). A listing with no MOS, or a MOS line that
 cannot be read, is an error (exit 2): the figure is then never printed and the run fails.
+
+With `--window NAME T0 T1` (seconds) the script written instead prints the largest stress between
+T0 and T1 as `NAME = V` (and `NAME worst: NODE NODE`); a deck calls it after its run, for instance
+for the first 2 us after EN rises. A window that is empty or reversed is an error (exit 2).
 """
 import re
 import sys
@@ -73,18 +77,25 @@ def _v(node):
     return None if node in GROUND else f"v({node})"
 
 
-def control_script(pairs):
-    """An ngspice script (*ng_script) that prints vmos_max_v and the worst pair."""
+def control_script(pairs, window=None):
+    """An ngspice script (*ng_script) that prints vmos_max_v and the worst pair, or with window =
+    (name, t0, t1) the largest stress inside that time window under that name."""
+    name = "vmos_max_v" if window is None else window[0]
     out = ["*ng_script", ".control", "let vmos_best = -1", "set vmos_worst = none"]
+    mask = ""
+    if window is not None:
+        out.append(f"let vmos_mask = (time ge {window[1]!r}) * (time le {window[2]!r})")
+        mask = " * vmos_mask"
     for a, b in pairs:
         va, vb = _v(a), _v(b)
         expr = f"abs({va})" if vb is None else f"abs({vb})" if va is None else f"abs({va}-{vb})"
-        out += [f"let vmos_p = vecmax({expr})",
+        out += [f"let vmos_p = vecmax({expr}{mask})",
                 "if vmos_p > vmos_best",
                 "let vmos_best = vmos_p",
                 f"set vmos_worst = \"{a} {b}\"",
                 "end"]
-    out += ['echo "vmos_max_v = $&vmos_best"', 'echo "vmos_worst: $vmos_worst"', ".endc", ""]
+    worst = "vmos_worst:" if window is None else f"{name} worst:"
+    out += [f'echo "{name} = $&vmos_best"', f'echo "{worst} $vmos_worst"', ".endc", ""]
     return "\n".join(out)
 
 
@@ -98,8 +109,21 @@ def run_script(pairs):
 
 
 def main(argv):
+    argv = list(argv)
+    window = None
+    if "--window" in argv:
+        i = argv.index("--window")
+        try:
+            window = (argv[i + 1], float(argv[i + 2]), float(argv[i + 3]))
+        except (IndexError, ValueError):
+            window = ("", 0.0, -1.0)
+        del argv[i:i + 4]
+        if not re.fullmatch(r"[a-z_][a-z0-9_]*", window[0]) or not window[2] > window[1] >= 0:
+            print(f"stress.py: bad window {window}", file=sys.stderr)
+            return 2
     if len(argv) not in (3, 4):
-        print("usage: stress.py EXPANDED_LISTING OUT_SCRIPT [RUN_SCRIPT]", file=sys.stderr)
+        print("usage: stress.py EXPANDED_LISTING OUT_SCRIPT [RUN_SCRIPT] [--window NAME T0 T1]",
+              file=sys.stderr)
         return 2
     try:
         with open(argv[1]) as f:
@@ -109,7 +133,7 @@ def main(argv):
         print(f"stress.py: {e}", file=sys.stderr)
         return 2
     with open(argv[2], "w") as f:
-        f.write(control_script(pairs))
+        f.write(control_script(pairs, window))
     if len(argv) == 4:
         with open(argv[3], "w") as f:
             f.write(run_script(pairs))

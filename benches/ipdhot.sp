@@ -1,0 +1,37 @@
+adamant-rail bench ipdhot: power-down current with one coil end preset to 3.3 V (carrier off, EN low)
+* As ipd, but AC1 starts at 3.3 V and AC2 at 0: the cross-coupled clamps could hold AC1 at VB
+* through its active well switch while the carrier-absent switch ties VB to VOUT, a DC path
+* from the output through AC1's pre-clamp native. The run shows that the core leaves that state.
+* VOUT and VSNS held at 3.3 V by one source (vhold); the coil's EMF is 0; EN low throughout.
+* Runs 300 us so that the coil ends settle; iout_ua is vhold's mean current over 280-300 us.
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ip/core.spice
+.include ip/erramp.spice
+.include ip/bias.spice
+.include ip/pgcomp.spice
+.include ip/lshift.spice
+.include ip/divider.spice
+.include ip/rail_analog.spice
+.include benches/adamant_rail.inc
+.include benches/source.inc
+.include benches/harness.inc
+.model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
+venv env 0 0
+ven  en 0 0
+viset iset 0 0
+vhold vout 0 3.3
+.ic v(ac1)=3.3 v(ac2)=0
+.tran 5n 300u
+.control
+set projroot = "$ROOT"
+.include benches/prerun.inc
+save i(vhold)
+source run.ctl
+meas tran ihold avg i(vhold) from=280u to=300u
+let iout = -ihold * 1e6
+echo "iout_ua = $&iout"
+meas tran vac1_end avg v(ac1) from=280u to=300u
+meas tran vac2_end avg v(ac2) from=280u to=300u
+.include benches/control.inc
+.endc
+.end
