@@ -109,11 +109,39 @@ each stands in signoff/pending with its figure. None has had a second attempt ye
     other. A second cut of the amplifier's dynamics was started and not finished in this run.
 31. **A full load step settles in 22.5 to 40 us** (limit 20 us) and overshoots: the PI
     integrator moves VG slowly over the 1.35 V it must travel (second review, case S2).
-32. **The coil floor reaches -0.386 V at ss_cold** (limit -0.3 V): in the first 0.2 us of a cold
-    start the floating source splits across both coil ends before either clamp has gate drive.
-33. **5.72 to 5.85 V across a MOS at ss_cold** in benches pdn, pdnlong and startlate (the clamp's
-    drain to gate while the gate is held at the well and the coil is unloaded).
-34. **Substrate current 2.17 % of the load at ff_hot** (limit 1 %), and **the unload shunt on 15 %
-    of a steady level at ss_cold** (limit 0): both corner-dependent; not analysed yet.
+32. **The coil floor reached -0.386 V at ss_cold** (limit -0.3 V): in the first carrier cycles
+    neither 5 V clamp has gate drive (Vt 0.91 V at ss, -40 C) and the floating EMF splits across
+    both ends. Fix: a cross-coupled native pre-clamp pair (MQ1, MQ2, w 10, l 2) beside MN1 and
+    MN2. Bench start at ss_cold: see the table below.
+33. **5.72 to 5.85 V across a MOS at ss_cold** in benches pdn, pdnlong and startlate (5.51 V at
+    tt, bench pdn): the unloaded coil in power-down, with second and third harmonics from the
+    chip's nonlinear capacitance.
+    - Attempt 1: a limiter loop on VB (VB divided by 3/13 against VREF, in a scratch deck of the
+      core alone with VG tied to VB). VB is no peak detector in power-down: the active well
+      switches, gated by the other coil end, conduct from VB into a coil end while it rises
+      through the lower part of a sinusoidal swing, and VB settled 0.65 V (tt) to 1 V (ss_cold)
+      under the coil peak. The knee across the coil ends would have been near 6 V. Its gate stage
+      (a PMOS against a 0.1 uA sink) also released LG at 0.1 V/us, so the limiter stayed on long
+      after a transient. Not kept.
+    - Attempt 2 (kept): each coil end divided by 3/13 (MIM capacitors for the carrier, res_high_po
+      of the same ratio for DC), the higher of the two compared with VREF by an NMOS pair whose
+      output mirror is an eighth of its diode, so the gate LG rises while a peak passes the knee
+      and falls slowly otherwise; an inverter on VB drives LG, and a 100/0.5 NMOS per coil end
+      carries the current. Everything is enabled by CD and draws nothing with the carrier absent.
+      Bench pdn at ss_cold: 4.88 V (was 5.85 V); bench pdnhi (5.4 V, 100 us of power-down) at
+      ss_cold: 5.18 V over the run, 5.17 V over the settled last 25 us of power-down, 5.16 V in
+      the first 2 us after EN. The knee was read at ss_cold only (the higher coil end peaks at
+      5.17 V at 5.4 V); tt and ff_hot are not run yet, and the capacitor ratio includes no
+      correction for the input devices' gate capacitance (about 2 % of the lower capacitor).
+34. **Substrate current 2.17 % of the load at ff_hot** (limit 1 %): VB was fed through the pass
+    devices' own p+/n-well junctions. Fix: an active well switch per coil end (MA1, MA2, w 4,
+    l 0.5), gated by the other coil end, in series with ME1/ME2, which CDB opens while the carrier
+    is absent. CDB is CD inverted in the well with MS1's own bias (pull-up from VOUT, gate CD) at
+    twice MS1's width against a pull-down held to about 0.15 uA by a VREF-biased device, so the
+    active switches are off whenever MS1 carries more than about 0.1 uA. A first inverter pulled
+    up from VB tripped about 0.5 V before MS1, and both switches could conduct at once. The
+    switches' coil-side junctions are modelled as the pass devices' are (XQAW1, XQAW2, m 8.307,
+    in tests/test_pnp.py) and counted in isub_ua and qsub_nc. Bench dc at ff_hot is not run yet.
+    The unload shunt on 15 % of a steady level at ss_cold (limit 0) is the amplifier's and open.
 35. **Line regulation 0.90 % at ff_hot** (limit 0.2 %) and one mismatch sample at 2.41 % (limit
     2 %): read while the loop still rings (item 30).
