@@ -4,7 +4,8 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 * 2 mA to 110 us.
 * Post (benches/post/rail_post.py dc): err_pct, line_pct and line_mv_per_v from the extremes of
 * the carrier-averaged output over the last 5 us of each level; eff_pct, isub_ua and isub_pct at
-* 5.0 V and 2 mA; irev_ua and irev_pk_ma (a pass device's current back into its coil end while
+* 5.0 V and 2 mA (the collectors of every parasitic PNP: pass devices and well switches);
+* irev_ua and irev_pk_ma (a pass device's current back into its coil end while
 * that end is below VOUT) and ovs_duty (unload shunt on) over every level.
 * In the deck: vg_margin_v (0.05 mA, 5.4 V: the highest gate the driver reaches, VB - 0.1 V, less
 * the gate held) and inat_rev_na (the natives' mean current from VB back into a coil end). The
@@ -48,7 +49,7 @@ let vac2 = v(ac2)
 let iac1 = i(v.xsrc.vp1)
 let iac2 = i(v.xsrc.vp2)
 let iload = v(iset) * 1e-3 * tanh(v(vout) / 0.2)
-let icsub = @q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
+let icsub = @q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqac2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqout.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqaw1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.xana.xqaw2.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic]
 let idmp1 = @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let idmp2 = @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 let sg = v(xdut.xana.xerr.sg)
