@@ -1,14 +1,15 @@
 * erramp: error amplifier and gate driver of adamant-rail.
 * PMOS-input folded cascode (input stage on VSNS, output branch on VB) with PI compensation at
 * its output node XL; an unload comparator on sections of the same input pair that drives a
-* shunt from VOUT; a class-AB gate driver from VB; the overdrive cut and floor clamp from DET;
-* the start-up sink; the hold pull-up.
+* shunt from VOUT; a gate driver from VB with its own bias mirror; the overdrive cut, floor clamp
+* and integrator tracking from DET; the start-up sink against replicas of the pass devices on the
+* coil ends (AC1, AC2); the hold pull-up.
 * Bias lines: NB drives NMOS mirrors of the unit w 2 / l 4 (1 uA), PB drives PMOS mirrors of the
 * unit w 4 / l 4 on VSNS (1 uA). Junction areas follow the kit's schematic convention
 * (0.29 um of diffusion per side of a finger, single fingers here).
 * Figures in the comments are schematic transients at tt, 27 C, 5.2 V unless they say otherwise.
-* Ports: VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB GND
-.subckt erramp VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB GND
+* Ports: VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB AC1 AC2 GND
+.subckt erramp VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB AC1 AC2 GND
 
 *** input stage (VSNS) ***
 * tail: 1.8 uA from PB (a unit and a 0.8 unit): 1.6 uA to the main sections, 0.2 uA to the
@@ -36,43 +37,52 @@ XMC2 XL VCN F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 
 * mirror load: 0.2 uA per side, l 4 for output resistance (DC gain 66 dB from FB to VG)
 XML1 OL OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XML2 XH OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* level diode XH -> XL at about a seventh of MPF's current density: XH sits a little under VG,
+* level diode XH -> XL at a small share of MPF's current density: XH sits a little under VG,
 * so with XH at the top (VB) MPF is already off and MPU can take VG to VB
 XMBP XL XL XH XH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PI compensation at XL. RZ 4.7 Mohm (5 x 950 um of w 0.35) with gm 22 uS: gm x RZ about 100,
-* crossover 61 kHz at 1 mA measured with half of this gain. CC 2.4 pF puts the zero at 14 kHz,
-* near 2/3 of the 0.05 mA crossover. RZ stays short: at 9.4 Mohm its own substrate capacitance
-* (about 0.3 pF) put a pole near 100 kHz, at the crossover, and the loop rang.
-XRZ1 XL Z1 GND sky130_fd_pr__res_high_po w=0.35 l=950
-XRZ2 Z1 Z2 GND sky130_fd_pr__res_high_po w=0.35 l=950
-XRZ3 Z2 Z3 GND sky130_fd_pr__res_high_po w=0.35 l=950
-XRZ4 Z3 Z4 GND sky130_fd_pr__res_high_po w=0.35 l=950
-XRZ5 Z4 ZC GND sky130_fd_pr__res_high_po w=0.35 l=950
-XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=34 l=34
+* PI compensation at XL. RZ 2.35 Mohm (5 x 475 um of w 0.35) with the pair's 12.7 uS: a
+* proportional gain near 30 and a 2 mA crossover near 60 kHz. RZ's own substrate capacitance and
+* the node's lag as its square: at 4.7 Mohm they cost 26 degrees at 105 kHz. CC sets the zero
+* near two thirds of the 0.05 mA crossover.
+XRZ1 XL Z1 GND sky130_fd_pr__res_high_po w=0.35 l=475
+XRZ2 Z1 Z2 GND sky130_fd_pr__res_high_po w=0.35 l=475
+XRZ3 Z2 Z3 GND sky130_fd_pr__res_high_po w=0.35 l=475
+XRZ4 Z3 Z4 GND sky130_fd_pr__res_high_po w=0.35 l=475
+XRZ5 Z4 ZC GND sky130_fd_pr__res_high_po w=0.35 l=475
+XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=92 l=92
 
 *** gate driver (VB) ***
-* PMOS follower: pulls VG down to XL + Vsg, class AB; well on VG
-XMPF PD XL VG VG sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* PMOS follower: pulls VG down to XL + Vsg, class AB; well on VG. w 6: still in weak inversion
+* at the 4 uA standing current, about 100 uS against some 6 pF on VG
+XMPF PD XL VG VG sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * sink cut: opened by DET (overdrive), HOLDV or the start-up state
 XMCUT PD CUTN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* PMOS pull-up from VB, 2.5 x the mirror load: 0.5 uA standing (0 to 1 uA with the signal).
-* It takes VG to the top of its range (VB - 0.03 V) and sets MPF's current, about 14 uS, so the
-* VG pole (about 5 pF) is estimated near 450 kHz
-XMPU VG OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* driver bias: an NMOS unit from NB into a PMOS diode on VB
+XMDN DBP NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDD DBP DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up from VB: 4 uA standing from the driver bias, whatever the amplifier's currents. It
+* sets MPF's current and takes VG to the top of its range (VB - 0.03 V)
+XMPU1 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPU2 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPU3 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPU4 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* pull-up off while DET cuts the sink: VG then rests on the floor clamp, not 4 uA over it
+XMPK DBP CUTD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VG rides on VB: 4 pF from VG to VB makes VG follow the well as the carrier comes up, before
-* any bias exists. To GND instead, VG lagged VB by 1.7 V in the first 1.5 us of a cold start
-* and the inrush reached 40 mA. The pass devices' gate-body capacitance does the same already.
+* any bias exists. The pass devices' gate-body capacitance does the same already.
 XCVG VG VB sky130_fd_pr__cap_mim_m3_1 w=44 l=44
 * well filter: 20 pF from VB to GND. The coil ends drag VB through the pass devices' junctions
 * at each edge (0.45 V p-p at 13.56 MHz without it); VG follows VB, and its dips toward VOUT
-* make a pass device conduct backwards while its coil end is low. With it 0.3 V p-p.
+* make a pass device conduct backwards while its coil end is low.
 XCVB VB GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * native follower from VB: pulls VG up when VG lags XH by its Vgs (about 0.6 V with body
 * effect); in regulation XH sits near VG and it is off (no headroom under VB)
 XMNF VB XH VG GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* anti-windup: weak diode VG -> XL (1/143 of MPF's W/L, a few nA in regulation) keeps XL within
-* about 2 V of VG while the sink is cut
-XMXD XL XL VG VG sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* integrator tracking: while DET cuts the sink, a copy of MPF, diode-connected from VG through
+* a switch, holds XL at VG - Vsg and takes the amplifier's pull-down current, so the integrator
+* follows VG instead of winding down, and VG does not drop when the cut releases
+XMTS TS CUTD VG VG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMTD XL XL TS VG sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *** overdrive cut and floor clamp ***
 * floor clamp: a native follower from VB driven by DET. When MPD trips, DET rises toward VOUT and
@@ -95,6 +105,10 @@ XMCP CUTN CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 XMDT CUTN DET GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHD CUTN HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSC CUTN SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CUTD: the same cut from DET alone, for the tracking switch. Start-up and hold keep their own
+* hold on XL.
+XMCQ CUTD CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMDQ CUTD DET GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** start-up (VB) ***
 * SUG high while VSNS is more than |Vtp| under VB and NB is absent; HOLDV overrides. l 10 keeps
@@ -105,13 +119,16 @@ XMSH SUG HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 * SUGB: SUG inverted in the VB domain (no static current)
 XMIP SUGB SUG VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN SUGB SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* start-up sink on VG against a replica finger of the pass devices, diode-connected from VB
-* through the switch MRS (on only in start-up, so it loads VB never in regulation):
-* VG = VB - Vsg(replica at a few uA), about VB - 1.0 V; the pass devices then carry 18 to 21 mA
-* of coil current while the output charges
-XMSU VG SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMRS RS SUGB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMREP VG VG RS VB sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* start-up sink on VG against replicas of the pass devices: one finger of 1 um for each pass
+* device (480 um), diode-connected from its coil end to VG through a switch (MSA, MSB: on only in
+* start-up, and only while that end is high). The sink's current through the replica whose end
+* is high sets VG at that end's Vsg, so the pass devices carry 480 times it, whatever VB's offset
+* under the coil peak.
+XMSU VG SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSA SA SUGB AC1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRA VG VG SA VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB SB SUGB AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMRB VG VG SB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * start-up clears the integrator node (XL, and XH through MBP) so the followers stay off
 XMXS XL SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -131,14 +148,16 @@ XMUI UD UC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 XMUL1 UD PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUJ SG UD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUL2 SG PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* integrator boost: while the shunt conducts, 1 uA from VB charges the integrating capacitor
-* (ZC) directly, 0.4 V/us, instead of the rate the +0.3 % error alone gives (2 -> 0.05 mA then
-* settles to 0.2 % in 13 us). Injected at XL it stepped VG by RZ x I at once and the start-up
-* ended in a relaxation cycle.
+* unload boost: while the shunt conducts, 4 uA from VB charges the integrating capacitor (ZC)
+* directly, 0.24 V/us. It hangs on the shunt's own gate, so it ends as the shunt releases.
+* Injected at XL it stepped VG by RZ x I at once and the start-up ended in a relaxation cycle.
 XMBO BO NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBS BD SG BO GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBD BD BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBZ ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBZ1 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBZ2 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBZ3 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBZ4 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * shunt from VOUT: 3.1 mA with its gate at VSNS (3.3 V)
 XMSHT VOUT SG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 

@@ -7,7 +7,7 @@
 
 .subckt rail_analog AC1 AC2 VOUT VSNS VREF VDD18 HOLD BIAS_EN DIV_EN WIN GND
 xcore  AC1 AC2 VOUT VG VB DET GND core
-xerr   VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB GND erramp
+xerr   VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB AC1 AC2 GND erramp
 xbias  VSNS NB PB BIAS_EN GND bias
 xpgc   VSNS VDD18 PGL PGH VREF NB PB WIN GND pgcomp
 xls    VDD18 VB HOLD HOLDV HOLDVB GND lshift
