@@ -4,13 +4,15 @@
 #   make test                  the unit tests, then `signoff run` on each configuration
 #   make step-mismatch         bench step over 10 fixed-seed mismatch samples (recorded, not in CI)
 #   make plots RUN="..."       doc/main_tt.png from the last whole run (needs matplotlib)
+#   make loopgain              loop gain by injection at FB, 0.05 and 2 mA, three corners, into
+#                              doc/loopgain.md (plain ngspice, not signed off); -j2 runs two at once
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BENCH    ?= main
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps main sim test signoff step-mismatch plots clean
+.PHONY: all build deps main sim test signoff step-mismatch plots loopgain clean
 
 all: build
 
@@ -44,6 +46,51 @@ step-mismatch: build deps
 # The datasheet's main curve, from the last `make test` (or `signoff run`) at typical.
 plots:
 	$(PYTHON) doc/plot_main.py build/signoff/rail/spec/main/tt/wave.txt doc/main_tt.png "$(RUN)"
+
+# Loop gain (benches/loopgain.sp, benches/post/loopgain.py). Each run's header holds the corner's
+# models, temperature and parameters, the tones and the run's length.
+PDK_LIB  ?= $(PDK_ROOT)/sky130A/libs.tech/combined
+LG_CORNERS ?= tt ss_cold ff_hot
+LG_LOADS   ?= 0.05 2
+LG_RUNS  := $(foreach c,$(LG_CORNERS),$(foreach l,$(LG_LOADS),build/loopgain/$(c)_$(l)))
+lg_fet_tt := tt
+lg_fet_ss_cold := ss
+lg_fet_ff_hot := ff
+lg_rc_tt := res_typical__cap_typical
+lg_rc_ss_cold := res_high__cap_high
+lg_rc_ff_hot := res_low__cap_low
+lg_pr_tt := nom
+lg_pr_ss_cold := high
+lg_pr_ff_hot := low
+lg_set_tt := temp=27 vdd=1.8 vin=5.2
+lg_set_ss_cold := temp=-40 vdd=1.62 vin=5.0
+lg_set_ff_hot := temp=125 vdd=1.98 vin=5.4
+# 0.05 mA: base 2.5 kHz (400 us window); 2 mA: base 10 kHz (100 us window)
+lg_tones_0.05 := f0=2.5k f1=2.5k f2=5k f3=10k f4=20k tinj=20u tstop=420u
+lg_tones_2 := f0=10k f1=20k f2=40k f3=70k f4=120k tinj=40u tstop=170u
+
+loopgain: $(addsuffix /wave.txt,$(LG_RUNS))
+	$(PYTHON) benches/post/loopgain.py --out doc/loopgain.md $(LG_RUNS)
+
+build/loopgain/%/wave.txt: benches/loopgain.sp benches/source.inc $(wildcard ip/*.spice)
+	@mkdir -p $(@D)
+	@c=$$(echo $* | sed 's/_[0-9.]*$$//'); l=$$(echo $* | sed 's/.*_//'); \
+	$(MAKE) --no-print-directory -s lg-header C=$$c L=$$l OUT=$(@D)/run.sp
+	cd $(@D) && ngspice -b run.sp > run.log 2>&1
+
+lg-header:
+	@{ echo "* loop gain run, corner $(C), $(L) mA"; \
+	  echo "* corner $(C)"; \
+	  echo ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"; \
+	  for f in continuous/parameters_fet_$(lg_fet_$(C)).spice continuous/parameters_res_$(lg_pr_$(C)).spice \
+	    continuous/parameters_cap_$(lg_pr_$(C)).spice continuous/models_global.spice continuous/models_fet.spice \
+	    continuous/models_bjt.spice continuous/models_diodes.spice continuous/models_resistors.spice \
+	    continuous/models_capacitors.spice corners/$(lg_fet_$(C)).spice corners/$(lg_fet_$(C))/specialized_cells.spice \
+	    rescap/$(lg_rc_$(C)).spice rescap/$(lg_rc_$(C))__lin.spice; do echo ".include $(PDK_LIB)/$$f"; done; \
+	  echo ".temp $(word 2,$(subst =, ,$(word 1,$(lg_set_$(C)))))"; \
+	  echo ".param $(wordlist 2,3,$(lg_set_$(C))) load=$(L) $(lg_tones_$(L)) amp=0.7m"; \
+	  for f in ip/core.spice ip/erramp.spice ip/bias.spice ip/pgcomp.spice ip/lshift.spice ip/divider.spice \
+	    benches/source.inc benches/loopgain.sp; do echo ".include $(CURDIR)/$$f"; done; } > $(OUT)
 
 clean:
 	rm -rf build
