@@ -100,20 +100,54 @@ Each failure met while building the macro, with its cause and its fix. Figures a
 ## Open after the first run at every corner
 
 The whole run of commit e50cfd9 (`bash .ci/run` on a clean clone, schematic) misses these rows;
-each stands in signoff/pending with its figure. None has had a second attempt yet.
+each stands in signoff/pending with its figure. Items 30 to 34 are the second cut of the
+error amplifier (schematic runs at tt named in each).
 
-30. **The loop rings with a period near 10 us and does not decay at 2 mA** (row stability 0.04
-    deg; bench start at tt reaches 3.3 V by 45 us, then swings +-30 mV, so its last entry into
-    1 % is 69.7 us against 60 us; pdnlong, startlate, pd_output and pd_pg follow from it). Likely
-    cause: the unload shunt, its on/off integrator boost and the PI loop relaxing against each
-    other. A second cut of the amplifier's dynamics was started and not finished in this run.
-31. **A full load step settles in 22.5 to 40 us** (limit 20 us) and overshoots: the PI
-    integrator moves VG slowly over the 1.35 V it must travel (second review, case S2).
-32. **The coil floor reaches -0.386 V at ss_cold** (limit -0.3 V): in the first 0.2 us of a cold
+30. **The loop had 13 degrees of margin at 2 mA** (first cut, `make loopgain` at tt: crossover
+    96.9 kHz, 13.1 degrees). The gate driver's follower MPF carried 0.18 uA, because MPU's
+    standing current was the difference of two signal currents, and RZ (4.7 Mohm) with its own
+    substrate capacitance and XL's node capacitance cost about 26 degrees. Fix: MPU fed by a bias
+    mirror of its own (4 uA, so MPF sits near 100 uS), MPF w 6, RZ halved to 2.35 Mohm (proportional
+    gain near 30) and CC 17 pF (zero near 4 kHz). Second cut, tt, 2 mA: crossover 67 kHz, 73
+    degrees (read from the run with the sag comparator of item 33 present and its boost
+    disconnected; its main pair is the same). 0.05 mA and the other corners: see doc/loopgain.md.
+31. **The integrator wound down while DET cut the sink, and the cold start relayed** (first cut,
+    bench start, tt: 69.7 us). Fix: while DET alone cuts the sink (a copy of the cut, CUTD), a
+    diode-connected copy of MPF from VG holds XL at VG - Vsg and takes the amplifier's pull-down
+    current, so XL and then ZC track VG. The first try of this (second cut, tt) crawled from 2.5
+    to 2.9 V over 60 us (t_us 80 us, the record's end): MPU's fixed 4 uA now held VG above the
+    floor clamp whenever the sink was cut. Fix: MPK turns MPU off while DET cuts the sink. Bench
+    start, tt: 44.1 us to the last entry into 1 %, inrush 24.2 mA, vmos_max_v 4.27 V.
+32. **The start-up current hung on VB's offset under the coil peak** (design review R18). Fix: the
+    start-up sink (MSU, gate SUG) feeds a 1 um replica finger on each coil end through a switch
+    that is on only in start-up, so the pass devices carry about 480 times the sink's current.
+    DC scratch deck (tt; one coil end held at 2.5 to 4.5 V, VB forced 0, 0.25 and 0.5 V under it,
+    pass drain at 1.5 V): at a coil end of 3.5 V the pass current is 16.8, 14.6 and 12.3 mA for
+    offsets of 0, 0.25 and 0.5 V; the old replica on VB gave 0.5, 4.9 and 12.8 mA. What remains
+    is the sink's own dependence on VB (its gate sits at VB): 5.6 mA at 2.5 V to 32 mA at 4.5 V,
+    offset 0. In bench start the coil end settles near 3.5 V and the inrush is 24.2 mA (tt).
+33. **A sag boost made the loop relax** (second cut, a try, not kept). A full 0.05 to 2 mA step
+    needs VG to fall about 1.35 V, and through the PI network alone that costs an error integral
+    of CC x 1.35 V / gm at FB, about 5 V us at the output with CC 17 pF, so the step cannot settle
+    to 0.2 % in 20 us linearly. A mirror image of the unload comparator (trip at -0.3 %) that
+    pulled 4 uA from ZC, disabled while DET cut the sink, was tried with the unload boost raised
+    to 4 uA: `make loopgain` at tt, 2 mA, showed the two boosts firing in turn (FB swinging 1.183
+    to 1.217 V, the shunt's gate at VSNS in every 15 us) and bench start at tt 70.4 us. Removed;
+    the unload boost stays at 4 uA into ZC (0.24 V/us), hung on the shunt's gate so that it ends
+    as the shunt releases.
+34. **Open: a full load step settles slowly** (second cut, bench step, tt, read from wave.txt):
+    0.05 to 2 mA sags to 3.19 V (-3.4 %) about 10 us after the step and is still at -1.3 % after
+    40 us; 2 to 0.05 mA overshoots to +0.5 % and the output then wanders between -0.2 and +0.3 %
+    (the shunt and its boost against the slow integrator). The post script printed settle_us
+    31.0, overshoot_pct 145, overshoots 2; it is known to mis-read step records. The first cut
+    gave 22.5 us at best (limit 20 us). Next: a faster integrator only for large errors that
+    cannot relax against the unload boost (one comparator with two thresholds and hysteresis),
+    or a smaller VG travel between 0.05 and 2 mA.
+35. **The coil floor reaches -0.386 V at ss_cold** (limit -0.3 V): in the first 0.2 us of a cold
     start the floating source splits across both coil ends before either clamp has gate drive.
-33. **5.72 to 5.85 V across a MOS at ss_cold** in benches pdn, pdnlong and startlate (the clamp's
+36. **5.72 to 5.85 V across a MOS at ss_cold** in benches pdn, pdnlong and startlate (the clamp's
     drain to gate while the gate is held at the well and the coil is unloaded).
-34. **Substrate current 2.17 % of the load at ff_hot** (limit 1 %), and **the unload shunt on 15 %
+37. **Substrate current 2.17 % of the load at ff_hot** (limit 1 %), and **the unload shunt on 15 %
     of a steady level at ss_cold** (limit 0): both corner-dependent; not analysed yet.
-35. **Line regulation 0.90 % at ff_hot** (limit 0.2 %) and one mismatch sample at 2.41 % (limit
-    2 %): read while the loop still rings (item 30).
+38. **Line regulation 0.90 % at ff_hot** (limit 0.2 %) and one mismatch sample at 2.41 % (limit
+    2 %): read while the first cut's loop still rang (item 30); not rerun with the second cut.
