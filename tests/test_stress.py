@@ -117,13 +117,11 @@ source late.ctl
 """
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None or not os.path.exists(KIT),
-                    reason="needs ngspice and the kit: CI installs both; a missing tool fails there")
 @pytest.mark.parametrize("t0,late", [(1.6e-6, 2.9), (0.9e-6, 4.2)])
-def test_window_through_ngspice(tmp_path, t0, late):
+def test_window_through_ngspice(tmp_path, kit, t0, late):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     deck = tmp_path / "t.sp"
-    deck.write_text(WINDOW_DECK.format(kit=KIT, stress=os.path.abspath(STRESS), t0=t0))
+    deck.write_text(WINDOW_DECK.format(kit=kit, stress=os.path.abspath(STRESS), t0=t0))
     out = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True,
                          text=True, timeout=300).stdout
     whole = [l for l in out.splitlines() if l.startswith("vmos_max_v =")]
