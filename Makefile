@@ -1,4 +1,6 @@
 # adamant-rail: build, simulate and sign off.
+#   make layout                the drawn core: build/layout/core.gds (Magic and the kit's generators)
+#   make extracted             the core's extraction and its simulated copy (pass junctions zeroed)
 #   make main                  the main bench (whole macro, cold start and a burst) at typical
 #   make sim BENCH=dc CORNER=ss_cold   one bench at one corner (no mismatch samples)
 #   make test                  the unit tests, then `signoff run` on each configuration
@@ -10,11 +12,30 @@ BENCH    ?= main
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps main sim test signoff step-mismatch plots clean
+.PHONY: all build deps layout extracted main sim test signoff step-mismatch plots clean
+
+MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+PDK_ROOT ?= /opt/pdk
 
 all: build
 
-build: build/sequencer.vvp
+build: build/sequencer.vvp build/extracted/core_sim.spice
+
+layout: build/layout/core.gds
+
+extracted: build/extracted/core_sim.spice
+
+build/layout/core.gds: layout/core.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl > magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	@grep "Magic DRC errors" build/layout/magic.log
+
+# The simulated copy of the core's extraction: the pass devices' p+/n-well junctions live in the
+# parasitic PNPs of rail_analog, so they carry no area here (checked on the way).
+build/extracted/core_sim.spice: build/layout/core.gds ip/core.spice signoff/core.toml layout/zero_pass_junctions.py
+	$(SIGNOFF) extract signoff/core.toml core
+	$(PYTHON) layout/zero_pass_junctions.py build/extracted/core.spice $@
 
 build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build
