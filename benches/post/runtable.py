@@ -1,21 +1,30 @@
 #!/usr/bin/env python3
-"""Print each bench's simulated time and time-point count at each corner, from the run logs that
-`signoff run` leaves (build/signoff/CONFIG/spec/BENCH/CORNER*/run.log): the figures sim_us and
-tran_points that benches/control.inc prints. A run folder with no log, or a log without both
-figures, is listed as such; no log at all is an error (exit 2)."""
+"""Simulated time and time points of each bench run."""
 import glob
 import os
 import re
 import sys
 
 
+class TableError(ValueError):
+    pass
+
+
 def table(spec_dir):
+    """[(bench, run, sim_us, tran_points)] from spec_dir/BENCH/RUN/run.log; a run folder with no
+    log, or a log without both figures, is an error."""
     rows = []
-    for log in sorted(glob.glob(os.path.join(spec_dir, "*", "*", "run.log"))):
-        bench, corner = log.split(os.sep)[-3:-1]
+    for folder in sorted(glob.glob(os.path.join(spec_dir, "*", "*", ""))):
+        bench, run = folder.rstrip(os.sep).split(os.sep)[-2:]
+        log = os.path.join(folder, "run.log")
+        if not os.path.isfile(log):
+            raise TableError(f"{bench} {run}: no run.log")
         text = open(log, errors="replace").read()
         figs = dict(re.findall(r"^(sim_us|tran_points) = ([-+0-9.eE]+)\s*$", text, re.M))
-        rows.append((bench, corner, figs.get("sim_us", "-"), figs.get("tran_points", "-")))
+        missing = [k for k in ("sim_us", "tran_points") if k not in figs]
+        if missing:
+            raise TableError(f"{bench} {run}: run.log has no {' or '.join(missing)}")
+        rows.append((bench, run, figs["sim_us"], figs["tran_points"]))
     return rows
 
 
@@ -24,7 +33,11 @@ def main(argv):
         print("usage: runtable.py build/signoff/CONFIG/report.json", file=sys.stderr)
         return 2
     spec_dir = os.path.join(os.path.dirname(argv[1]), "spec")
-    rows = table(spec_dir)
+    try:
+        rows = table(spec_dir)
+    except TableError as e:
+        print(f"runtable.py: {e}", file=sys.stderr)
+        return 2
     if not rows:
         print(f"runtable.py: no run logs under {spec_dir}", file=sys.stderr)
         return 2

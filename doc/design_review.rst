@@ -1,0 +1,142 @@
+Design review
+=============
+
+The plan was reviewed twice before and after the first whole-macro runs, by reviewers who had no
+part in it and worked concrete failing cases through it. Each finding below has its failing case,
+its severity, the fix taken into the design (or the reason for none), and the test, row or run
+that covers it. The figures of each row are in the README's results table and in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The series tank adds an envelope pole that the loop budget left out; at a 1 MHz crossover the margin falls to about 30 degrees at 2 mA.
+     - major
+     - Crossover at most 200 kHz at 2 mA; the envelope pole counted in the phase budget.
+     - Bench stab (fitted mode at 0.05, 0.3, 1 and 2 mA), row stability; ``make loopgain``.
+   * - R2
+     - A native follower cannot lift the shared gate to where the pass devices block at light load.
+     - major
+     - Class-AB driver: the follower pulls up where it has headroom, a PMOS from VB takes the top of the range.
+     - Bench dc prints vg_margin_v; the follower's share is not printed yet (pending follower-share).
+   * - R3
+     - One detector finger cannot both clamp the floor and let the gate slew: 0.15 to 0.6 mA backwards or a slow gate.
+     - major
+     - MPD trips a 0.1 uA reference and cuts the sink instead of carrying it.
+     - Row reverse (dc.irev_ua, direction from the terminals, tests/test_sign.py, tests/test_post.py).
+   * - R4
+     - Power-good cannot rise 22 us after EN with a -5 % window.
+     - major
+     - Window 2.97 to 3.465 V; entry budgeted at 5 us.
+     - Bench pdn: rows pd_output, pd_pg; entry_us printed.
+   * - R5
+     - The unload trip lies inside its own offset spread.
+     - major
+     - The unload branch shares the error amplifier's input pair (designed offset +0.3 %).
+     - Row unload_idle (dc.ovs_duty); ``make step-mismatch`` (not run yet).
+   * - R6
+     - Clamping the gate to the well with the coil carrying current over-volts VB.
+     - major
+     - A shunt from VOUT takes unloads; HOLD raises VG over 2 us or more.
+     - Rows stress_step, stress_pdn; benches print vb_max_v and qsub_nc.
+   * - R7
+     - Waking with the output low can leave the gate stuck at the well.
+     - critical
+     - Start-up sink powered from VB; HOLD and BIAS_EN follow EN without state.
+     - Project benches pdnlong and startlate, rows pdnlong_start, startlate_start and their stress rows.
+   * - R8
+     - Cold-start inrush drives the low coil end below ground.
+     - critical
+     - Inrush at most 30 mA from a start-up gate level; clamp sized for 0.3 V; collector ring in layout.
+     - Rows inrush, coil_floor_start, coil_floor_main, coil_floor_overload; bench overload.
+   * - R9
+     - Natives conduct at Vgs 0 when hot, and the well's load is paid about 20 times in the substrate.
+     - major
+     - Natives sized from their reverse current at ff, 125 C; VB's load budgeted.
+     - Row ipd (125 C), project row ipd_hot (one coil end preset to 3.3 V); dc prints inat_rev_na.
+   * - R10
+     - A PNP beside the MOS junction would carry 1/35 of the substrate current.
+     - major
+     - The pass devices' p+/n-well junctions live in scaled kit PNPs; those MOS sides carry no area.
+     - tests/test_pnp.py; row substrate (dc.isub_pct); efficiency counts the collectors.
+   * - R11
+     - CI time over budget.
+     - minor
+     - Staircase stimuli from .ic; only needed nodes saved.
+     - The run table that ``make test`` prints (README).
+   * - R12
+     - The unloaded coil over-volts the clamp pair in power-down (5.85 V at ss_cold).
+     - critical
+     - Field limiter from each coil end to GND with a knee set from VREF, acting in every mode.
+     - Rows stress_pdn, stress_pdnlong, stress_startlate; project bench pdnhi (5.4 V), row stress_pdnhi.
+   * - R13
+     - The low coil end falls below -0.3 V in the first carrier cycles at ss_cold.
+     - major
+     - Cross-coupled native pre-clamp pair beside MN1 and MN2.
+     - Rows coil_floor_start, coil_floor_main at every corner; row ipd counts the pre-clamp's leakage.
+   * - R14
+     - The well is fed through the pass devices' junctions, so 2 % of the load goes to the substrate.
+     - major
+     - Active PMOS well switch per coil end.
+     - Row substrate at every corner.
+   * - R15
+     - The gate driver is starved, and the loop at 2 mA has 11 to 16 degrees of margin.
+     - critical
+     - Driver current from its own bias mirror; RZ halved, CC raised.
+     - Row stability; ``make loopgain`` (doc/loopgain.md).
+   * - R16
+     - The integrator winds down while the detector cuts the sink, and the unload boost over-corrects.
+     - critical
+     - The integrator tracks VG while the sink is cut; the boost ends with the shunt.
+     - Rows cold_start, pdnlong_start, startlate_start, pd_output, pd_pg, unload_idle and the step rows.
+   * - R17
+     - Several figures were read wrongly (reverse current, step lobes, stab, regulation and line windows, iq, missing events).
+     - critical
+     - Directions from terminal voltages; lobes from the load edge; a fitted mode for stab; settled extremes; every current drawn from the output; a missing event fails.
+     - tests/test_post.py (known answers through main(), both orders, pre-step offset, no step), tests/test_sign.py.
+   * - R18
+     - Once the well switch works, the start-up sink loses the overdrive it relied on.
+     - major
+     - Start-up current as a ratio to replica fingers on the coil ends.
+     - Benches start, pdnlong, startlate; a scratch check with VB's offset forced to 0 and 0.5 V (doc/failures.md).
+   * - R19
+     - A well switch gated by VOUT cannot conduct, and one gated by the other coil end latches with the carrier-absent switch.
+     - major
+     - Each switch gated by the other coil end in series with a device enabled only while the carrier is present.
+     - Project row ipd_hot (125 C, one coil end preset to 3.3 V); row substrate.
+   * - R20
+     - A VG pole at three times crossover does not give 45 degrees at 2 mA.
+     - major
+     - Phase budgeted at 2 mA; crossover lowered toward 60 to 70 kHz.
+     - ``make loopgain``; row stability.
+   * - R21
+     - Bench stab's figure depended on its window, not on the margin.
+     - major
+     - Each small step fitted with a real exponential and a damped sinusoid; the window sized from the mode's period.
+     - tests/test_post.py (synthetic records of known damping, with and without a slow tail, both orders, failing inputs).
+   * - R22
+     - A clip released at EN lets the harmonics back before anything loads the coil.
+     - major
+     - The limiter acts in every mode.
+     - Stress in the first 2 us after EN (vmos_en_v) in pdn, pdnlong, startlate; rows stress_pdn, stress_pdnhi.
+   * - S1
+     - Power-good could rise on a dead rail.
+     - critical
+     - pgcomp's output AND takes its current from NB; its VDD18 stage defaults low.
+     - Rows pg_false_main, pg_false_start, pg_false_pdn.
+   * - S2
+     - At the plan's loop limits a full load step cannot settle in 20 us.
+     - major
+     - None yet: the second cut's PI integrator still travels 1.35 V too slowly (doc/failures.md).
+     - Rows step_settle, step_overshoot, step_ring.
+   * - S3
+     - The extracted core would count the pass junctions twice.
+     - major
+     - The simulated copy of the extraction carries zero area on MP1 and MP2, checked in the build (layout/zero_pass_junctions.py).
+     - ``make extracted``; not in CI until the layout matches the core (pending core:lvs).
