@@ -25,7 +25,7 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 venv env 0 pwl(0 5.0 65u 5.0 66.25u 5.4)
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
 viset iset 0 pwl(0 2 35u 2 35.1u 1 50u 1 50.1u 0.05 80u 0.05 80.1u 1 95u 1 95.1u 2)
-.ic v(vout)=3.3
+.ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
 .tran 2n 110u
 .control
 set projroot = "$ROOT"

@@ -4,6 +4,8 @@
 * coil:   EMF of peak v(env) at 13.56 MHz, 2 x (4.7 uH, 20 ohm, 29.4 pF), floating (source.inc)
 * output: 100 nF with 0.1 ohm ESR; VSNS and the VOUT pin tied to VOUT at the capacitor through
 *         vsns and vpin (their currents are the VSNS and the VOUT pin currents)
+*         A deck that starts the output charged gives the .ic to vout, vout_p and vsns_p together:
+*         an .ic on vout alone, across the two 0 V sources, failed dc's operating point at tt.
 * load:   v(iset) mA drawn from VOUT, with the edges of the iset node; below 0.4 V it eases to 0
 *         (tanh(VOUT/0.2 V)) so that a cold start from 0 V does not drive the output negative
 * logic:  VDD18 = {vdd}; CLK 1 MHz and EN through 50 ohm with 5 ns edges; PG loaded by a gate

@@ -18,7 +18,7 @@ adamant-rail bench iq: current drawn from the output beyond the load, in regulat
 venv env 0 pwl(0 0 1.25u {vin})
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
 viset iset 0 pwl(0 0.05 40u 0.05 40.1u 2)
-.ic v(vout)=3.3
+.ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
 .tran 2n 70u
 .control
 set projroot = "$ROOT"

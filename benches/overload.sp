@@ -21,7 +21,7 @@ vpull pull 0 1
 vpc pc 0 pwl(0 0 30u 0 30.1u 1 40u 1 40.1u 0)
 spull vout pull pc 0 swpull
 .model swpull sw vt=0.5 vh=0.1 ron=1 roff=1g
-.ic v(vout)=3.3
+.ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
 .tran 2n 110u
 .control
 set projroot = "$ROOT"

@@ -19,7 +19,7 @@ adamant-rail bench pdn: 50 us of power-down at 1 mA and 5.0 V, then EN rises
 venv env 0 pwl(0 0 1.25u 5.0)
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd} 25u {vdd} 25.005u 0 75u 0 75.005u {vdd})
 viset iset 0 1
-.ic v(vout)=3.3
+.ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
 .tran 2n 105u
 .control
 set projroot = "$ROOT"

@@ -19,7 +19,7 @@ adamant-rail bench pdnlong: wake-up after a long power-down (5.0 V, 1 mA)
 venv env 0 pwl(0 0 1.25u 5.0)
 ven  en 0 pwl(0 0 20u 0 20.005u {vdd})
 viset iset 0 1
-.ic v(vout)=0.1
+.ic v(vout)=0.1 v(vout_p)=0.1 v(vsns_p)=0.1
 .tran 2n 90u
 .control
 set projroot = "$ROOT"

@@ -20,7 +20,7 @@ venv env 0 pwl(0 0 1.25u {vin})
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
 viset iset 0 pwl(0 0.05 25u 0.05 25.1u 0.07 45u 0.07 50u 0.3 70u 0.3 70.1u 0.35
 + 90u 0.35 95u 1 115u 1 115.1u 1.1 135u 1.1 140u 2 160u 2 160.1u 1.8)
-.ic v(vout)=3.3
+.ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
 .tran 2n 180u
 .control
 set projroot = "$ROOT"

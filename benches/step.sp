@@ -18,7 +18,7 @@ adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corn
 venv env 0 pwl(0 0 1.25u {vin})
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
 viset iset 0 pwl(0 0.05 60u 0.05 60.1u 2 100u 2 100.1u 0.05)
-.ic v(vout)=3.3
+.ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
 .tran 2n 140u
 .control
 set projroot = "$ROOT"
