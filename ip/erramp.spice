@@ -104,7 +104,7 @@ XMCD CB CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps
 XMCP CUTN CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMDT CUTN DET GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHD CUTN HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMSC CUTN SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSC CUTN SUGX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * CUTD: the same cut from DET alone, for the tracking switch. Start-up and hold keep their own
 * hold on XL.
 XMCQ CUTD CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -119,18 +119,23 @@ XMSH SUG HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 * SUGB: SUG inverted in the VB domain (no static current)
 XMIP SUGB SUG VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMIN SUGB SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SUGX: SUGB inverted again, a full-swing start-up level for the sink, the cut and the integrator
+* clear. SUG itself is a ratio of MSW's current to the NB sink's and can rest between the rails;
+* taken directly, it left the start-up sink half on with the amplifier's sink cut
+XMIX SUGX SUGB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNX SUGX SUGB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * start-up sink on VG against replicas of the pass devices: one finger of 1 um for each pass
 * device (480 um), diode-connected from its coil end to VG through a switch (MSA, MSB: on only in
 * start-up, and only while that end is high). The sink's current through the replica whose end
 * is high sets VG at that end's Vsg, so the pass devices carry 480 times it, whatever VB's offset
 * under the coil peak.
-XMSU VG SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSU VG SUGX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSA SA SUGB AC1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRA VG VG SA VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB SB SUGB AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRB VG VG SB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * start-up clears the integrator node (XL, and XH through MBP) so the followers stay off
-XMXS XL SUG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMXS XL SUGX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** hold ***
 * weak pull-up (about 1 uA at Vsg 3.6 V): VG reaches VB about 6 us after HOLDV rises, 1 mA load

@@ -286,8 +286,12 @@ LEVELS = [("5.0", "2", "2e-6", "6e-6"), ("5.0", "0.05", "8e-6", "12e-6"),
 
 def dc_record(tmp_path, outs, flip=False):
     """A dc record: the output's (low, high) in each level of LEVELS, ramping inside the level;
-    a coil that delivers 7.656 mW (3.83 V square ends, 3.14 mA sine); 2 mA load."""
+    a coil that delivers 7.656 mW (3.83 V square ends, 3.14 mA sine); 2 mA load; 2 uA into the
+    substrate under a capacitive current of zero mean, with the steps crowded (5 to 1) in the
+    half-periods where that current is positive, as a simulator crowds them at the edges."""
     t = np.arange(0, 24e-6 + T8, T8 / 8)
+    extra = t[np.sin(2 * math.pi * rp.F_CARRIER * t) > 0][:, None] + np.arange(1, 5)[None, :] * T8 / 40
+    t = np.unique(np.concatenate([t, extra.ravel()]))
     vout = 3.3 + 0 * t
     for (lo, hi), (_, _, a, b) in zip(outs, LEVELS):
         a, b = float(a), float(b)
@@ -301,7 +305,7 @@ def dc_record(tmp_path, outs, flip=False):
     idmp2 = np.where(vac2 > vout, 6e-3, 3e-6)
     sg = np.where((t >= 15e-6) & (t < 16e-6), 1.8, 0.0)
     cols = {"time": t, "vout": vout + carrier(t), "vac1": vac1, "iac1": iac1, "vac2": vac2,
-            "iac2": iac1 if flip else -iac1, "iload": 2e-3 + 0 * t, "icsub": -2e-6 + 0 * t,
+            "iac2": iac1 if flip else -iac1, "iload": 2e-3 + 0 * t, "icsub": -2e-6 - 3e-4 * np.sin(2 * math.pi * rp.F_CARRIER * t),
             "idmp1": idmp1, "idmp2": idmp2, "sg": sg}
     return write_wave(tmp_path / "wave.txt", cols)
 
@@ -325,10 +329,23 @@ def test_dc_bench_known_answers_in_either_order(tmp_path, capsys):
     out = figures(capsys)
     assert out["line_mv_per_v"] == pytest.approx(3 / 0.4, rel=0.02)
     assert out["eff_pct"] == pytest.approx(6.6 / (3.83 * 3.14 * 2 / math.pi) * 100, abs=0.3)  # 86.2 %
-    assert out["isub_ua"] == pytest.approx(2) and out["isub_pct"] == pytest.approx(0.1)
+    assert out["isub_ua"] == pytest.approx(2, abs=0.2) and out["isub_pct"] == pytest.approx(0.1, abs=0.01)
     assert out["irev_ua"] == pytest.approx(5, rel=1e-3)  # MP1's, not MP2's 3 uA
     assert out["irev_pk_ma"] == pytest.approx(0.005, rel=1e-3)
     assert out["ovs_duty"] == pytest.approx(0.25, abs=0.01)
+
+
+def test_time_mean_weights_by_time_not_by_sample():
+    # 2 uA of DC under a capacitive current of zero mean (+-3 mA) whose positive half is sampled
+    # 5 times as densely as its negative half, as a simulator crowds its steps at the edges
+    ta = np.linspace(0, T / 2, 401)[:-1]
+    tb = np.linspace(T / 2, T, 81)
+    t = np.unique(np.concatenate([np.concatenate([ta, tb]) + k * T for k in range(10)]))
+    i = 2e-6 + 3e-3 * np.sin(2 * math.pi * rp.F_CARRIER * t)
+    assert rp.time_mean(t, i) == pytest.approx(2e-6, abs=0.3e-6)
+    assert abs(float(np.mean(i)) - 2e-6) > 100e-6  # what a plain mean of the samples reads
+    with pytest.raises(rp.PostError):
+        rp.time_mean(t[:1], i[:1])
 
 
 def test_dc_bench_fails_on_a_flipped_coil_current_or_missing_levels(tmp_path, capsys):

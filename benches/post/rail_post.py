@@ -74,6 +74,14 @@ def cycle_average(t, v, period=1.0 / F_CARRIER, dt=None):
     return tu, avg
 
 
+def time_mean(t, v):
+    """Mean of v over the span of t, weighted by time (the simulator's steps are not uniform:
+    they crowd at the carrier's edges, where the junctions' capacitive currents peak)."""
+    if len(t) < 2 or t[-1] <= t[0]:
+        raise PostError("no time span to average over")
+    return float(np.trapezoid(v, t) / (t[-1] - t[0]))
+
+
 def window(t, v, t0, t1):
     sel = (t >= t0) & (t <= t1)
     if not np.any(sel):
@@ -402,10 +410,10 @@ def run_dc(wave, args):
     emit("eff_pct", eff * 100)
 
     # substrate: the parasitic PNPs' collector currents (into the collector, so negative)
-    _, isub = window(t, -column(wave, "icsub"), args.eff_from, args.eff_to)
+    tw, isub = window(t, -column(wave, "icsub"), args.eff_from, args.eff_to)
     _, il = window(t, column(wave, "iload"), args.eff_from, args.eff_to)
-    emit("isub_ua", float(np.mean(isub)) * 1e6)
-    emit("isub_pct", float(np.mean(isub)) / float(np.mean(il)) * 100)
+    emit("isub_ua", time_mean(tw, isub) * 1e6)
+    emit("isub_pct", time_mean(tw, isub) / time_mean(tw, il) * 100)
 
     # reverse current of the pass devices, at every level
     rev, peak = [], []
