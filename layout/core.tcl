@@ -1,11 +1,22 @@
-# core: drawn power path
+# core: drawn power path, every device of ip/core.spice
 #
 # Run from the output folder: magic -dnull -noconsole -rcfile <sky130A.magicrc> core.tcl
 # Writes core.gds. Units are um; x = 0 is the axis between the coil ends.
 #
+# Floorplan, north to south:
+#   collector ring (VOUT) round the n-well on VB with its n+ ring: MA1/ME1 | MP1 | MPD | MP2 | MA2/ME2,
+#     the limiter's PMOS (MLM, MLO, MLP) at the west end, MIP and MS1 at the east end
+#   NMOS row in the p+ ring on GND: comparator | ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 | ML2 |
+#     MCL, MIR, MIN, CCD; CLC (the limiter's Miller capacitor) north of the comparator
+#   limiter block in the same p+ ring: the divider capacitors in two rows (X1 above X2) and the 26
+#     res_high_po units as one serpentine AC1 - X1 - RE - X2 - AC2 of 400 um strips
+# Long nets: CDB and VREF on met1 between the n+ ring and the collector ring; CD (met2) and LG (met1)
+# along the south edge of the NMOS row; X1, X2 and RE on met3 and AC1, AC2 on met4 down the west side.
+#
 # Straps are sized by the conservative rule of 1 um of width per mA on every metal layer (met1's
 # rule applied to met2 and met3, which are as thick or thicker): the coil-end and VOUT straps on
-# met3 are at least 30 um wide wherever the 30 mA of inrush flows along them.
+# met3 are at least 30 um wide wherever the 30 mA of inrush flows along them, and the limiter
+# NMOS (10 mA) sit under the coil-end straps' full height.
 
 set pitch 0.79 ;# finger pitch of the generators at L 0.5
 
@@ -17,17 +28,39 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# A kit device from its generator, centred on (cx, cy); mirrored about its own vertical axis if asked.
+# wires of width w along y (hw) or along x (vw), centred on the given line
+proc hw {layer y x1 x2 {w 0.3}} {rect $layer $x1 [expr {$y - $w / 2}] $x2 [expr {$y + $w / 2}]}
+proc vw {layer x y1 y2 {w 0.3}} {rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2}
+
+# A kit device from its generator, its bounding box centred on (cx, cy); mirrored about its own
+# vertical axis if asked (mirror 1), or turned a quarter clockwise (mirror 2).
 proc device {name kind cx cy mirror args} {
     box values 0 0 0 0
     magic::gencell sky130::$kind $name guard 0 {*}$args
     select cell $name
-    if {$mirror} {sideways}
+    if {$mirror == 1} {sideways}
+    if {$mirror == 2} {clockwise 90}
     set b [box values]
     set w [expr {([lindex $b 2] - [lindex $b 0]) * 0.005}]
     set h [expr {([lindex $b 3] - [lindex $b 1]) * 0.005}]
     move to [format %.3f [expr {$cx - $w / 2.0}]]um [format %.3f [expr {$cy - $h / 2.0}]]um
     select clear
+    return $h
+}
+
+# A one-finger MOS with its channel centred on (cx, cy). Source and drain columns sit at
+# cx -+ (l/2 + 0.145); gate contacts at cy -+ (w/2 + 0.275) (NMOS) or (w/2 + 0.32) (PMOS).
+# top/bot 0 leave out that gate contact; the generator then centres the rest, so the channel is
+# put back on (cx, cy).
+proc mos {name kind cx cy w l {top 1} {bot 1}} {
+    set full [expr {$w + ([string match *pfet* $kind] ? 1.0 : 0.88)}]
+    set h [device $name sky130_fd_pr__$kind $cx $cy 0 w $w l $l nf 1 topc $top botc $bot]
+    set dy [expr {($full - $h) / 2.0 * ($top ? 1 : -1)}]
+    if {$top != $bot} {
+        select cell $name
+        move [expr {$dy > 0 ? "n" : "s"}] [format %.3f [expr {abs($dy)}]]um
+        select clear
+    }
 }
 
 # A via1 with met1 and met2 carried 0.06 um past it along dir (y or x)
@@ -38,6 +71,31 @@ proc via1 {x1 y1 x2 y2 {dir y}} {
         rect $layer [expr {$x1 - $gx}] [expr {$y1 - $gy}] [expr {$x2 + $gx}] [expr {$y2 + $gy}]
     }
     rect via1 $x1 $y1 $x2 $y2
+}
+
+# point vias centred on (x, y): via1 (met1-met2), via2 (met2-met3), via3 (met3-met4)
+proc v1 {x y {dir y}} {via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}] $dir}
+proc v2 {x y} {
+    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+proc v3 {x y} {
+    foreach layer {metal3 metal4} {
+        rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    }
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+# met1 at (x, y) up to met3 (via1, then via2 at x + dx on the same met2); met2 up to met4 likewise
+proc v12 {x y {dx 0.6}} {
+    rect metal2 [expr {min($x, $x + $dx) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $x + $dx) + 0.25}] [expr {$y + 0.25}]
+    v1 $x $y x
+    v2 [expr {$x + $dx}] $y
+}
+proc v23 {x y {dx 0.6}} {
+    rect metal3 [expr {min($x, $x + $dx) - 0.25}] [expr {$y - 0.25}] [expr {max($x, $x + $dx) + 0.25}] [expr {$y + 0.25}]
+    v2 $x $y
+    v3 [expr {$x + $dx}] $y
 }
 
 # x of each source/drain column of an nf-finger device of pitch p centred on cx
@@ -87,6 +145,14 @@ proc ring {tap contact x1 y1 x2 y2 {w 0.6}} {
     }
 }
 
+# An n-well ring of width 2 um round a tap ring (the collector) or a well edge 0.75 um outside one
+proc wellring {x1 y1 x2 y2 {w 1.0}} {
+    rect nwell [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y1 + $w}]
+    rect nwell [expr {$x1 - $w}] [expr {$y2 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]
+    rect nwell [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x1 + $w}] [expr {$y2 + $w}]
+    rect nwell [expr {$x2 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]
+}
+
 # met1 (at x, y) up to met3: via1 and via2 side by side on a met2 patch
 proc stack {x y} {
     rect metal2 [expr {$x - 0.25}] [expr {$y - 0.3}] [expr {$x + 1.25}] [expr {$y + 0.3}]
@@ -100,6 +166,16 @@ proc label_port {name layer x y n} {
     port make $n
 }
 
+# A row of n MIM units of w x w um (cap_mim_m3_1), met3 from x0, centred on cy. The generator's
+# pitch is w + 3.06; each unit's bottom plate comes up to met4 in a strip at its east edge.
+# mimx returns the centre of unit i of a row from x0.
+proc mimx {x0 w i} {expr {$x0 + ($w + 1.86) / 2.0 + $i * ($w + 3.06)}}
+proc mims {name x0 cy w n} {
+    set a [mimx $x0 $w 0]
+    set b [mimx $x0 $w [expr {$n - 1}]]
+    device $name sky130_fd_pr__cap_mim_m3_1 [expr {($a + $b) / 2.0}] $cy 0 w $w l $w nx $n ny 1
+}
+
 cellname create core
 load core
 snap internal
@@ -108,15 +184,25 @@ snap internal
 # floorplan
 
 set xpass 22.355  ;# centre of MP1 (-) and MP2 (+), and of MN1 and MN2 below them
-set yn -22.0      ;# centre of the clamp row
+set yn -22.0      ;# centre of the NMOS row
+set xml 53.2      ;# centre of ML1 (-) and ML2 (+)
+set xq 41.2       ;# centre of MQ1 (-) and MQ2 (+)
+set xw 45.8       ;# centre of the well rectifier's natives
+set xvb 61.0      ;# n+ ring on VB, x = -+xvb, y = -+7
+set xco 65.25     ;# collector ring, x = -+xco, y = -+11.25
+set ycdb -8.3     ;# CDB track (met1)
+set yref -9.5     ;# VREF track (met1)
+set ycd -27.9     ;# CD track (met2)
+set ylg -28.5     ;# LG track (met1)
+set xgw -88.5     ;# west side of the p+ rings
+set xge 83.5      ;# east side of the core's p+ ring
 
 # ------------------------------------------------------------------------------------------------
-# pass row: MP1 | MPD | MP2, then MS1, in one n-well on VB
+# pass row: MP1 | MPD | MP2 in one n-well on VB
 
 device XMP1 sky130_fd_pr__pfet_g5v0d10v5 -$xpass 0 0 w 10 l 0.5 nf 48
 device XMPD sky130_fd_pr__pfet_g5v0d10v5 0 0 0 w 10 l 0.5 nf 1
 device XMP2 sky130_fd_pr__pfet_g5v0d10v5 $xpass 0 1 w 10 l 0.5 nf 48
-device XMS1 sky130_fd_pr__pfet_g5v0d10v5 46 0 0 w 2 l 1 nf 1
 
 # coil-end plates below, VOUT plates above; MP2 mirrors MP1
 set mp1 [columns -$xpass 48 $pitch]
@@ -126,11 +212,11 @@ plate $mp1 1 -41.6 -3.1 0.25 4.9
 plate $mp2 0 3.1 41.6 -4.9 -0.25
 plate $mp2 1 3.1 41.6 0.25 4.9
 
-# shared gate
+# shared gate, out to the north edge on met2 (VG)
 rect metal1 -41.6 5.205 41.6 5.6
 rect metal1 -41.6 -5.6 41.6 -5.205
 via1 -41.5 5.27 -41.2 5.55
-rect metal2 -49.0 5.2 -41.1 5.7
+vw metal2 -41.35 5.2 13.0
 
 # MPD: drain to DET on a met2 strip to the north edge, source to VOUT
 rect metal2 -0.545 -4.9 -0.245 13.0
@@ -139,49 +225,118 @@ rect metal2 0.245 0.25 1.2 4.9
 via1 0.265 0.35 0.525 4.8
 rect via2 0.75 0.35 1.15 4.8
 
-# MS1: VOUT on a met2 line south to MCL's gate, VB to the ring, gate CD on a met2 line south
-rect metal2 45.205 -25.05 45.505 2.6
-via1 45.225 -0.9 45.485 -0.1
-rect metal2 45.1 1.7 45.6 2.6
-rect via2 45.15 1.8 45.55 2.5
-rect metal1 46.53 -0.5 49.3 0.5
-rect metal2 45.85 -28.8 46.15 1.5
-rect metal1 45.6 1.205 46.4 1.46
-via1 45.87 1.2 46.13 1.46
+# ------------------------------------------------------------------------------------------------
+# active well switches at the coil-end straps: MA (coil end to WA, gate the other coil end) under
+# ME (WA to VB, gate CDB), WA on one met1 column; the coil end joins the pass devices' plate
 
-# VB ring round the pass well
-rect nwell -43.75 -7.75 49.75 7.75
-ring mvnsd mvnsc -43 -7 49 7
+foreach {s n ac other} {-1 1 AC1 AC2 1 2 AC2 AC1} {
+    set xa [expr {$s * 42.595}]
+    set xe [expr {$s * 43.385}]
+    mos XMA$n pfet_g5v0d10v5 $xa -2.9 4 0.5 0 1
+    mos XME$n pfet_g5v0d10v5 $xe 2.9 4 0.5 1 0
+    vw metal1 [expr {$s * 42.99}] -4.9 4.9 0.23                ;# WA
+    v1 [expr {$s * 42.2}] -2.9                                  ;# coil end to the plate
+    rect metal2 [expr {min($s * 42.33, $s * 41.6)}] -4.9 [expr {max($s * 42.33, $s * 41.6)}] -0.25
+    # ME's VB column to a met1 line down to the ring
+    rect metal1 [expr {min($s * 43.895, $s * 44.75)}] 2.6 [expr {max($s * 43.895, $s * 44.75)}] 3.2
+    vw metal1 [expr {$s * 44.6}] -6.7 3.2
+    # MA's gate (the other coil end) down on met2 to the clamp row's gate bar
+    vw metal1 $xa -6.05 -5.105 0.46
+    v1 $xa -5.8
+    vw metal2 $xa -16.7 -5.8
+    # ME's gate (CDB) down on met2 to the CDB track
+    v1 $xe 5.22
+    vw metal2 $xe $ycdb 5.22
+    v1 $xe $ycdb
+}
 
 # ------------------------------------------------------------------------------------------------
-# collector ring, on VOUT: the electrons that a coil end injects below ground land on the output
-# capacitor; on VB, a weak rail of a few uA, they would pull the well down and help trigger the
-# p+/n-well/p-sub/n+ thyristor
+# the limiter's PMOS at the west end of the well: mirror MLM (OB) over MLO (OA), and the driver's
+# pull-up MLP (LG); sources on a VB line down to the ring
 
-rect nwell -48.25 10.25 54.25 12.25
-rect nwell -48.25 -12.25 54.25 -10.25
-rect nwell -48.25 -12.25 -46.25 12.25
-rect nwell 52.25 -12.25 54.25 12.25
-ring mvnsd mvnsc -47.25 -11.25 53.25 11.25
-via1 45.205 -11.4 45.505 -11.1
+mos XMLM pfet_g5v0d10v5 -56.5 2.9 4 2
+mos XMLO pfet_g5v0d10v5 -56.5 -1.2 0.5 2 1 0
+mos XMLP pfet_g5v0d10v5 -56.5 -4.0 2 1 1 0
+vw metal1 -54.6 -6.7 3.2
+rect metal1 -55.47 2.6 -54.45 3.2       ;# MLM source
+rect metal1 -55.47 -1.35 -54.45 -1.05   ;# MLO source
+rect metal1 -55.97 -4.3 -54.45 -3.7     ;# MLP source
+rect metal1 -57.76 4.8 -57.3 5.335      ;# MLM diode
+vw metal1 -56.5 -0.745 0.695 0.23       ;# MLM's gate to MLO's
+vw metal1 -57.645 -2.795 -0.95 0.23     ;# MLO's drain (OA) to MLP's gate
+rect metal1 -57.76 -2.795 -56.9 -2.565
+# OB, OA and LG leave west on met2 and run down to the comparator
+v1 -57.645 2.5
+hw metal2 2.5 -59.95 -57.645
+vw metal2 -59.8 -17.8 2.5
+v1 -57.645 -1.9
+hw metal2 -1.9 -59.35 -57.645
+vw metal2 -59.2 -18.8 -1.9
+v1 -57.145 -4.2
+hw metal2 -4.2 -58.75 -57.145
+vw metal2 -58.6 -26.5 -4.2
 
 # ------------------------------------------------------------------------------------------------
-# clamp row: MN1 | MN2, mirrored, cross-coupled; drains above, sources below
+# carrier-present enable and carrier-absent well switch at the east end of the well: MIP (CDB)
+# under MS1 (VB), gates joined on CD, sources on the VOUT met2 line
+
+mos XMIP pfet_g5v0d10v5 58.8 -2.9 4 1
+mos XMS1 pfet_g5v0d10v5 58.8 2.4 2 1 0 1
+vw metal1 58.8 -0.695 1.195 0.23
+rect metal1 59.33 2.1 60.7 2.7          ;# MS1 to the VB ring
+v1 58.155 2.4
+v1 58.155 -3.0
+vw metal2 58.155 -15.115 3.5
+v2 58.155 3.2
+v1 58.8 -5.22                           ;# CD
+vw metal2 58.8 $ycd -5.22
+v1 59.445 -3.0                          ;# CDB
+vw metal2 59.445 -20.0 -3.0
+v1 59.445 $ycdb
+
+# ------------------------------------------------------------------------------------------------
+# n+ ring on VB round the well, then the collector ring on VOUT: the electrons that a coil end
+# injects below ground land on the output capacitor; on VB, a weak rail of a few uA, they would
+# pull the well down and help trigger the p+/n-well/p-sub/n+ thyristor
+
+rect nwell [expr {-$xvb - 0.75}] -7.75 [expr {$xvb + 0.75}] 7.75
+ring mvnsd mvnsc -$xvb -7 $xvb 7
+wellring -$xco -11.25 $xco 11.25
+ring mvnsd mvnsc -$xco -11.25 $xco 11.25
+# to VOUT where MS1's VOUT line crosses it
+v1 58.155 -11.25
+
+# CDB and VREF tracks between the two rings
+hw metal1 $ycdb -62.65 59.6
+hw metal1 $yref -64.15 64.15
+
+# ------------------------------------------------------------------------------------------------
+# clamp row: ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 | ML2; drains above, sources below
 
 device XMN1 sky130_fd_pr__nfet_g5v0d10v5 -$xpass $yn 0 w 10 l 0.5 nf 40
 device XMN2 sky130_fd_pr__nfet_g5v0d10v5 $xpass $yn 1 w 10 l 0.5 nf 40
+device XML1 sky130_fd_pr__nfet_g5v0d10v5 -$xml $yn 0 w 10 l 0.5 nf 10
+device XML2 sky130_fd_pr__nfet_g5v0d10v5 $xml $yn 1 w 10 l 0.5 nf 10
+mos XMQ1 nfet_05v0_nvt -$xq $yn 10 2
+mos XMQ2 nfet_05v0_nvt $xq $yn 10 2
 set mn1 [columns -$xpass 40 $pitch]
 set mn2 [lreverse [columns $xpass 40 $pitch]]
-plate $mn1 1 -38.45 -6.26 [expr {$yn + 0.25}] [expr {$yn + 4.9}]
-plate $mn1 0 -38.45 -6.26 [expr {$yn - 4.9}] [expr {$yn - 0.25}]
-plate $mn2 1 6.26 38.45 [expr {$yn + 0.25}] [expr {$yn + 4.9}]
-plate $mn2 0 6.26 38.45 [expr {$yn - 4.9}] [expr {$yn - 0.25}]
+set ml1 [columns -$xml 10 $pitch]
+set ml2 [lreverse [columns $xml 10 $pitch]]
+foreach xs [list $mn1 $mn2 $ml1 $ml2 [list -42.345 -40.055] [list 42.345 40.055]] {
+    set a [expr {min([lindex $xs 0], [lindex $xs end]) - 0.3}]
+    set b [expr {max([lindex $xs 0], [lindex $xs end]) + 0.3}]
+    plate $xs 1 $a $b [expr {$yn + 0.25}] [expr {$yn + 4.9}]
+    plate $xs 0 $a $b [expr {$yn - 4.9}] [expr {$yn - 0.25}]
+}
 
-# gate bars
-foreach {a b} {-38.45 -6.26 6.26 38.45} {
+# gate bars: MN1 and MQ1 on AC2 out to MA1's gate line, MN2 and MQ2 on AC1
+foreach {a b} {-42.85 -6.26 6.26 42.85} {
     rect metal1 $a [expr {$yn + 5.16}] $b [expr {$yn + 5.5}]
     rect metal1 $a [expr {$yn - 5.5}] $b [expr {$yn - 5.16}]
 }
+v1 -42.595 -16.7 x
+v1 42.595 -16.7 x
 # MN1's gate to AC2, across the axis on met2
 via1 -7.0 [expr {$yn + 5.2}] -6.6 [expr {$yn + 5.46}] x
 rect metal2 -7.1 [expr {$yn + 5.2}] 8.5 [expr {$yn + 5.75}]
@@ -191,88 +346,263 @@ via1 10.0 [expr {$yn + 5.2}] 10.4 [expr {$yn + 5.46}] x
 rect metal2 9.9 [expr {$yn + 5.2}] 10.5 [expr {$yn + 7.3}]
 rect metal2 -10.5 [expr {$yn + 6.7}] 10.5 [expr {$yn + 7.3}]
 rect via2 -10.4 [expr {$yn + 6.8}] -10.0 [expr {$yn + 7.2}]
-
-# ------------------------------------------------------------------------------------------------
-# natives beside the well: MW (coil end to VB) above MC (coil end to CD), one pair each side
-
-foreach {side ac} {-1 AC1 1 AC2} {
-    set cx [expr {45.5 * $side}]
-    set mirror [expr {$side > 0}]
-    device XMW[expr {$side < 0 ? 1 : 2}] sky130_fd_pr__nfet_05v0_nvt $cx -17.5 $mirror w 1 l 4 nf 1
-    device XMC[expr {$side < 0 ? 1 : 2}] sky130_fd_pr__nfet_05v0_nvt $cx -20.5 $mirror w 1 l 4 nf 1
-    set xin [expr {$side * 43.355}]
-    set xout [expr {$side * 47.645}]
-    # drains and gates on the coil end, one bar up to the strap
-    set b1 [expr {$side < 0 ? -43.6 : 43.24}]
-    set b2 [expr {$side < 0 ? -43.24 : 43.6}]
-    rect metal1 $b1 -21.0 $b2 -16.61
-    foreach y {-17.5 -20.5} {
-        set g1 [expr {$side < 0 ? -44.5 : 43.24}]
-        set g2 [expr {$side < 0 ? -43.24 : 44.5}]
-        rect metal1 $g1 [expr {$y + 0.2}] $g2 [expr {$y + 0.89}]
-    }
-    via1 $b1 -19.0 $b2 -18.6
-    set p1 [expr {$side < 0 ? -43.7 : 42.6}]
-    set p2 [expr {$side < 0 ? -42.6 : 43.7}]
-    rect metal2 $p1 -19.1 $p2 -17.6
-    set v1 [expr {$side < 0 ? -43.3 : 42.9}]
-    set v2 [expr {$side < 0 ? -42.9 : 43.3}]
-    rect via2 $v1 -18.2 $v2 -17.8
-    # MW's source up to the VB ring
-    via1 [expr {$xout - 0.13}] -17.9 [expr {$xout + 0.13}] -17.55
-    via1 [expr {$xout - 0.13}] -20.9 [expr {$xout + 0.13}] -20.55
+# the limiter NMOS's gates (LG): bottom bars down to the LG track
+foreach s {-1 1} {
+    rect metal1 [expr {$s * $xml - 3.785}] [expr {$yn - 5.5}] [expr {$s * $xml + 3.785}] [expr {$yn - 5.16}]
+    vw metal1 [expr {$s * $xml}] $ylg [expr {$yn - 5.3}]
 }
-# strap extensions over the natives' bars
-rect metal3 -44.0 -21.0 -41.6 -7.0
-rect metal3 41.6 -21.0 44.0 -7.0
-# VB from the west natives: north, then east onto the ring
-rect metal2 -47.8 -17.95 -47.5 -6.7
-rect metal2 -47.8 -7.3 -42.0 -6.7
-via1 -42.6 -7.15 -42.2 -6.85
-# VB from the east natives: north onto the ring
-rect metal2 47.5 -17.95 47.8 -6.7
-via1 47.5 -7.15 47.8 -6.85
-# CD from MC1 along the south edge, and from MC2
-rect metal2 -47.8 -28.8 -47.5 -20.5
-rect metal2 -47.8 -28.8 62.3 -28.2
-rect metal2 45.85 -20.65 47.8 -20.35
+
+# natives beside the well: MW (coil end to VB) above MC (coil end to CD), one pair each side;
+# drains and gates on the coil end, one bar to the strap
+foreach {s n} {-1 1 1 2} {
+    set cx [expr {$s * $xw}]
+    mos XMW$n nfet_05v0_nvt $cx -17.5 1 4
+    mos XMC$n nfet_05v0_nvt $cx -20.5 1 4
+    set xin [expr {$s * 43.655}]
+    set xout [expr {$s * 47.945}]
+    set b1 [expr {min($s * 43.77, $s * 43.3)}]
+    set b2 [expr {max($s * 43.77, $s * 43.3)}]
+    rect metal1 $b1 -21.39 $b2 -16.61
+    foreach y {-16.725 -18.275 -19.725 -21.275} {
+        rect metal1 [expr {min($cx, $s * 43.3)}] [expr {$y - 0.115}] [expr {max($cx, $s * 43.3)}] [expr {$y + 0.115}]
+    }
+    v12 [expr {$s * 43.535}] -19.0 [expr {$s * 0.6}]
+    # MW's source up to the VB ring, MC's down to the CD track
+    v1 $xout -17.5
+    vw metal2 $xout -17.5 -7.0
+    v1 $xout -7.0
+    v1 $xout -20.5
+    vw metal2 $xout $ycd -20.5
+}
 
 # ------------------------------------------------------------------------------------------------
-# carrier detector: leaker MCL and capacitor CCD on CD
+# south tracks: CD on met2 from the comparator to the east, LG on met1
 
-device XMCL sky130_fd_pr__nfet_g5v0d10v5 52 -25.5 0 w 0.42 l 20 nf 1
-# gate to VOUT
-rect metal1 45.1 -25.15 45.6 -24.5
-via1 45.225 -24.95 45.485 -24.6
-# drain to CD from below
-rect metal2 62.03 -28.8 62.33 -25.3
-via1 62.05 -25.63 62.31 -25.37
-# source to the GND ring
-rect metal1 41.4 -29.8 41.85 -25.3
+hw metal2 $ycd -72.65 58.95
+hw metal1 $ylg -58.75 [expr {$xml + 0.15}]
+v1 -58.6 -26.5
+vw metal1 -58.6 $ylg -26.5
 
-device XCCD sky130_fd_pr__cap_mim_m3_1 60 -19.5 0 w 10 l 10
-# top plate out on met4, down to the CD line
-rect metal4 52.0 -20.0 54.6 -19.0
-rect metal3 50.5 -20.0 52.8 -19.0
-rect via3 52.2 -19.9 52.6 -19.1
-rect via2 50.6 -19.7 51.0 -19.3
-rect metal2 45.85 -19.75 51.1 -19.25
-# bottom plate to the GND ring
-rect metal3 65.93 -23.5 68.3 -22.0
-rect metal2 66.1 -23.1 68.3 -22.4
-rect via2 66.2 -23.0 66.6 -22.5
-via1 67.85 -23.0 68.15 -22.5
+# ------------------------------------------------------------------------------------------------
+# carrier detector at the east end: leaker MCL over the CDB pull-down's reference MIR, the pull-down
+# MIN and the capacitor CCD
 
-# GND ring round the NMOS
-ring mvpsd mvpsc -50 -29.5 68 -13.75
+mos XMCL nfet_g5v0d10v5 71.0 -15.6 0.42 20 1 0
+mos XMIR nfet_g5v0d10v5 71.0 -17.2 0.42 20 0 1
+mos XMIN nfet_g5v0d10v5 60.845 -20.0 1 1 0 1
+# MCL: gate VOUT, drain CD, source GND; MIR: source GND, drain NI
+rect metal1 58.0 -15.23 61.1 -15.0
+v1 58.155 -15.115
+rect metal1 58.67 -15.75 60.97 -15.45
+v1 58.8 -15.6
+vw metal1 81.145 -17.41 -15.39 0.23
+rect metal1 81.03 -16.55 [expr {$xge - 0.3}] -16.25
+# NI: MIR's column to MIN's source
+rect metal1 60.05 -17.35 60.97 -17.05
+vw metal1 60.2 -19.5 -17.05
+# MIN: gate CD from the west, drain CDB on met2
+rect metal1 58.65 -20.89 60.4 -20.66
+v1 58.8 -20.775
+v1 61.49 -20.0
+hw metal2 -20.0 59.3 61.49
+# MIR's gate: VREF from its track
+v1 64.0 $yref
+vw metal2 64.0 -17.685 $yref
+v1 64.0 -17.685
+# CCD: top plate (CD) west on met4 to the CD line, bottom plate (GND) to the GND strap on met3
+device XCCD sky130_fd_pr__cap_mim_m3_1 71.43 -23.5 0 w 10 l 10
+rect metal4 63.35 -24.3 66.5 -23.7
+v23 63.0 -24.0
+hw metal2 -24.0 58.8 63.0
+
+# ------------------------------------------------------------------------------------------------
+# the limiter's comparator, west of ML1: tail MLT1 over MLT2 (sources TE, drains TL, gates VREF),
+# the pair MLA2 | MLA1 | MLB, the driver's pull-down MLS, CDB's MLK, MLTE and MRE on CD
+
+mos XMLT1 nfet_g5v0d10v5 -76.5 -15.6 0.42 20 1 0
+mos XMLT2 nfet_g5v0d10v5 -76.5 -17.2 0.42 20 0 1
+mos XMLA2 nfet_g5v0d10v5 -86.055 -23.3 8 2 0 1
+mos XMLA1 nfet_g5v0d10v5 -82.855 -23.3 8 2 0 1
+mos XMLB nfet_g5v0d10v5 -79.655 -23.3 8 2 1 0
+mos XMLK nfet_g5v0d10v5 -61.0 -19.5 1 1 1 0
+mos XMLS nfet_g5v0d10v5 -65.0 -21.0 0.42 4 1 0
+mos XMLTE nfet_g5v0d10v5 -70.5 -26.0 1 1 1 0
+mos XMRE nfet_g5v0d10v5 -72.5 -26.0 2 0.5 1 0
+
+# tail: VREF joins the two gates; TL west to the pair; TE on met2 to MLTE
+vw metal1 -76.5 -17.57 -15.23 0.23
+vw metal1 -86.645 -17.41 -15.39 0.23
+rect metal1 -87.35 -16.55 -86.53 -16.25
+vw metal1 -87.2 -19.3 -16.25
+vw metal1 -66.355 -17.41 -15.39 0.23
+v1 -66.355 -16.4
+vw metal2 -66.355 -24.0 -16.4
+hw metal2 -24.0 -71.295 -66.205
+vw metal2 -71.145 -26.0 -24.0
+v1 -71.145 -26.0
+# VREF from its track, down and west onto MLT1's gate bar
+v1 -64.0 $yref
+vw metal2 -64.0 -14.6 $yref
+hw metal2 -14.6 -67.15 -63.85
+vw metal2 -67.0 -15.115 -14.6
+v1 -67.0 -15.115
+# pair: TL bar over MLA2 and MLA1, TL and OA bridges, MLB's gate up to the tail's VREF
+rect metal1 -87.35 -19.05 -81.6 -18.75
+vw metal1 -81.71 -19.3 -18.75 0.23
+rect metal1 -81.825 -23.6 -80.685 -23.0
+rect metal1 -85.025 -23.6 -83.885 -23.0
+vw metal1 -79.655 -19.14 -17.57 0.23
+# OA and OB from the well lines west on met3, down to the pair
+v2 -59.2 -18.8
+v2 -59.8 -17.8
+hw metal3 -18.8 -84.455 -59.2
+hw metal3 -17.8 -78.51 -59.8
+v2 -84.455 -18.8
+vw metal2 -84.455 -23.3 -18.8
+v1 -84.455 -23.3
+v2 -78.51 -17.8
+vw metal2 -78.51 -23.3 -17.8
+v1 -78.51 -23.3
+# MLK: gate CDB from its track, drain LG to the LG line, source to the ring
+v1 -62.5 $ycdb
+vw metal2 -62.5 -18.725 $ycdb
+hw metal2 -18.725 -62.65 -61.0
+v1 -61.0 -18.725
+v1 -60.355 -19.7
+hw metal2 -19.7 -60.355 -58.6
+vw metal1 -61.645 -29.2 -19.0 0.23
+# MLS: gate OA from met3, drain LG to the LG line, source to the ring
+v2 -65.0 -18.8
+vw metal2 -65.0 -20.515 -18.8
+v1 -65.0 -20.515
+v1 -62.855 -21.0
+hw metal2 -21.0 -62.855 -58.6
+vw metal1 -67.145 -29.2 -20.79 0.23
+# MLTE and MRE: gates CD from the track, sources to the ring; MRE's drain (RE) west to met3
+foreach x {-70.5 -72.5} y {-25.225 -24.725} {
+    vw metal2 $x $ycd $y
+    v1 $x $y
+}
+vw metal1 -69.855 -29.2 -25.5 0.23
+vw metal1 -72.105 -29.2 -25.0 0.23
+rect metal1 -76.03 -26.3 -72.78 -25.7
+v12 -75.9 -26.0 -0.7
+# X1 and X2 come up on met3 to the pair's gates
+foreach x {-82.855 -86.055} {
+    rect metal2 [expr {$x - 0.25}] -28.7 [expr {$x + 0.25}] -27.4
+    v1 $x -27.575
+    v2 $x -28.35
+}
+
+# CLC, the Miller capacitor, north of the comparator: bottom plate (OA) on met3 down to OA's met3,
+# top plate (LG) east on met4 to the LG line
+device XCLC sky130_fd_pr__cap_mim_m3_1 -78.07 0.2 1 w 22 l 22
+vw metal3 -84.455 -18.8 -10.0
+rect metal4 -68.0 -9.8 -58.95 -9.2
+v23 -58.6 -9.5 -0.6
+
+# ------------------------------------------------------------------------------------------------
+# p+ ring on GND round the NMOS row and the limiter block (one side shared)
+
+ring mvpsd mvpsc $xgw -29.5 $xge -13.75
+ring mvpsd mvpsc $xgw -78.0 321.5 -29.5
+
+# ------------------------------------------------------------------------------------------------
+# limiter block: 26 res_high_po units of 400 um, one strip each, as one serpentine from AC1 (top
+# strip, west end) to AC2 (bottom strip, west end); junctions alternate between the ends, X1 and
+# X2 are taken at the west end, RE (the strings' common foot) at the east end and brought back on
+# met2. Strip j sits at y = -55 - 0.83 j; heads at x -85.05..-82.945 and 316.945..319.05.
+
+device XR sky130_fd_pr__res_high_po_0p35 117.0 -65.375 2 w 0.35 l 400 nx 26
+proc ys {j} {expr {-55.0 - 0.83 * $j}}
+for {set j 0} {$j < 25} {incr j} {
+    set x1 [expr {$j % 2 ? -85.05 : 316.945}]
+    rect metal1 $x1 [expr {[ys [expr {$j + 1}]] - 0.125}] [expr {$x1 + 2.105}] [expr {[ys $j] + 0.125}]
+}
+set yx1 [expr {([ys 9] + [ys 10]) / 2}]
+set yx2 [expr {([ys 15] + [ys 16]) / 2}]
+set yre [expr {([ys 12] + [ys 13]) / 2}]
+# taps at the west heads
+v1 -84.0 [ys 0] x
+hw metal2 [ys 0] -84.0 -74.8
+v1 -84.0 $yx1 x
+hw metal2 $yx1 -84.0 -82.855
+v2 -82.855 $yx1
+v1 -84.0 $yx2 x
+hw metal2 $yx2 -86.055 -84.0
+v2 -86.055 $yx2
+v1 -84.0 [ys 25] x
+hw metal2 [ys 25] -84.0 -74.8
+# RE back along the strips
+v1 318.0 $yre x
+hw metal2 $yre -76.6 318.0
+v2 -76.6 $yre
+# X1, X2 and RE up on met3; AC1 and AC2 come down on met4
+vw metal3 -82.855 $yx1 -28.35
+vw metal3 -86.055 $yx2 -28.35
+vw metal3 -76.6 $yre -26.0
+v23 -74.8 [ys 0] 0.6
+v23 -74.8 [ys 25] -0.6
+
+# the divider capacitors: row A (X1) above row B (X2), each three units from the coil end (CT)
+# then ten to GND (CB), met3 from x = -71
+set xm -71.0
+foreach {r ya ac x ctn cbn} {A -36.5 AC1 X1 XCT1 XCB1 B -47.5 AC2 X2 XCT2 XCB2} {
+    mims ${ctn}_ $xm $ya 8 3
+    mims ${cbn}_ [expr {$xm + 3 * 11.06}] $ya 8 10
+    set up [expr {$r eq "A" ? 1 : -1}]
+    # the X bus (met4) beyond the row: CT strips and CB top plates
+    set yb [expr {$ya + $up * 4.9}]
+    hw metal4 $yb [expr {[mimx $xm 8 0] + 4.43}] [expr {[mimx $xm 8 12] + 1.0}] 0.6
+    # the coil-end bus on the other side: CT top plates
+    set yc [expr {$ya - $up * 4.9}]
+    for {set i 0} {$i < 13} {incr i} {
+        set c [mimx $xm 8 $i]
+        if {$i < 3} {
+            rect metal4 [expr {$c + 4.43}] [expr {min($ya + $up * 4.0, $yb)}] [expr {$c + 4.91}] [expr {max($ya + $up * 4.0, $yb)}]
+            rect metal4 [expr {$c - 2.0}] [expr {min($ya - $up * 3.5, $yc)}] [expr {$c + 1.0}] [expr {max($ya - $up * 3.5, $yc)}]
+        } else {
+            rect metal4 [expr {$c - 2.0}] [expr {min($ya + $up * 3.5, $yb)}] [expr {$c + 1.0}] [expr {max($ya + $up * 3.5, $yb)}]
+        }
+        # CB bottom plates joined on met3 (GND)
+        if {$i > 3} {rect metal3 [expr {$c - 6.13}] [expr {$ya - 4.2}] [expr {$c - 4.93}] [expr {$ya + 4.2}]}
+    }
+    # X into the first CT unit's bottom plate: a met3 tab west of the row
+    rect metal3 [expr {$xm - 1.2}] [expr {$ya - 0.5}] $xm [expr {$ya + 0.5}]
+    v2 [expr {$xm - 0.8}] $ya
+}
+# X1 and X2 from their met3 lines on met2 to the tabs
+hw metal2 -36.5 -82.855 -71.8
+v2 -82.855 -36.5
+hw metal2 -47.5 -86.055 -71.8
+v2 -86.055 -47.5
+# AC1: straight into its bus (met4); AC2: its bus starts east of AC1's line, reached on met2
+hw metal4 -41.4 -74.2 [expr {[mimx $xm 8 2] + 1.0}] 0.6
+hw metal4 -42.6 -73.2 [expr {[mimx $xm 8 2] + 1.0}] 0.6
+v23 -74.8 -42.6 -0.6
+hw metal2 -42.6 -74.8 -73.8
+v23 -73.8 -42.6 0.6
+# GND: row A's CB plates up to the GND strap, row B's round the east end of row A
+rect metal3 -30.0 -32.3 -20.0 -30.0
+rect metal3 71.5 -48.0 74.0 -47.0
+rect metal3 72.5 -48.0 74.0 -28.5
+
+# AC1 and AC2 on met4 from the coil-end straps to the west side
+v3 -50.0 -20.0
+hw metal4 -20.0 -74.5 -50.0 0.6
+vw metal4 -74.2 [ys 0] -20.0 0.6
+v3 10.0 -19.0
+hw metal4 -19.0 -75.7 10.0 0.6
+vw metal4 -75.4 [ys 25] -19.0 0.6
 
 # ------------------------------------------------------------------------------------------------
 # straps on met3
 
-rect metal3 -41.6 -21.8 -3.1 -0.2          ;# AC1: MP1's sources to MN1's drains
-rect metal3 3.1 -21.8 41.6 -0.2            ;# AC2
-rect metal3 -41.6 0.2 48.0 13.0            ;# VOUT: pass drains, north
-rect metal3 -38.5 -30.3 38.5 -22.2         ;# GND: clamp sources, south
+rect metal3 -57.5 -21.8 -3.1 -0.2          ;# AC1: MP1's sources, MA1, MQ1, MN1's and ML1's drains
+rect metal3 3.1 -21.8 57.5 -0.2            ;# AC2
+rect metal3 -41.6 0.2 58.6 13.0            ;# VOUT: pass drains, north
+rect metal3 -57.5 -30.3 57.5 -22.2         ;# GND: clamp and limiter sources, south
+rect metal3 57.5 -30.3 74.0 -28.5          ;# GND on to CCD's bottom plate and the block
 foreach x {-30 -10 10 30} {stack $x -29.5}
 
 # ------------------------------------------------------------------------------------------------
@@ -281,10 +611,11 @@ foreach x {-30 -10 10 30} {stack $x -29.5}
 label_port AC1 metal3 -22 -10 1
 label_port AC2 metal3 22 -10 2
 label_port VOUT metal3 0 10 3
-label_port VG metal2 -48.8 5.4 4
-label_port VB metal1 -43 0 5
+label_port VG metal2 -41.35 12.8 4
+label_port VB metal1 -$xvb 0 5
 label_port DET metal2 -0.395 12.8 6
-label_port GND metal3 0 -28 7
+label_port VREF metal1 0 $yref 7
+label_port GND metal3 0 -28 8
 
 select top cell
 drc check
