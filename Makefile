@@ -1,6 +1,7 @@
 # adamant-rail: build, simulate and sign off.
 #   make layout                the drawn core: build/layout/core.gds (Magic and the kit's generators)
 #   make extracted             the core's extraction and its simulated copy (pass junctions zeroed)
+#   make layout-plot           doc/core_layout.png from the drawn core (KLayout's module in $PYTHON_EXE)
 #   make main                  the main bench (whole macro, cold start and a burst) at typical
 #   make sim BENCH=dc CORNER=ss_cold   one bench at one corner (no mismatch samples)
 #   make test                  the unit tests, then `signoff run` on each configuration
@@ -14,7 +15,7 @@ BENCH    ?= main
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps layout extracted main sim test signoff step-mismatch plots loopgain clean
+.PHONY: all build deps layout layout-plot extracted main sim test signoff step-mismatch plots loopgain clean
 
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
@@ -38,6 +39,11 @@ build/layout/core.gds: layout/core.tcl
 build/extracted/core_sim.spice: build/layout/core.gds ip/core.spice signoff/core.toml layout/zero_pass_junctions.py
 	$(SIGNOFF) extract signoff/core.toml core
 	$(PYTHON) layout/zero_pass_junctions.py build/extracted/core.spice $@
+
+# The layout's picture for the datasheet.
+PYTHON_EXE ?= python3
+layout-plot: build/layout/core.gds layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/core.gds doc/core_layout.png
 
 build/sequencer.vvp: rtl/sequencer_cosim.sv rtl/sequencer.sv
 	mkdir -p build

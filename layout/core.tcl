@@ -145,7 +145,7 @@ proc ring {tap contact x1 y1 x2 y2 {w 0.6}} {
     }
 }
 
-# An n-well ring of width 2 um round a tap ring (the collector) or a well edge 0.75 um outside one
+# An n-well ring of width 2w centred on the rectangle x1 y1 x2 y2 (under the collector's tap ring)
 proc wellring {x1 y1 x2 y2 {w 1.0}} {
     rect nwell [expr {$x1 - $w}] [expr {$y1 - $w}] [expr {$x2 + $w}] [expr {$y1 + $w}]
     rect nwell [expr {$x1 - $w}] [expr {$y2 - $w}] [expr {$x2 + $w}] [expr {$y2 + $w}]
@@ -229,7 +229,7 @@ rect via2 0.75 0.35 1.15 4.8
 # active well switches at the coil-end straps: MA (coil end to WA, gate the other coil end) under
 # ME (WA to VB, gate CDB), WA on one met1 column; the coil end joins the pass devices' plate
 
-foreach {s n ac other} {-1 1 AC1 AC2 1 2 AC2 AC1} {
+foreach {s n} {-1 1 1 2} {
     set xa [expr {$s * 42.595}]
     set xe [expr {$s * 43.385}]
     mos XMA$n pfet_g5v0d10v5 $xa -2.9 4 0.5 0 1
@@ -306,9 +306,11 @@ ring mvnsd mvnsc -$xco -11.25 $xco 11.25
 # to VOUT where MS1's VOUT line crosses it
 v1 58.155 -11.25
 
-# CDB and VREF tracks between the two rings
+# CDB and VREF tracks between the two rings; VREF also out to the north edge on met2
 hw metal1 $ycdb -62.65 59.6
 hw metal1 $yref -64.15 64.15
+v1 62.5 $yref
+vw metal2 62.5 $yref 13.0
 
 # ------------------------------------------------------------------------------------------------
 # clamp row: ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 | ML2; drains above, sources below
@@ -614,7 +616,7 @@ label_port VOUT metal3 0 10 3
 label_port VG metal2 -41.35 12.8 4
 label_port VB metal1 -$xvb 0 5
 label_port DET metal2 -0.395 12.8 6
-label_port VREF metal1 0 $yref 7
+label_port VREF metal2 62.5 12.8 7
 label_port GND metal3 0 -28 8
 
 select top cell

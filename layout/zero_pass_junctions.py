@@ -227,14 +227,19 @@ def simulated(extracted_text, schematic_text):
                 if abs(e["params"].get(k, 0) / r["params"][k] - 1) > 0.01:
                     raise NetlistError(f"{r['name']}: {k} {e['params'].get(k, 0):g} drawn, "
                                        f"{r['params'][k]:g} in the schematic")
-            rename[enet] = net
+            rename[enet] = net.lower()
             p = r["params"]
             lines[r["name"]] = " ".join([r["name"]] + r["nodes"] + [r["model"], f"w={p['w']:g}", f"l={p['l']:g}"])
     if drawn:
         raise NetlistError(f"extracted resistor strings that match no schematic string: {sorted(map(sorted, drawn))}")
 
+    # the capacitors' nets under the schematic's names and case
+    case = {x.lower(): x for d in sdevs for x in d["nodes"]}
+    case.update({p.lower(): p for p in ports})
     out = [lines[d["name"]] for d in sdevs]
-    out += [" ".join([c[0]] + [rename.get(n.lower(), n) for n in c[1:3]] + [c[3]]) for c in caps]
+    for c in caps:
+        nets = [rename.get(n.lower(), n.lower()) for n in c[1:3]]
+        out.append(" ".join([c[0]] + [case.get(n, n) for n in nets] + [c[3]]))
     text = "* core, extracted; pass-device and well-switch coil-end junctions carried by the parasitic PNPs\n"
     text += ".subckt core " + " ".join(ports) + "\n" + "\n".join(out) + "\n.ends core\n"
     check(text)

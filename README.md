@@ -27,7 +27,7 @@ hold it low for 2 clocks after VDD18 rises), PG (power-good), GND.
 ## Results
 
 Every figure below is **schematic** (ngspice 45, kit models, estimated junction areas and wire
-loads; the core is not drawn yet). They are the CI run's `spec/table.md`: `bash .ci/run` on a clean
+loads; the core was not drawn at that commit). They are the CI run's `spec/table.md`: `bash .ci/run` on a clean
 clone of commit e50cfd9 (2026-12-22), `signoff run signoff/rail.toml` over the corners tt (5.2 V,
 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples.
 In that run the locked row main_tt (and main, at every corner) is met. The rows it missed, and
@@ -133,6 +133,7 @@ While designing: `make sim BENCH=dc CORNER=ss_cold` runs one bench at one corner
 | ip/ | one analog block a file (hand-written SPICE), and rail_analog.spice, which joins them with the estimated wire loads and the parasitic PNPs |
 | rtl/ | the wake-up sequencer (SystemVerilog) and its d_cosim wrapper |
 | benches/ | the ngspice decks, their shared includes (the macro with the sequencer, the coil source, the harness, the common control lines) and post/ (measurement scripts) |
-| signoff/ | rail.toml (kind models), rail.limits.toml (copy of the locked rows), pending |
-| tests/ | pytest: the measurement scripts, the stress figure, the parasitic PNPs; cases/, fixtures/, faults/ |
-| doc/ | datasheet.md (preliminary, schematic figures), design-review.md (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), main_tt.png and its generator plot_main.py |
+| layout/ | core.tcl (the core cell drawn in Magic with the kit's generators; `make layout`), zero_pass_junctions.py (the simulated copy of its extraction; `make extracted`), plot_layout.py (doc/core_layout.png; `make layout-plot`) |
+| signoff/ | rail.toml (kind models), rail.limits.toml (copy of the locked rows), core.toml (kind analog: the drawn core's DRC, LVS and extraction), pending |
+| tests/ | pytest: the measurement scripts, the stress figure, the parasitic PNPs, the simulated copy of the extracted core; cases/, fixtures/, faults/ |
+| doc/ | datasheet.md (preliminary, schematic figures), design-review.md (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), main_tt.png and its generator plot_main.py, core_layout.png (the drawn core) |

@@ -7,7 +7,7 @@ power-down and power-good.
 
 **Every figure here is schematic**: ngspice 45 with the kit's models, estimated junction areas and
 estimated wire loads, from one run, `bash .ci/run` on a clean clone of commit e50cfd9
-(2026-12-22). No figure is extracted (the core is not drawn yet), and none comes from a model (the
+(2026-12-22). No figure is extracted (the core was not drawn at that commit), and none comes from a model (the
 cycle-averaged model is not built yet). Rows marked "missed" are open (signoff/pending).
 
 ## Pins
@@ -52,3 +52,21 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 
 The main curve: bench main at tt (5.2 V, 1 mA), schematic, from the same run; drawn by
 doc/plot_main.py (`make plots RUN="..."`).
+
+## Layout
+
+![the drawn core](core_layout.png)
+
+The core cell as drawn by layout/core.tcl (`make layout`; the picture from `make layout-plot`).
+North: the pass devices MP1 and MP2 with the detector finger MPD between them, the active well
+switches at each coil end's strap and the limiter's PMOS, MIP and MS1 at the ends, in one n-well
+with its n+ ring on VB and the collector ring on VOUT round it. Below: the NMOS row in a p+ ring
+on GND, the clamp pair MN1/MN2 with the native pre-clamp pair, the well rectifier's natives and
+the limiter NMOS beside them, the limiter's comparator at the west end and the carrier detector
+at the east end; the Miller capacitor CLC at the north-west corner. South: the limiter's divider,
+its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units of 400 um as one
+serpentine of strips, which sets the cell's width.
+
+`signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (88
+devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,592 fF of extracted wiring. None of the
+figures above is extracted yet.

@@ -180,3 +180,29 @@ each).
     The unload shunt on 15 % of a steady level at ss_cold (limit 0) is the amplifier's and open.
 38. **Line regulation 0.90 % at ff_hot** (limit 0.2 %) and one mismatch sample at 2.41 % (limit
     2 %): read while the first cut's loop still rang (item 30); not rerun with the second cut.
+
+## Drawn core
+
+39. **The simulated copy of the extraction could not take the limiter.** It knew each device by
+    a signature of its own and wanted one extracted instance for each MIM and four nodes on each
+    instance. The divider's res_high_po units have three nodes and come out of Magic as the
+    fixed-width cell (sky130_fd_pr__res_high_po_0p35, no w) with their inner nets named by
+    position; ten alike MIM units share a signature, and so do the tail units MLT1 and MLT2.
+    Fix: layout/zero_pass_junctions.py walks each string from its ends and gives every unit and
+    inner net the schematic's name; alike devices take the extracted ones in turn
+    (tests/test_zero_pass.py).
+40. **It would have kept MA1's and MA2's coil-end junctions.** Only MP1 and MP2 were zeroed, but
+    rail_analog's XQAW1 and XQAW2 carry the well switches' coil-side junctions (as = ps = 0 in
+    ip/core.spice); drawn, the extraction gives them their 1.16 um2 and 8.58 um back, which would
+    have counted them twice. Fix: the replaced junctions are listed by device and side, and the
+    junctions of the fingers are summed side by side in the schematic's terminal order.
+41. **Open: the divider's ratio is 1.4 % lower in the extracted core.** A scratch ngspice deck of
+    the core alone (tt, 27 C; each coil end 0 to 5 V at 13.56 MHz in antiphase, VB and VG 5 V,
+    VOUT 3.3 V, VREF 1.2 V) reads X over the coil end, peak to peak, 0.2241 at both ends on the
+    schematic against 0.2208 (X1) and 0.2210 (X2) on build/extracted/core_sim.spice. The knee,
+    1.2 V over this ratio, would rise by the same fraction, about 75 mV at 5.2 V (not run). Cause:
+    about 30 fF more from X1 and X2 to GND, from the CT units' bottom plates and the CB units' top
+    plates to the substrate and from the X buses and lines. Magic also puts 6.2 fF between the
+    plates of each 8 x 8 unit beside the model's 134 fF, but on the CT and CB units alike, so the
+    ratio keeps it. The routes are already short; the ratio would be trimmed in ip/core.spice
+    against the extracted core.
