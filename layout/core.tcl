@@ -303,7 +303,8 @@ rect nwell [expr {-$xvb - 0.75}] -7.75 [expr {$xvb + 0.75}] 7.75
 ring mvnsd mvnsc -$xvb -7 $xvb 7
 wellring -$xco -11.25 $xco 11.25
 ring mvnsd mvnsc -$xco -11.25 $xco 11.25
-# to VOUT where MS1's VOUT line crosses it
+# to VOUT: the north side up to the VOUT strap, the south side where MS1's VOUT line crosses it
+foreach x {-30 -10 10 30} {stack $x 11.25}
 v1 58.155 -11.25
 
 # CDB and VREF tracks between the two rings; VREF also out to the north edge on met2
@@ -360,7 +361,6 @@ foreach {s n} {-1 1 1 2} {
     set cx [expr {$s * $xw}]
     mos XMW$n nfet_05v0_nvt $cx -17.5 1 4
     mos XMC$n nfet_05v0_nvt $cx -20.5 1 4
-    set xin [expr {$s * 43.655}]
     set xout [expr {$s * 47.945}]
     set b1 [expr {min($s * 43.77, $s * 43.3)}]
     set b2 [expr {max($s * 43.77, $s * 43.3)}]
