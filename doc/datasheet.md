@@ -68,5 +68,5 @@ its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units of 400 u
 serpentine of strips, which sets the cell's width.
 
 `signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (88
-devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,592 fF of extracted wiring. None of the
+devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,593 fF of extracted wiring. None of the
 figures above is extracted yet.
