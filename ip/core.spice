@@ -12,7 +12,7 @@
 *   coil-end side (source, 25 strips): area 72.5 um2, perimeter 514.5 um
 *   VOUT side (drain, 24 strips):      area 69.6 um2, perimeter 493.92 um
 * The active well switches MA1 and MA2 carry as = ps = 0 on their coil-end side for the same
-* reason (one strip of 4 um: area 1.16 um2, perimeter 8.58 um each).
+* reason (one strip of 8 um: area 2.32 um2, perimeter 16.58 um each).
 * Ports: AC1 AC2 coil ends; VOUT pass drains; VG shared gate; VB n-well rail; DET detector drain;
 * VREF 1.2 V reference (gates only).
 .subckt core AC1 AC2 VOUT VG VB DET VREF GND
@@ -74,13 +74,16 @@ XMIN CDB CD NI GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 
 XMIR NI VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Active well switches
-* Each coil end feeds VB through a channel while it is the high end: the gate is the other coil
-* end, so it is off while its own end is low and never returns VB's charge into a low end. ME1 and
-* ME2 open them while the carrier is absent. w 4, l 0.5: 30 uA at 50 mV with 3.8 V of gate drive,
-* so VB sits within tens of mV of the peak at a 10 uA load.
-XMA1 WA1 AC2 AC1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=0 pd=8.58 ps=0
+* Each coil end feeds VB through a PMOS whose gate sits one threshold under VB (VGW, set by the
+* diode MX at the VREF-biased sink's 0.1 to 1 uA): it turns on as its end rises a few tens of mV
+* over VB and, while its end is below VB, carries back no more than its width ratio (2) times MX's
+* current. ME1 and ME2 open them while the carrier is absent. MA w 8, l 0.5: about 100 uA at
+* 0.2 V over VB, so VB sits within about 0.2 V of the peak at its 10 to 20 uA load.
+XMX VGW VGW VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMXR VGW VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMA1 WA1 VGW AC1 VB sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=0 pd=16.58 ps=0
 XME1 VB CDB WA1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMA2 WA2 AC1 AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=0 pd=8.58 ps=0
+XMA2 WA2 VGW AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=0 pd=16.58 ps=0
 XME2 VB CDB WA2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Field limiter

@@ -24,14 +24,14 @@ xdiv   VSNS FB PGL PGH DIV_EN GND divider
 *   one pass device (nf 48, fingers of 10 um, kit convention of 0.29 um of diffusion a side):
 *   coil side 25 strips: 72.5 um2, 514.5 um -> 3.6258e-15 A -> m = 506.98
 *   VOUT side 24 strips: 69.6 um2, 493.92 um -> 3.4808e-15 A; both devices 6.9616e-15 A -> m = 973.41
-*   active well switch MA1, MA2 (one strip of 4 um), coil side: 1.16 um2, 8.58 um
-*   -> 5.9412e-17 A -> m = 8.307
+*   active well switch MA1, MA2 (one strip of 8 um), coil side: 2.32 um2, 16.58 um
+*   -> 1.1649e-16 A -> m = 16.288
 * tests/test_pnp.py checks these figures against the core's netlist and the cards.
 XQAC1  GND VB AC1  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=506.98
 XQAC2  GND VB AC2  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=506.98
 XQOUT  GND VB VOUT sky130_fd_pr__pnp_05v5_W3p40L3p40 m=973.41
-XQAW1  GND VB AC1  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8.307
-XQAW2  GND VB AC2  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=8.307
+XQAW1  GND VB AC1  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16.288
+XQAW2  GND VB AC2  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16.288
 
 * Estimated wire loads (estimates, to be replaced by extraction): plain C on the nets between
 * blocks, from the planned floorplan (routes of 50 to 300 um on met2/met3, about 0.1 fF/um).

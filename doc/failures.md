@@ -206,3 +206,31 @@ each).
     plates of each 8 x 8 unit beside the model's 134 fF, but on the CT and CB units alike, so the
     ratio keeps it. The routes are already short; the ratio would be trimmed in ip/core.spice
     against the extracted core.
+
+## Corners
+
+42. **An .ic on vout alone failed every bench that starts charged** (dc, iq, step, stab, overload,
+    pdnhi at every corner in the whole run of commit b304826): once the VOUT pin's current was
+    sensed through a 0 V source (vpin) beside VSNS's, the operating point with .ic on vout failed
+    (gmin and source stepping), ngspice's transient fallback left VOUT at 2 mV, and the first step
+    failed at the sequencer's input bridge. Fix: the .ic names vout, vout_p and vsns_p together
+    (benches/harness.inc says so).
+43. **At ff_hot the cold start stopped at 1.39 V** (bench main, 5.4 V, 1 mA: 57.99 % in the whole
+    run of commit b304826). The amplifier's bias appears at VSNS 1.3 V at ff, 125 C; SUG, a ratio of
+    MSW's current to the NB sink's, then rested at 2.15 V with VB at 3.69 V: the start-up sink was
+    half on and fought MPU's 4 uA, while SUG still cut the amplifier's sink. The two balanced at
+    exactly the load's 1 mA. Fix: SUG buffered to full swing (SUGX) for the sink, the cut and the
+    integrator clear. Bench main at ff_hot then reached regulation in the first burst (3.16 %, the
+    loop's slow tail); bench start at ff_hot 3.30 V at 48 us.
+44. **The active well switches conducted backwards** (bench dc, tt: efficiency 62.1 %, substrate
+    10.1 % of the load). Gated by the other coil end, a switch stayed on through most of its own
+    end's half-cycle, while its end was below VB: 40.5 uA back from VB into the end against 41.9 uA
+    forward (a 12 us run of the dc deck, 2 to 12 us). VB was then fed through the pass devices'
+    junctions 0.66 V under the peak. Fix: each switch's gate sits one threshold under VB (VGW, a
+    diode-connected PMOS MX on a VREF-biased sink), so it conducts only while its end is over VB
+    and carries back its width ratio (2) times MX's 0.1 to 1 uA. Bench dc: substrate -0.013 % at
+    tt and 0.081 % at ff_hot (was 10.1 % and 2.17 %).
+45. **The substrate current was a mean of the samples, not of time.** The simulator crowds its
+    steps at the carrier's edges, where the PNPs' junction capacitance carries milliamps, so the
+    plain mean read 202 uA at tt where the charge over the run gave about 20 uA. Fix: a
+    time-weighted mean (tests/test_post.py has a record with crowded steps).
