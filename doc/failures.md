@@ -222,14 +222,18 @@ each).
     exactly the load's 1 mA. Fix: SUG buffered to full swing (SUGX) for the sink, the cut and the
     integrator clear. Bench main at ff_hot then reached regulation in the first burst (3.16 %, the
     loop's slow tail); bench start at ff_hot 3.30 V at 48 us.
-44. **The active well switches conducted backwards** (bench dc, tt: efficiency 62.1 %, substrate
-    10.1 % of the load). Gated by the other coil end, a switch stayed on through most of its own
-    end's half-cycle, while its end was below VB: 40.5 uA back from VB into the end against 41.9 uA
-    forward (a 12 us run of the dc deck, 2 to 12 us). VB was then fed through the pass devices'
-    junctions 0.66 V under the peak. Fix: each switch's gate sits one threshold under VB (VGW, a
-    diode-connected PMOS MX on a VREF-biased sink), so it conducts only while its end is over VB
-    and carries back its width ratio (2) times MX's 0.1 to 1 uA. Bench dc: substrate -0.013 % at
-    tt and 0.081 % at ff_hot (was 10.1 % and 2.17 %).
+44. **The active well switches conducted backwards** (bench dc, tt). Gated by the other coil end,
+    a switch stayed on through most of its own end's half-cycle, while its end was below VB:
+    40.5 uA back from VB into the end against 41.9 uA forward (a 12 us run of the dc deck, 2 to
+    12 us), and VB sat 0.66 V under the coil peak, fed through the pass devices' junctions. Fix:
+    each switch's gate sits one threshold under VB (VGW, a diode-connected PMOS MX on a
+    VREF-biased sink), so it conducts only while its end is over VB and carries back its width
+    ratio (2) times MX's 0.1 to 1 uA. Bench dc at tt: charge into the substrate over the run
+    (qsub_nc) 2.15 nC before, 0.125 nC after; VB's peak 3.94 V before, 4.81 V after (coil peak
+    5.35 V). After the fix the substrate row reads -0.013 % at tt and 0.081 % at ff_hot (time
+    means, item 45). VB now sits higher, so VG travels further between the hold and regulation:
+    the output sagged to 2.75 V for 30 us after EN at 2 mA in the same run (the loop's slow
+    integrator, item 34).
 45. **The substrate current was a mean of the samples, not of time.** The simulator crowds its
     steps at the carrier's edges, where the PNPs' junction capacitance carries milliamps, so the
     plain mean read 202 uA at tt where the charge over the run gave about 20 uA. Fix: a
