@@ -93,6 +93,10 @@ XMND VB DET VG GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 p
 * DET reference: 0.1 uA from NB (a tenth of the unit's W/L). A two-device stack left its middle
 * node floating while NB was absent and it charged to 8 V in a cold start.
 XMDR DET NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* DET cleared while the gate is held at the well: with NB absent nothing else discharges it, and
+* from the 2.5 V it kept through a hold, MDR's 0.1 uA took 8 us after EN to release the sink
+* (bench dc, tt), while the output sagged
+XMDH DET HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * DET averaging: 0.2 pF makes DET follow MPD's mean current against the reference, not the
 * ripple coupled through MPD's gate-drain capacitance
 XCDET DET GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
