@@ -238,3 +238,12 @@ each).
     steps at the carrier's edges, where the PNPs' junction capacitance carries milliamps, so the
     plain mean read 202 uA at tt where the charge over the run gave about 20 uA. Fix: a
     time-weighted mean (tests/test_post.py has a record with crowded steps).
+46. **The field limiter did not limit at tt** (bench pdn, 5.2 V, power-down: the coil ends reached
+    6.40 V, VB 5.74 V). The comparator, with a tail of about 0.3 uA, is far slower than the
+    carrier: it sees each peak above VREF as a short burst of charge, and with its output mirror at
+    1/8 of the diode OA settled at 4.42 V against VB's 5.49 V, never under the output stage's
+    threshold (about VB - 1.3 V), so LG stayed at 0.05 V. Fix: the output mirror at 1/38 (MLO w
+    0.42, l 8): 5.51 V in the same run (pdn, tt, 0 to 50 us). Open: the knee is still above the
+    5.2 to 5.3 V aimed at, and LG rests at 0.2 to 0.5 V under it; a peak-held input compared in DC
+    with a matched level shift on VREF, or a divider trimmed against the extracted core (item 41),
+    would set it closer.
