@@ -4,14 +4,17 @@
 # Writes core.gds. Units are um; x = 0 is the axis between the coil ends.
 #
 # Floorplan, north to south:
-#   collector ring (VOUT) round the n-well on VB with its n+ ring: MA1/ME1 | MP1 | MPD | MP2 | MA2/ME2,
-#     the limiter's PMOS (MLM, MLO, MLP) at the west end, MIP and MS1 at the east end
+#   collector ring (VOUT) round the n-well on VB with its n+ ring:
+#     MX | ME1 | MA1 | MP1 | MPD | MP2 | MA2 | ME2, the limiter's PMOS (MLM, MLO, MLP) at the west
+#     end, MIP and MS1 at the east end
 #   NMOS row in the p+ ring on GND: comparator | ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 | ML2 |
-#     MCL, MIR, MIN, CCD; CLC (the limiter's Miller capacitor) north of the comparator
+#     MCL, MIR, MIN, CCD; CLC (the limiter's Miller capacitor) north of the comparator; VGW's sink
+#     MXR above MN1
 #   limiter block in the same p+ ring: the divider capacitors in two rows (X1 above X2) and the 26
 #     res_high_po units as one serpentine AC1 - X1 - RE - X2 - AC2 of 400 um strips
-# Long nets: CDB and VREF on met1 between the n+ ring and the collector ring; CD (met2) and LG (met1)
-# along the south edge of the NMOS row; X1, X2 and RE on met3 and AC1, AC2 on met4 down the west side.
+# Long nets: CDB, VREF and VGW on met1 between the n+ ring and the collector ring; CD (met2) and
+# LG (met1) along the south edge of the NMOS row; X1, X2 and RE on met3 and AC1, AC2 on met4 down
+# the west side.
 #
 # Straps are sized by the conservative rule of 1 um of width per mA on every metal layer (met1's
 # rule applied to met2 and met3, which are as thick or thicker): the coil-end and VOUT straps on
@@ -194,6 +197,7 @@ set ycdb -8.3     ;# CDB track (met1)
 set yref -9.5     ;# VREF track (met1)
 set ycd -27.9     ;# CD track (met2)
 set ylg -28.5     ;# LG track (met1)
+set ygw -10.3     ;# VGW track (met1)
 set xgw -88.5     ;# west side of the p+ rings
 set xge 83.5      ;# east side of the core's p+ ring
 
@@ -226,29 +230,41 @@ via1 0.265 0.35 0.525 4.8
 rect via2 0.75 0.35 1.15 4.8
 
 # ------------------------------------------------------------------------------------------------
-# active well switches at the coil-end straps: MA (coil end to WA, gate the other coil end) under
-# ME (WA to VB, gate CDB), WA on one met1 column; the coil end joins the pass devices' plate
+# active well switches at the coil-end straps, west of MP1 and east of MP2 (from the pass device
+# outwards): MA (coil end to WA, gate VGW, one strip of 8 um), ME (WA to VB, gate CDB), and on the
+# west side only the diode MX (VB to VGW) that sets VGW one threshold under VB. WA joins MA and ME
+# on met1; the coil end joins the pass devices' plate; the VB columns go up to the n+ ring; the
+# gates of MA1, MA2 and MX meet VGW's met1 track between the rings (y = ygw), CDB goes down to its
+# track.
 
 foreach {s n} {-1 1 1 2} {
     set xa [expr {$s * 42.595}]
-    set xe [expr {$s * 43.385}]
-    mos XMA$n pfet_g5v0d10v5 $xa -2.9 4 0.5 0 1
-    mos XME$n pfet_g5v0d10v5 $xe 2.9 4 0.5 1 0
-    vw metal1 [expr {$s * 42.99}] -4.9 4.9 0.23                ;# WA
-    v1 [expr {$s * 42.2}] -2.9                                  ;# coil end to the plate
-    rect metal2 [expr {min($s * 42.33, $s * 41.6)}] -4.9 [expr {max($s * 42.33, $s * 41.6)}] -0.25
-    # ME's VB column to a met1 line down to the ring
-    rect metal1 [expr {min($s * 43.895, $s * 44.75)}] 2.6 [expr {max($s * 43.895, $s * 44.75)}] 3.2
-    vw metal1 [expr {$s * 44.6}] -6.7 3.2
-    # MA's gate (the other coil end) down on met2 to the clamp row's gate bar
-    vw metal1 $xa -6.05 -5.105 0.46
-    v1 $xa -5.8
-    vw metal2 $xa -16.7 -5.8
+    set xe [expr {$s * 44.385}]
+    mos XMA$n pfet_g5v0d10v5 $xa 0 8 0.5 0 1
+    mos XME$n pfet_g5v0d10v5 $xe 0 4 0.5 0 1
+    # WA: MA's outer column to ME's inner column
+    rect metal1 [expr {min($s * 42.88, $s * 44.1)}] -0.3 [expr {max($s * 42.88, $s * 44.1)}] 0.3
+    # coil end to the plate
+    v1 [expr {$s * 42.2}] -2.0
+    rect metal2 [expr {min($s * 42.33, $s * 41.6)}] -4.0 [expr {max($s * 42.33, $s * 41.6)}] -0.25
+    # ME's VB column up to the ring
+    vw metal1 [expr {$s * 44.78}] 1.9 6.7 0.23
+    # MA's gate (VGW) down on met2 to VGW's track
+    vw metal1 $xa -5.19 -4.205 0.46
+    v1 $xa -5.0
+    vw metal2 $xa $ygw -5.0
+    v1 $xa $ygw
     # ME's gate (CDB) down on met2 to the CDB track
-    v1 $xe 5.22
-    vw metal2 $xe $ycdb 5.22
+    v1 $xe -2.32
+    vw metal2 $xe $ycdb -2.32
     v1 $xe $ycdb
 }
+# MX: VB column (east) up to the ring, gate to the VGW column (west), and on met1 to MA1's gate
+mos XMX pfet_g5v0d10v5 -46.175 0 4 0.5 0 1
+vw metal1 -45.78 1.9 6.7 0.23
+rect metal1 -46.685 -2.435 -46.175 -1.9
+vw metal1 -46.175 -5.15 -2.205 0.46
+hw metal1 -5.0 -46.405 -42.365
 
 # ------------------------------------------------------------------------------------------------
 # the limiter's PMOS at the west end of the well: mirror MLM (OB) over MLO (OA), and the driver's
@@ -310,6 +326,7 @@ v1 58.155 -11.25
 # CDB and VREF tracks between the two rings; VREF also out to the north edge on met2
 hw metal1 $ycdb -62.65 59.6
 hw metal1 $yref -64.15 64.15
+hw metal1 $ygw -42.725 42.725
 v1 62.5 $yref
 vw metal2 62.5 $yref 13.0
 
@@ -333,13 +350,11 @@ foreach xs [list $mn1 $mn2 $ml1 $ml2 [list -42.345 -40.055] [list 42.345 40.055]
     plate $xs 0 $a $b [expr {$yn - 4.9}] [expr {$yn - 0.25}]
 }
 
-# gate bars: MN1 and MQ1 on AC2 out to MA1's gate line, MN2 and MQ2 on AC1
+# gate bars: MN1 and MQ1 on AC2, MN2 and MQ2 on AC1
 foreach {a b} {-42.85 -6.26 6.26 42.85} {
     rect metal1 $a [expr {$yn + 5.16}] $b [expr {$yn + 5.5}]
     rect metal1 $a [expr {$yn - 5.5}] $b [expr {$yn - 5.16}]
 }
-v1 -42.595 -16.7 x
-v1 42.595 -16.7 x
 # MN1's gate to AC2, across the axis on met2
 via1 -7.0 [expr {$yn + 5.2}] -6.6 [expr {$yn + 5.46}] x
 rect metal2 -7.1 [expr {$yn + 5.2}] 8.5 [expr {$yn + 5.75}]
@@ -354,6 +369,18 @@ foreach s {-1 1} {
     rect metal1 [expr {$s * $xml - 3.785}] [expr {$yn - 5.5}] [expr {$s * $xml + 3.785}] [expr {$yn - 5.16}]
     vw metal1 [expr {$s * $xml}] $ylg [expr {$yn - 5.3}]
 }
+
+# VGW's sink MXR above MN1, gate contact below: source (west) up to the p+ ring, drain (east) and
+# gate (VREF) up on met2 to their tracks
+
+mos XMXR nfet_g5v0d10v5 -27.0 -15.6 0.42 20 0 1
+vw metal1 -37.145 -15.6 -14.05 0.23
+v1 -16.855 -15.6
+vw metal2 -16.855 $ygw -15.6
+v1 -16.855 $ygw
+v1 -27.0 -16.085
+vw metal2 -27.0 -16.085 $yref
+v1 -27.0 $yref
 
 # natives beside the well: MW (coil end to VB) above MC (coil end to CD), one pair each side;
 # drains and gates on the coil end, one bar to the strap

@@ -103,7 +103,7 @@ def test_a_mismatch_fails(drop, extra, message):
 
 def test_a_replaced_junction_with_area_fails():
     out = zp.simulated(extraction(), SCHEMATIC)
-    bad = re.sub(r"(XMA2 .*) as=0 ", r"\1 as=1.16 ", out)
+    bad = re.sub(r"(XMA2 .*) as=0 ", r"\1 as=2.32 ", out)
     assert bad != out
     with pytest.raises(zp.NetlistError, match="XMA2 still carries as"):
         zp.check(bad)

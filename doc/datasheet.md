@@ -59,14 +59,15 @@ doc/plot_main.py (`make plots RUN="..."`).
 
 The core cell as drawn by layout/core.tcl (`make layout`; the picture from `make layout-plot`).
 North: the pass devices MP1 and MP2 with the detector finger MPD between them, the active well
-switches at each coil end's strap and the limiter's PMOS, MIP and MS1 at the ends, in one n-well
-with its n+ ring on VB and the collector ring on VOUT round it. Below: the NMOS row in a p+ ring
-on GND, the clamp pair MN1/MN2 with the native pre-clamp pair, the well rectifier's natives and
-the limiter NMOS beside them, the limiter's comparator at the west end and the carrier detector
-at the east end; the Miller capacitor CLC at the north-west corner. South: the limiter's divider,
-its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units of 400 um as one
-serpentine of strips, which sets the cell's width.
+switches at each coil end's strap (MA, then ME outwards; on the west side also the diode MX that
+sets their gate line VGW) and the limiter's PMOS, MIP and MS1 at the ends, in one n-well with its
+n+ ring on VB and the collector ring on VOUT round it. Below: the NMOS row in a p+ ring on GND,
+the clamp pair MN1/MN2 with the native pre-clamp pair, the well rectifier's natives and the
+limiter NMOS beside them, the limiter's comparator at the west end, the carrier detector at the
+east end and VGW's sink MXR above MN1; the Miller capacitor CLC at the north-west corner. South:
+the limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units of
+400 um as one serpentine of strips, which sets the cell's width.
 
-`signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (88
-devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,593 fF of extracted wiring. None of the
-figures above is extracted yet.
+`signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (90
+devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,610 fF of extracted wiring (run of the layout
+with MA1 and MA2 at w 8 and MX, MXR drawn). None of the figures above is extracted yet.
