@@ -22,7 +22,7 @@ PDK_ROOT ?= /opt/pdk
 
 all: build
 
-build: build/sequencer.vvp build/layout/core.gds
+build: build/sequencer.vvp build/layout/core.gds build/extracted/core_sim.spice
 
 layout: build/layout/core.gds
 

@@ -33,8 +33,9 @@ XQOUT  GND VB VOUT sky130_fd_pr__pnp_05v5_W3p40L3p40 m=973.41
 XQAW1  GND VB AC1  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16.288
 XQAW2  GND VB AC2  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16.288
 
-* Estimated wire loads (estimates, to be replaced by extraction): plain C on the nets between
-* blocks, from the planned floorplan (routes of 50 to 300 um on met2/met3, about 0.1 fF/um).
+* Estimated wire loads: plain C on the routes between blocks, from the planned floorplan (routes
+* of 50 to 300 um on met2/met3, about 0.1 fF/um). The core's own wiring (the coil straps among
+* it) comes from its extraction (signoff/rail.toml), so the coil-strap estimates are gone.
 cw_vg   VG   GND 0.25p  $ estimate: VG from erramp across to the pass-device gates, ~300 um
 cw_vb   VB   GND 0.20p  $ estimate: VB to erramp, lshift, well rings
 cw_det  DET  GND 0.03p  $ estimate: detector drain to erramp
@@ -43,8 +44,6 @@ cw_pgl  PGL  GND 0.02p  $ estimate
 cw_pgh  PGH  GND 0.02p  $ estimate
 cw_nb   NB   GND 0.05p  $ estimate: bias line to erramp and pgcomp
 cw_pb   PB   GND 0.05p  $ estimate
-cw_ac1  AC1  GND 0.30p  $ estimate: coil strap
-cw_ac2  AC2  GND 0.30p  $ estimate: coil strap
 cw_hv   HOLDV  GND 0.02p  $ estimate
 cw_hvb  HOLDVB GND 0.02p  $ estimate
 cw_win  WIN  GND 0.02p  $ estimate
