@@ -133,7 +133,8 @@ XMNX SUGX SUGB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.12
 * start-up, and only while that end is high). The sink's current through the replica whose end
 * is high sets VG at that end's Vsg, so the pass devices carry 480 times it, whatever VB's offset
 * under the coil peak. l 10: with its gate at the full VB that the well switches now hold near the
-* peak, l 8 drew an inrush of 36.1 mA (bench start, tt, extracted core; limit 30 mA)
+* peak, the inrush was 36.1 mA at l 8 and is 34.4 mA at l 10 (bench start, tt, extracted core;
+* limit 30 mA): the sink is not what sets most of it (open, doc/failures.md)
 XMSU VG SUGX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSA SA SUGB AC1 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRA VG VG SA VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -247,3 +247,7 @@ each).
     5.2 to 5.3 V aimed at, and LG rests at 0.2 to 0.5 V under it; a peak-held input compared in DC
     with a matched level shift on VREF, or a divider trimmed against the extracted core (item 41),
     would set it closer.
+47. **Open: the cold-start inrush is 34.4 mA at tt** (bench start, extracted core; limit 30 mA;
+    24.2 mA before the well switches of item 44 and the full-swing start-up level of item 43).
+    The start-up sink at l 10 instead of l 8 took it down from 36.1 mA only; the coil floor in the
+    same run is -0.313 V (limit -0.3 V) and cold start 61.7 us (limit 60 us).
