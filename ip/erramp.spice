@@ -12,44 +12,54 @@
 .subckt erramp VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB AC1 AC2 GND
 
 *** input stage (VSNS) ***
-* tail: 1.8 uA from PB (a unit and a 0.8 unit): 1.6 uA to the main sections, 0.2 uA to the
+* tail: 4.8 uA from PB (four units and a 0.8 unit): 4 uA to the main sections, 0.8 uA to the
 * unload sections
 XMT1 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMT2 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* main sections of the input pair, 0.8 uA each in subthreshold: gm about 22 uS, which with RZ
-* sets the proportional gain; well on TAIL (no body effect)
-XM1A F1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XM2A F2 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* unload sections of the same pair: an eighth of the main sections' W/L, 0.1 uA each
-XM1B U1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM2B UC VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* fold sinks: 1 uA each (units), leaving 0.2 uA in each cascode
-XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMF2 F2 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMT2 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT3 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT4 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT5 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* main sections of the input pair, 2 uA each in subthreshold: two and a half times the first
+* cut's gm, so the proportional gain with RZ is near 75 and a full load step needs a third of the
+* error to move VG; w 40 keeps the first cut's current density; well on TAIL (no body effect)
+XM1A F1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XM2A F2 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* unload sections of the same pair: a fifth of the main sections' W/L, 0.4 uA each. At 0.1 uA
+* the comparator needed 3 us to trip or release at the output's slew after a 2 to 0.05 mA step,
+* and the late release took the output 22 mV under its final value; w 16 l 4 keeps the area
+* (offset) of the earlier w 8 l 8
+XM1B U1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XM2B UC VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* fold sinks: 3 uA each (three units), leaving 1 uA in each cascode. The output can then swing
+* 2 uA either way before a cascode cuts off; at 1 uA each (0.2 uA left) it stopped at 0.4 uA, and
+* the integrator slewed at 15 mV/us after every large step
+XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMF2 F2 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * cascode bias: 0.2 uA from PB into a weak diode (1.06 V), leaving 0.23 V across the fold sinks
 XMCB VCN PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN VCN VCN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NMOS cascodes: carry the fold currents up into the VB domain
-XMC1 OL VCN F1 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMC2 XL VCN F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS cascodes: carry the fold currents up into the VB domain; w 6 holds the first cut's
+* current density at the 3 uA peak
+XMC1 OL VCN F1 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMC2 XL VCN F2 GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 *** output branch (VB) ***
-* mirror load: 0.2 uA per side, l 4 for output resistance (DC gain 66 dB from FB to VG)
-XML1 OL OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XML2 XH OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* mirror load: 1 uA per side standing, 3 uA at full swing; l 4 for output resistance
+XML1 OL OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XML2 XH OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * level diode XH -> XL at a small share of MPF's current density: XH sits a little under VG,
 * so with XH at the top (VB) MPF is already off and MPU can take VG to VB
 XMBP XL XL XH XH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* PI compensation at XL. RZ 2.35 Mohm (5 x 475 um of w 0.35) with the pair's 12.7 uS: a
-* proportional gain near 30 and a 2 mA crossover near 60 kHz. RZ's own substrate capacitance and
-* the node's lag as its square: at 4.7 Mohm they cost 26 degrees at 105 kHz. CC sets the zero
-* near two thirds of the 0.05 mA crossover.
+* PI compensation at XL. RZ 2.35 Mohm (5 x 475 um of w 0.35); the proportional gain is raised
+* through the pair's gm, not RZ: RZ's own substrate capacitance and the node's lag grow as its
+* square (at 4.7 Mohm they cost 26 degrees at 105 kHz). CC 4.2 pF puts the zero near 16 kHz
+* (tau 10 us): with 17 pF (4 kHz, tau 40 us) every load change left a tail of tens of us.
 XRZ1 XL Z1 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ2 Z1 Z2 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ3 Z2 Z3 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ4 Z3 Z4 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ5 Z4 ZC GND sky130_fd_pr__res_high_po w=0.35 l=475
-XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=92 l=92
+XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 
 *** gate driver (VB) ***
 * PMOS follower: pulls VG down to XL + Vsg, class AB; well on VG. w 6: still in weak inversion
@@ -154,7 +164,9 @@ XMUL1 UD PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8
 XMUJ SG UD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUL2 SG PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * unload boost: while the shunt conducts, 4 uA from VB charges the integrating capacitor (ZC)
-* directly, 0.24 V/us. It hangs on the shunt's own gate, so it ends as the shunt releases.
+* directly, 0.95 V/us. It hangs on the shunt's own gate, so it ends as the shunt releases. A
+* shunt pulse lasts about 1.3 us after a 2 to 0.05 mA step and ZC must rise 1.2 V; at 2 uA the
+* shunt fired twice, 20 us apart (scratch deck, tt, 5.0 V).
 * Injected at XL it stepped VG by RZ x I at once and the start-up ended in a relaxation cycle.
 XMBO BO NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBS BD SG BO GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -163,6 +175,14 @@ XMBZ1 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMBZ2 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ3 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ4 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wake-up blanking: HOLD charges BLK to VB, and 0.1 uA from NB discharges its 0.2 pF in about
+* 6 us after EN; meanwhile MSG holds the shunt's gate low. In power-down the divider's taps float
+* to VSNS, so FB comes down from 3.3 V after EN: the comparator tripped, stayed tripped 2 us, and
+* the shunt and its boost took 70 mV off the output and wound ZC 0.4 V up.
+XMBC BLK HOLDVB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBL BLK NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCBL BLK GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XMSG SG BLK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * shunt from VOUT: 3.1 mA with its gate at VSNS (3.3 V)
 XMSHT VOUT SG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 

@@ -238,3 +238,42 @@ each).
     steps at the carrier's edges, where the PNPs' junction capacitance carries milliamps, so the
     plain mean read 202 uA at tt where the charge over the run gave about 20 uA. Fix: a
     time-weighted mean (tests/test_post.py has a record with crowded steps).
+
+## The loop's slow tail (third cut of the error amplifier)
+
+Scratch decks here are the analog blocks joined as in benches/loopgain.sp, without the sequencer
+(EN at 1 us, the load stepped by a source), schematic, plain ngspice.
+
+46. **The amplifier could drive XL with 0.4 uA at most** (second cut). Its 1 uA fold sinks sat
+    under a 1.6 uA pair, so a cascode cut off as soon as one side of the pair took more than
+    1 uA. After every large change the integrator slewed: in a scratch deck (tt, 5.0 V, 0.05 mA)
+    ZC fell 15 mV/us after EN and the output stayed 2.4 % low for 40 us; bench step at tt read
+    3.249 V at 60 us, before its first step. Fix: fold sinks of 3 uA under a 4 uA pair, 1 uA left
+    in each cascode, 2 uA either way.
+47. **Tried, not kept: CC 8.5 pF and 1.6 uA fold sinks with the second cut's pair** (scratch deck,
+    tt, 5.0 V). The wake-up still took 36 us at 0.05 mA (ZC fell 27 mV/us while the output was
+    2 % low), and a 0.05 to 2 mA step fell to 3.218 V and needed 40 us back. With a proportional
+    gain near 30 a full step needs 70 to 90 mV of error to move VG, and halving the integrator's
+    time constant only halved a 40 us tail.
+48. **Every load change left a tail of tens of us** (second cut): RZ 2.35 Mohm and CC 17 pF put
+    the PI zero near 4 kHz (40 us), with a proportional gain near 30. Bench step at tt: 0.05 to
+    2 mA fell to 3.141 V and was at 3.253 V 40 us later; settle_us 32.5, overshoot_pct 103.5,
+    overshoots 1. Fix: the main pair's gm two and a half times larger (2 uA a side, RZ kept, since
+    RZ's own lag grows as its square) and CC 4.2 pF (zero near 16 kHz, 10 us). Bench step at tt:
+    settle_us 20.2 (0.05 to 2 mA; the step down 9.2), overshoot_pct 83.6, overshoots 1 (item 51).
+49. **Every wake-up tripped the unload shunt.** In power-down the divider's taps float up to VSNS;
+    after EN, FB came down from 3.3 V in about 0.5 us, the comparator tripped and stayed tripped
+    for 2 us, the shunt took 70 mV off the output and its boost wound ZC 0.4 V up (scratch deck,
+    tt, 5.0 V, 0.05 mA). Fix: HOLD charges a 0.2 pF node (BLK) to VB, 0.1 uA from NB discharges it
+    in about 6 us after EN, and meanwhile MSG holds the shunt's gate low. In the same deck the
+    output then stays within 0.07 % through the wake-up.
+50. **Tried, not kept: a 2 uA unload boost with CC 4.2 pF** (the same rate on ZC as the second
+    cut's 4 uA on 17 pF). After a 2 to 0.05 mA step one shunt pulse lifted ZC 0.64 V of the 1.2 V
+    it needed, the loop crept the rest, and the shunt fired again 20 us later (scratch deck, tt,
+    5.0 V). The boost stays at 4 uA.
+51. **The unload comparator released 3 us late** (bench step at tt, 2 to 0.05 mA, after item
+    48's first fix): with 0.1 uA in each of its sections it needed a few mV of overdrive to move,
+    so it tripped at 3.320 V and released only after the shunt had taken the output 22 mV under
+    its final value (overshoot_pct 145). Fix: 0.4 uA sections (a fifth of the main sections'
+    W/L, the same area). Bench step at tt: the output now falls 12 mV under its final value after
+    the pulse (overshoot_pct 83.6); open.
