@@ -101,6 +101,9 @@ def test_missing_and_garbled_inputs_fail(tmp_path, capsys):
     ragged = tmp_path / "ragged.txt"
     ragged.write_text("time vout pg\n0 3.3 0\n1e-6 3.3\n")
     assert rp.main(["window", "--vdd", "1.8", "--wave", str(ragged)]) == 2
+    nan = tmp_path / "nan.txt"
+    nan.write_text("time vout pg\n0 3.3 0\n1e-6 nan 0\n2e-6 3.3 0\n")
+    assert rp.main(["window", "--vdd", "1.8", "--wave", str(nan)]) == 2
     assert "figure" not in capsys.readouterr().out
 
 

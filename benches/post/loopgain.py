@@ -23,40 +23,14 @@ import sys
 
 import numpy as np
 
-F_CARRIER = 13.56e6
-
-
-class PostError(ValueError):
-    pass
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from rail_post import F_CARRIER, PostError, load  # noqa: E402,F401  (one reader for every record)
 
 
 def load_wave(path):
-    """{name: array} from a wrdata file with a header of vector names and one scale."""
-    if not os.path.isfile(path):
-        raise PostError(f"no waveform file {path}")
-    with open(path) as f:
-        header = f.readline().split()
-        if not header:
-            raise PostError(f"{path}: empty file")
-        rows = []
-        for n, line in enumerate(f, start=2):
-            parts = line.split()
-            if not parts:
-                continue
-            if len(parts) != len(header):
-                raise PostError(f"{path}:{n}: {len(parts)} columns, header has {len(header)}")
-            try:
-                rows.append([float(p) for p in parts])
-            except ValueError:
-                raise PostError(f"{path}:{n}: unparsed row: {line.strip()[:80]}") from None
-    if len(rows) < 2:
-        raise PostError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise PostError(f"{path}: a value is not finite")
-    wave = {h.lower(): data[:, i] for i, h in enumerate(header)}
-    if "time" not in wave:
-        raise PostError(f"{path}: no time column")
+    """{name: array} from a wrdata file (rail_post.load), with time strictly increasing, as the
+    tone fit needs."""
+    wave = load(path)
     if np.any(np.diff(wave["time"]) <= 0):
         raise PostError(f"{path}: time does not increase")
     return wave

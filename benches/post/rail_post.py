@@ -42,6 +42,8 @@ def load(path):
     if len(rows) < 2:
         raise PostError(f"{path}: fewer than two rows")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise PostError(f"{path}: a value is not finite")
     names = [h.lower() for h in header]
     out = {name: data[:, i] for i, name in enumerate(names)}
     if "time" not in out:
