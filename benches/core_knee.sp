@@ -20,7 +20,7 @@ adamant-rail bench core_knee: the field limiter's knee on the core alone, in pow
 * once two long segments in a row read I within 35 % of 10 uA (|ln(I / 10 uA)| < 0.3) and peaks
 * within 5 mV of each other.
 * knee_v: the last segment's peak, moved to 10 uA along the last two segments' slope of the peak
-* over ln(I) (at most 0.2 V a unit). No knee_v is printed unless the last current lies within a
+* over ln(I) where their currents differ by more than 10 % (a slope of at most 0.2 V a unit). No knee_v is printed unless the last current lies within a
 * factor 2 of 10 uA, nor after a segment that did not simulate to its end.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
@@ -172,7 +172,7 @@ if bad = 0
     echo "core_knee: the limiter's mean current did not come within a factor 2 of 10 uA: no knee"
   else
     let sl = 0
-    if abs(f - fp) > 0.01
+    if abs(f - fp) > 0.1
       let sl = (pk - pp) / (f - fp)
     end
     if sl > 0.2

@@ -73,8 +73,8 @@ def knee(log):
 
 
 def test_the_knee_of_a_known_limiter(tmp_path):
-    i0 = 100e-6
-    want = VK / math.cos(math.pi * 5e-6 / i0)  # 5.3154 V
+    i0 = 150e-6
+    want = VK / math.cos(math.pi * 5e-6 / i0)  # 5.2789 V
     log = run(tmp_path, stand_in_deck(i0, FAST))
     got = knee(log)
     assert len(got) == 1, log[-2000:]
@@ -88,6 +88,6 @@ def test_no_knee_where_the_current_never_reaches_10_ua(tmp_path):
 
 
 def test_no_knee_without_the_current_sense(tmp_path):
-    log = run(tmp_path, stand_in_deck(100e-6, FAST, drop="vlim2 "))
+    log = run(tmp_path, stand_in_deck(150e-6, FAST, drop="vlim2 "))
     assert knee(log) == []
     assert "segment 0 did not simulate to its end" in log and "failed" in log
