@@ -69,5 +69,10 @@ the limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res
 400 um as one serpentine of strips, which sets the cell's width.
 
 `signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (90
-devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,610 fF of extracted wiring (run of the layout
-with MA1 and MA2 at w 8 and MX, MXR drawn). None of the figures above is extracted yet.
+devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,610 fF of extracted wiring (run of commit
+101c562). None of the figures above is extracted yet.
+
+The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml, run of commit
+101c562): the field limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on
+average, is 6.18 V tt, 6.28 V ss_cold and 5.99 V ff_hot on the extracted core (schematic 6.08,
+6.18 and 5.83 V) against 5.2 to 5.3 V: missed (doc/failures.md, item 47).

@@ -238,3 +238,28 @@ each).
     steps at the carrier's edges, where the PNPs' junction capacitance carries milliamps, so the
     plain mean read 202 uA at tt where the charge over the run gave about 20 uA. Fix: a
     time-weighted mean (tests/test_post.py has a record with crowded steps).
+
+## The core alone
+
+46. **A ramp of a few us a step read the limiter's knee 0.2 to 0.45 V high** (first cut of
+    benches/core_knee.sp, tt, schematic): staircases of 60 mV per 1.5, 3 and 6 us read 6.53,
+    6.38 and 6.27 V, falling ones of 30 mV per 1.5 and 3 us 6.00 and 6.03 V, where the settled
+    knee is 6.08 V. Cause: the limiter's loop integrates a current of tenths of a uA into the
+    1 pF Miller capacitor CLC; held at an EMF of 6.9 V from the operating point, its current went
+    from 7.7 uA to 13.8 uA over 60 us. Fix: the deck steps the EMF towards 10 uA of limiter
+    current, from above the knee, and reads the settled peak (tests/test_core_knee.py).
+47. **Open: the field limiter's knee lies at 5.83 to 6.28 V, not 5.2 to 5.3 V** (row knee of
+    signoff/core.toml, benches/core_knee.sp, commit 101c562: schematic 6.08 V tt, 6.18 V
+    ss_cold, 5.83 V ff_hot; extracted 6.18, 6.28 and 5.99 V, the divider's lower ratio of item
+    41). The comparator's output mirror, MLO (w 0.5) under MLM (w 4), both l 2, is meant to carry
+    an eighth of the diode's current, so that OA falls while a peak passes VREF for more than
+    about a ninth of the cycle. The kit's narrow PMOS carries far more: DC operating points of the
+    pair alone (tt, 27 C, VB 5 V, OA 4 V) give 0.018 uA out for 0.03 uA in (0.59), 0.096 uA for
+    0.25 uA (0.38) and 0.26 uA for 1 uA (0.26). OA is then held up until the peaks stand far over
+    VREF x 13 / 3. ip/core.spice is unchanged.
+48. **Open: MS1 conducts from VB into VOUT while the carrier is on.** A scratch deck of the core
+    alone (tt, schematic; VOUT 3.3 V, VREF 1.2 V, VG on VB, VB fed only by the core into 20 pF,
+    an EMF of 5.4 V through 1 kohm a side; 30 us, the last 10 us read): coil peak 5.14 V, CD
+    3.27 V on average (3.02 to 3.52 V), VB 4.52 V. MS1's source is then VB, 1.25 V over its
+    gate on average, and it carries 4.7 uA into VOUT, so VB rests 0.6 V under the coil peak
+    (MA1 carries 3.2 uA forward and 0.6 uA back). Its comment takes VOUT for its source.
