@@ -60,8 +60,10 @@ XCCD CD GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * Carrier-absent well switch
 * Ties VB to VOUT while CD sits more than |Vtp| under VOUT, so that the pass devices' drains are
 * not forward-biased into the well and their gates (held at VB in power-down) sit at their
-* sources. With the carrier on, CD is the coil peak less a native Vt (about VOUT - 0.2 V at 2 mA
-* and 5.0 V, higher at lighter load): off. w 2, l 1: VB's leakage at 125 C drops a few mV.
+* sources. With the carrier on, CD is the coil peak less a native Vt, but VB, not VOUT, is then
+* MS1's source: with VB 1.25 V over CD it carries about 5 uA from VB into VOUT (the core alone at
+* tt, 5.4 V through 1 kohm a side; open, doc/failures.md). w 2, l 1: VB's leakage at 125 C drops a
+* few mV.
 XMS1 VB CD VOUT VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Carrier-present enable CDB
