@@ -91,10 +91,10 @@ XME2 VB CDB WA2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * Field limiter
 * Each coil end is divided by 3/13 (capacitors for the carrier, resistors of the same ratio for
 * DC) and compared with VREF: the knee is 1.2 V x 13/3 = 5.2 V on either end, 5.2 to 5.3 V across
-* the ends with the low end's dip. The comparator's output mirror is 1/38 of its diode, so LG
-* rises only while a peak passes the knee and falls slowly otherwise. The comparator is far slower
-* than the carrier, so the knee it gives is above the nominal one: 5.51 V peak in power-down at
-* tt (bench pdn, 5.2 V); LG rests at 0.2 to 0.5 V under it (same run). Everything here is enabled by CD: nothing draws from VB
+* the ends with the low end's dip. The comparator's output mirror is meant to be an eighth of its
+* diode, so that LG rises only while a peak passes the knee and falls slowly otherwise. The
+* comparator is far slower than the carrier and the mirror carries more than an eighth, so the
+* knee it gives is well above the nominal one (open: about 6 V, doc/failures.md). Everything here is enabled by CD: nothing draws from VB
 * with the carrier absent.
 * dividers: 13 resistor units of 400 um (about 5.3 Mohm) and 13 MIM units (8 x 8 um) per end
 XRT1_1 AC1 D1_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
@@ -155,10 +155,11 @@ XMLA1 OA X1 TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58
 XMLA2 OA X2 TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMLB OB VREF TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMLM OB OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MLO is 1/38 of MLM: OA falls once the peaks above VREF carry more than 1/38 of the tail's charge,
-* close to the nominal knee. At 1/8 (w 0.5, l 2) the coil reached 6.40 V in power-down at tt
-* (bench pdn, 5.2 V) with OA never under the output stage's threshold; at 1/38, 5.51 V
-XMLO OA OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MLO, w 0.5 under MLM's 4, is meant to carry an eighth of MLM's current; the kit's narrow PMOS
+* carries 0.26 to 0.59 of it (open: the knee is near 6 V, doc/failures.md). At 1/38 (w 0.42, l 8)
+* the knee came down to 5.5 V at tt but under 4.1 V at ff_hot, where the limiter then took most of
+* the coil's power in regulation; not kept
+XMLO OA OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * tail: two VREF-biased units, 0.2 to 0.4 uA over the corners
 XMLT1 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLT2 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

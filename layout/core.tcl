@@ -268,17 +268,14 @@ hw metal1 -5.0 -46.405 -42.365
 
 # ------------------------------------------------------------------------------------------------
 # the limiter's PMOS at the west end of the well: mirror MLM (OB) over MLO (OA), and the driver's
-# pull-up MLP (LG). MLO (l 8) keeps its drain column under MLM's and runs east under the free
-# well; its gate bar cuts the old VB line, so MLM's source goes up to the north ring and MLO's and
-# MLP's down to the south ring.
+# pull-up MLP (LG); sources on a VB line down to the ring
 
 mos XMLM pfet_g5v0d10v5 -56.5 2.9 4 2
-mos XMLO pfet_g5v0d10v5 -53.5 -1.2 0.42 8 1 0
+mos XMLO pfet_g5v0d10v5 -56.5 -1.2 0.5 2 1 0
 mos XMLP pfet_g5v0d10v5 -56.5 -4.0 2 1 1 0
-vw metal1 -54.6 2.6 6.7
-vw metal1 -54.6 -6.7 -3.7
-vw metal1 -49.355 -6.7 -1.2 0.23         ;# MLO source
+vw metal1 -54.6 -6.7 3.2
 rect metal1 -55.47 2.6 -54.45 3.2       ;# MLM source
+rect metal1 -55.47 -1.35 -54.45 -1.05   ;# MLO source
 rect metal1 -55.97 -4.3 -54.45 -3.7     ;# MLP source
 rect metal1 -57.76 4.8 -57.3 5.335      ;# MLM diode
 vw metal1 -56.5 -0.745 0.695 0.23       ;# MLM's gate to MLO's

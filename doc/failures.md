@@ -238,15 +238,17 @@ each).
     steps at the carrier's edges, where the PNPs' junction capacitance carries milliamps, so the
     plain mean read 202 uA at tt where the charge over the run gave about 20 uA. Fix: a
     time-weighted mean (tests/test_post.py has a record with crowded steps).
-46. **The field limiter did not limit at tt** (bench pdn, 5.2 V, power-down: the coil ends reached
-    6.40 V, VB 5.74 V). The comparator, with a tail of about 0.3 uA, is far slower than the
-    carrier: it sees each peak above VREF as a short burst of charge, and with its output mirror at
-    1/8 of the diode OA settled at 4.42 V against VB's 5.49 V, never under the output stage's
-    threshold (about VB - 1.3 V), so LG stayed at 0.05 V. Fix: the output mirror at 1/38 (MLO w
-    0.42, l 8): 5.51 V in the same run (pdn, tt, 0 to 50 us). Open: the knee is still above the
-    5.2 to 5.3 V aimed at, and LG rests at 0.2 to 0.5 V under it; a peak-held input compared in DC
-    with a matched level shift on VREF, or a divider trimmed against the extracted core (item 41),
-    would set it closer.
+46. **Open: the field limiter does not limit at tt** (bench pdn, 5.2 V, power-down: the coil ends
+    reached 6.40 V, VB 5.74 V). The comparator, with a tail of about 0.3 uA, is far slower than
+    the carrier: it sees each peak above VREF as a short burst of charge, and with its output
+    mirror meant to be 1/8 of the diode (item 55: it is 0.26 to 0.59) OA settled at 4.42 V against
+    VB's 5.49 V, never under the output stage's threshold (about VB - 1.3 V), so LG stayed at
+    0.05 V. Tried, not kept: the mirror at 1/38 (MLO w 0.42, l 8). In the same pdn run at tt the
+    coil then peaked at 5.51 V, and the core-alone knee read 5.88 V at ss_cold; but at ff_hot the
+    limiter carried 63 to 133 uA with the coil peak at 4.12 V (row knee, extracted), and in bench
+    dc at ff_hot the coil was held to 3.9 V at 5.0 V: efficiency 17.0 %, the output at 3.08 V at
+    2 mA (CI run of commit 792effa). Next: a peak-held input compared in DC with a matched level
+    shift on VREF, so that the knee does not hang on a mirror ratio or on the carrier's shape.
 47. **Open: the cold-start inrush is 34.4 mA at tt** (bench start, extracted core; limit 30 mA;
     24.2 mA before the well switches of item 44 and the full-swing start-up level of item 43).
     The start-up sink at l 10 instead of l 8 took it down from 36.1 mA only; the coil floor in the
@@ -308,7 +310,7 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     about a ninth of the cycle. The kit's narrow PMOS carries far more: DC operating points of the
     pair alone (tt, 27 C, VB 5 V, OA 4 V) give 0.018 uA out for 0.03 uA in (0.59), 0.096 uA for
     0.25 uA (0.38) and 0.26 uA for 1 uA (0.26). OA is then held up until the peaks stand far over
-    VREF x 13 / 3. Since then MLO is w 0.42, l 8 (item 46).
+    VREF x 13 / 3. A 1/38 mirror was tried and not kept (item 46).
 56. **Open: MS1 conducts from VB into VOUT while the carrier is on.** A scratch deck of the core
     alone (tt, schematic; VOUT 3.3 V, VREF 1.2 V, VG on VB, VB fed only by the core into 20 pF,
     an EMF of 5.4 V through 1 kohm a side; 30 us, the last 10 us read): coil peak 5.14 V, CD
