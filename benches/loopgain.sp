@@ -12,7 +12,7 @@
 *   tinj tstop  injection start and end of the run
 
 * blocks
-xcore  ac1 ac2 vout vg vb det 0 core
+xcore  ac1 ac2 vout vg vb det vref_p 0 core
 xerr   vsns vout vb vg det fba vref_p nb pb holdv holdvb ac1 ac2 0 erramp
 xbias  vsns nb pb bias_en 0 bias
 xpgc   vsns vdd18 pgl pgh vref_p nb pb win 0 pgcomp
@@ -21,7 +21,10 @@ xdiv   vsns fbd pgl pgh div_en 0 divider
 xqac1  0 vb ac1  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=506.98
 xqac2  0 vb ac2  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=506.98
 xqout  0 vb vout sky130_fd_pr__pnp_05v5_W3p40L3p40 m=973.41
-* estimated wire loads, as in rail_analog
+xqaw1  0 vb ac1  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16.288
+xqaw2  0 vb ac2  sky130_fd_pr__pnp_05v5_W3p40L3p40 m=16.288
+* estimated wire loads, as in rail_analog; the core is the schematic here, so its coil-end wiring
+* keeps the estimate that the extraction replaces in the whole-macro benches
 cw_vg   vg   0 0.25p
 cw_vb   vb   0 0.20p
 cw_det  det  0 0.03p
