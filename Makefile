@@ -75,7 +75,8 @@ plots:
 	$(PYTHON) doc/plot_main.py build/signoff/rail/spec/main/tt/wave.txt doc/main_tt.png "$(RUN)"
 
 # Loop gain (benches/loopgain.sp, benches/post/loopgain.py). Each run folder gets a .spiceinit with
-# the kit's compatibility mode (hsa; without it the ss models fail their parameter check). Each run's header holds the corner's
+# the kit's own start-up lines (libs.tech/ngspice/spinit: hsa compatibility, no model check; without
+# them some bins stop the run at ss_cold and ff_hot on BSIM4's parameter check). Each run's header holds the corner's
 # models, temperature and parameters, the tones and the run's length.
 PDK_LIB  ?= $(PDK_ROOT)/sky130A/libs.tech/combined
 LG_CORNERS ?= tt ss_cold ff_hot
@@ -104,7 +105,7 @@ build/loopgain/%/wave.txt: benches/loopgain.sp benches/source.inc $(wildcard ip/
 	@mkdir -p $(@D)
 	@c=$$(echo $* | sed 's/_[0-9.]*$$//'); l=$$(echo $* | sed 's/.*_//'); \
 	$(MAKE) --no-print-directory -s lg-header C=$$c L=$$l OUT=$(@D)/run.sp
-	@printf 'set ngbehavior=hsa\nset num_threads=1\n' > $(@D)/.spiceinit
+	@printf 'set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n' > $(@D)/.spiceinit
 	cd $(@D) && ngspice -b run.sp > run.log 2>&1
 
 lg-header:

@@ -5,10 +5,13 @@ up to 2 mA out, with power-good. One 5 V PMOS per coil end rectifies and regulat
 cross-coupled 5 V NMOS pair clamps the other end; the sequencer (1.8 V logic) sequences wake-up,
 power-down and power-good.
 
-**Every figure here is schematic**: ngspice 45 with the kit's models, estimated junction areas and
-estimated wire loads, from one run, `bash .ci/run` on a clean clone of commit e50cfd9
-(2026-12-22). No figure is extracted (the core was not drawn at that commit), and none comes from a model (the
-cycle-averaged model is not built yet). Rows marked "missed" are open (signoff/pending).
+**Where the figures come from.** Every figure in the table below is from one run, `bash .ci/run`
+on a clean clone of commit 4d29fe4 (2026-12-22): ngspice 45 with the kit's models, the corners
+tt (5.2 V, 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C). The core (pass devices,
+clamps, well rectifier, field limiter) is simulated from its **extraction** (capacitance, the drawn
+layout/core.tcl); every other block from its **schematic** with estimated wire loads. No figure
+comes from a model (the cycle-averaged model is not built yet). Rows marked "missed" are open and
+stand in signoff/pending with their causes.
 
 ## Pins
 
@@ -27,30 +30,40 @@ cycle-averaged model is not built yet). Rows marked "missed" are open (signoff/p
 Input (EMF differential peak) 5.0 to 5.4 V; -40 to 125 C; load 0.05 to 2 mA; VDD18 1.62 to 1.98 V.
 The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us.
 
-## Characteristics (schematic; worst of tt, ss_cold, ff_hot unless a corner is named)
+## Characteristics (worst of tt, ss_cold and ff_hot unless a corner is named)
 
 | figure | limit | value | status |
 |---|---|---|---|
-| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.49 % tt, 0.61 % worst | met |
-| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 1.06 % | met |
-| the same over 10 mismatch samples | at most 2 % | 2.41 % | missed |
-| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.90 % (0.30 % tt) | missed |
-| efficiency, 5.0 V, 2 mA | at least 70 % | 78.4 % (84.0 % best) | met |
-| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 22.5 to 40 us | missed |
-| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 69.7 us tt (50.3 us ss_cold, 56.2 us ff_hot) | missed at tt |
-| output within 1 % after EN rises (50 us power-down) | at most 25 us | 19.0 us tt, 30 us ss_cold | missed at ss_cold |
-| PG high after EN rises | at most 25 us | 21.0 us tt, 30 us ss_cold | missed at ss_cold |
-| current from the output beyond the load, tt | at most 120 uA | 18.2 uA | met |
-| power-down current at 125 C | at most 2 uA | 0.38 uA | met |
-| loop phase margin (second-order equivalent of small steps) | at least 45 deg | 0.04 deg (limit cycle at 2 mA) | missed |
-| bias start-up | at most 2 us | 1.20 us | met |
-| largest voltage across any MOS, benches main, dc, step, start, iq, ipd, stab | at most 5.5 V | 5.28 V | met |
-| the same, bench pdn | at most 5.5 V | 5.85 V ss_cold | missed |
-| peak coil current at cold start | at most 30 mA (plan) | 28.7 mA | met |
+| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.57 % tt, 0.83 % worst (ss_cold) | met |
+| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.93 % (ff_hot) | met |
+| the same over 10 mismatch samples at tt | at most 2 % | 1.44 % | met |
+| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.18 % (tt) | met |
+| line regulation (stretch) | at most 2 mV/V | 64 mV/V (ff_hot) | missed |
+| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 80.0 % (ff_hot; 81.6 % best) | met |
+| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 23.0 us ss_cold (19.9 us tt) | missed |
+| overshoot as a share of the first deviation | at most 30 % | 176 % tt | missed |
+| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 55.6 us tt (38.5 us ss_cold) | met |
+| output within 1 % after EN rises (50 us power-down) | at most 25 us | 29.5 us ss_cold (27.1 us tt) | missed |
+| PG high after EN rises | at most 25 us | 22.0 us tt | met |
+| wake-up after a long power-down; EN 20 us after the carrier | at most 60 us | 51.1 us; 51.3 us (tt) | met |
+| output pulled to 1 V and released | at most 60 us | 38.2 us (tt) | met |
+| current from the output beyond the load, tt | at most 120 uA | 20.9 uA | met |
+| power-down current at 125 C | at most 2 uA | 0.61 uA | met |
+| loop phase margin (bench stab) | at least 45 deg | no value: the step response's main mode is longer than the bench's 20 us windows | not measured |
+| bias start-up | at most 2 us | 1.20 us (ss_cold) | met |
+| largest voltage across any MOS, benches main, start, iq, ipd, biasup, overload, pdnlong, startlate | at most 5.5 V | 5.33 V (iq, tt) | met |
+| the same, benches dc and step | at most 5.5 V | 5.60 V and 5.51 V (ss_cold) | missed |
+| the same, power-down (benches pdn, pdnhi) | at most 5.5 V | 6.54 V and 6.86 V (ss_cold) | missed |
+| lowest coil end at cold start | at least -0.3 V | -0.342 V (ss_cold) | missed |
+| peak coil current at cold start | at most 30 mA | 37.5 mA (ss_cold; 31.6 mA tt) | missed |
+| substrate current, share of the 2 mA load | at most 1 % | 0.17 % (ff_hot) | met |
+| mean reverse current of a pass device | at most 10 uA | 17.0 uA (ff_hot; 2.8 uA tt) | missed |
+| unload shunt on in steady state | 0 | 10 % of a level at ss_cold | missed |
+| PG high while the output is outside its window | 0 us | 0 us | met |
 
 ![bench main at typical](main_tt.png)
 
-The main curve: bench main at tt (5.2 V, 1 mA), schematic, from the same run; drawn by
+The main curve: bench main at tt (5.2 V, 1 mA), extracted core, from the same run; drawn by
 doc/plot_main.py (`make plots RUN="..."`).
 
 ## Layout
@@ -70,7 +83,7 @@ the limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res
 
 `signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (90
 devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,610 fF of extracted wiring (run of commit
-101c562). None of the figures above is extracted yet.
+101c562).
 
 The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml, run of commit
 101c562): the field limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on
