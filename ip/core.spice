@@ -89,14 +89,27 @@ XMA2 WA2 VGW AC2 VB sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=0 pd=16.58
 XME2 VB CDB WA2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Field limiter
-* Each coil end is divided by 3/13 (capacitors for the carrier, resistors of the same ratio for
-* DC) and compared with VREF: the knee is 1.2 V x 13/3 = 5.2 V on either end, 5.2 to 5.3 V across
-* the ends with the low end's dip. The comparator's output mirror is meant to be an eighth of its
-* diode, so that LG rises only while a peak passes the knee and falls slowly otherwise. The
-* comparator is far slower than the carrier and the mirror carries more than an eighth, so the
-* knee it gives is well above the nominal one (open: about 6 V, doc/failures.md). Everything here is enabled by CD: nothing draws from VB
-* with the carrier absent.
-* dividers: 13 resistor units of 400 um (about 5.3 Mohm) and 13 MIM units (8 x 8 um) per end
+* A peak detector on each divided coil end, compared in DC with VREF through a matched replica.
+* The dividers take 0.2417 of each end (capacitors for the carrier, resistors of the same ratio
+* for DC; about 0.238 with the followers' gates on X1 and X2). The native followers MF1 and MF2
+* charge H to the higher divided peak less their gate-source drop, and MSH empties it between
+* peaks; MFR gives R = VREF less the same kind of drop at MSR's equal current, so that H = R at a
+* divided peak near VREF whatever the natives' threshold. The 1:1 comparator raises LG through
+* the driver once H stands over R, and ML1/ML2 take current off both ends. Nothing hangs on a
+* mirror ratio: what is left is the followers' extra drop while they recharge H in a short burst
+* near each peak, n kT/q ln(B W_R / (2 W_F)) with B = sqrt(2 pi A / (n kT/q)) for a sine top of
+* divided amplitude A (about 14 at 27 C) and less for a flatter top. The width ratio W_F/W_R of 1.5
+* leaves part of that PTAT term to cancel the top's flattening when hot (ff_hot, where the pass
+* devices conduct at the peaks with VG on VB); the divider centres the knee. Knee (core_knee,
+* schematic, run by hand): 5.229 V ss_cold, 5.264 V tt, 5.229 V ff_hot; at a coil peak of 4.5 V
+* the limiter NMOS carry 0.024, 0.023 and 0.127 uA (LG at 0: their own leakage). Open: the
+* extracted figures (the drawing has the old comparator; the extracted divider's ratio was 1.4 %
+* low, item 41, worth about 75 mV of knee), the knee's shape dependence in the whole macro (the
+* tank's waveform, not the bench's 1 kohm sources), mismatch (the natives' pair and followers),
+* and the loop's speed on a wake-up (R22) (doc/failures.md, item 57). Everything here is enabled
+* by CD: nothing draws from VB with the carrier absent.
+* dividers per end: resistors 10 units of 400 um over 3 of 425 um (about 5.4 Mohm); MIM 3 units
+* of 8.25 x 8.25 um over 10 of 8 x 8 um (ratios 0.2417 and 0.2416, perimeters counted)
 XRT1_1 AC1 D1_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT1_2 D1_1 D1_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT1_3 D1_2 D1_3 GND sky130_fd_pr__res_high_po w=0.35 l=400
@@ -107,12 +120,12 @@ XRT1_7 D1_6 D1_7 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT1_8 D1_7 D1_8 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT1_9 D1_8 D1_9 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT1_10 D1_9 X1 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRB1_1 X1 E1_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRB1_2 E1_1 E1_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRB1_3 E1_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=400
-XCT1_1 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT1_2 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT1_3 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRB1_1 X1 E1_1 GND sky130_fd_pr__res_high_po w=0.35 l=425
+XRB1_2 E1_1 E1_2 GND sky130_fd_pr__res_high_po w=0.35 l=425
+XRB1_3 E1_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=425
+XCT1_1 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCT1_2 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCT1_3 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XCB1_1 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB1_2 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB1_3 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -133,12 +146,12 @@ XRT2_7 D2_6 D2_7 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT2_8 D2_7 D2_8 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT2_9 D2_8 D2_9 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRT2_10 D2_9 X2 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRB2_1 X2 E2_1 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRB2_2 E2_1 E2_2 GND sky130_fd_pr__res_high_po w=0.35 l=400
-XRB2_3 E2_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=400
-XCT2_1 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT2_2 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XCT2_3 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8
+XRB2_1 X2 E2_1 GND sky130_fd_pr__res_high_po w=0.35 l=425
+XRB2_2 E2_1 E2_2 GND sky130_fd_pr__res_high_po w=0.35 l=425
+XRB2_3 E2_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=425
+XCT2_1 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCT2_2 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
+XCT2_3 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.25 l=8.25
 XCB2_1 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB2_2 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB2_3 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -150,17 +163,29 @@ XCB2_8 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB2_9 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB2_10 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMRE RE CD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* comparator: the higher of X1 and X2 against VREF; mirror on VB; OA falls while a peak passes
-XMLA1 OA X1 TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLA2 OA X2 TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLB OB VREF TL GND sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMLM OB OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* MLO, w 0.5 under MLM's 4, is meant to carry an eighth of MLM's current; the kit's narrow PMOS
-* carries 0.26 to 0.59 of it (open: the knee is near 6 V, doc/failures.md). At 1/38 (w 0.42, l 8)
-* the knee came down to 5.5 V at tt but under 4.1 V at ff_hot, where the limiter then took most of
-* the coil's power in regulation; not kept
-XMLO OA OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* tail: two VREF-biased units, 0.2 to 0.4 uA over the corners
+* peak hold
+* MF1, MF2: natives (no threshold to lose: H sits 0.25 to 0.4 V under the peak, room for MSH), in
+* the w 1, l 4 bin of the replica; three fingers each against MFR's two, a width ratio of 1.5
+* (7 put the ff_hot knee 134 mV under ss_cold's, 1 and 2 left 59 and 50 mV of spread, 1.5 37 mV)
+XMF1 VB X1 H GND sky130_fd_pr__nfet_05v0_nvt w=3 l=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+XMF2 VB X2 H GND sky130_fd_pr__nfet_05v0_nvt w=3 l=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
+* CH, about 0.5 pF (256 um2): MSH's 0.1 to 0.22 uA droops H 7 to 16 mV over half a carrier period
+XCH H GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* MSH: one VREF-biased unit, the same as MSR, MLT1 and MLT2, so that H and R see equal currents
+XMSH H VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* replica: VREF through two fingers of the followers' bin at MSH's current, in DC
+XMFR VB VREF R GND sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+XMSR R VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* comparator: H against R in DC; OA falls while H stands over R
+* MLA, MLB: natives, since H and R sit near 0.7 to 0.95 V, too low for a 5 V pair over a tail;
+* l 8 for output resistance (l 4 left 2.5 to 8.6 mV of systematic offset, about 35 mV of knee)
+XMLA OA H TL GND sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLB OB R TL GND sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* MLM, MLO: a 1:1 mirror of one size, l 4 for output resistance
+XMLM OB OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMLO OA OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail: two VREF-biased units, 0.2 to 0.4 uA over the corners; MLTE opens the tail and both
+* sinks while the carrier is absent
 XMLT1 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLT2 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMLTE TE CD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -310,10 +310,39 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     about a ninth of the cycle. The kit's narrow PMOS carries far more: DC operating points of the
     pair alone (tt, 27 C, VB 5 V, OA 4 V) give 0.018 uA out for 0.03 uA in (0.59), 0.096 uA for
     0.25 uA (0.38) and 0.26 uA for 1 uA (0.26). OA is then held up until the peaks stand far over
-    VREF x 13 / 3. A 1/38 mirror was tried and not kept (item 46).
+    VREF x 13 / 3. A 1/38 mirror was tried and not kept (item 46). The comparator was replaced by
+    a peak-held input against a replica (item 57).
 56. **Open: MS1 conducts from VB into VOUT while the carrier is on.** A scratch deck of the core
     alone (tt, schematic; VOUT 3.3 V, VREF 1.2 V, VG on VB, VB fed only by the core into 20 pF,
     an EMF of 5.4 V through 1 kohm a side; 30 us, the last 10 us read): coil peak 5.14 V, CD
     3.27 V on average (3.02 to 3.52 V), VB 4.52 V. MS1's source is then VB, 1.25 V over its
     gate on average, and it carries 4.7 uA into VOUT, so VB rests 0.6 V under the coil peak
     (MA1 carries 3.2 uA forward and 0.6 uA back). Its comment takes VOUT for its source.
+57. **A peak detector with a replica follower: the knee hung on the top's shape, not on a ratio**
+    (benches/core_knee.sp run by hand on the schematic: a copy with the corner's .lib section and
+    .temp, tt 27 C, ss -40 C, ff 125 C). Native followers from X1 and X2 charge a hold node H
+    (0.5 pF, one VREF-biased sink); VREF goes through a replica native at an equal sink current to
+    R; a 1:1 comparator takes H against R and drives LG through the old driver. Knees as ss_cold,
+    tt, ff_hot:
+    - followers 7 fingers each against a 1-finger replica (the weak-inversion estimate of the
+      recharge burst, B = sqrt(2 pi A / (n kT/q)) near 14 for a sine top), pair l 4, mirror l 2:
+      5.262, 5.239, 5.126 V. The pair's systematic offset was 8.6 mV at ss_cold and 2.5 mV at
+      ff_hot; pair l 8 and mirror l 4: 5.255, 5.233, 5.121 V (kept).
+    - Cause of the 134 mV spread: at the knee, H's follower drop was 36 mV smaller than the
+      replica's at ff_hot, 10 mV at tt, 2.3 mV at ss_cold. With an ideal half-sine on X the same
+      pair of followers gave 1.1, 2.2 and -3.2 mV (scratch deck), so the burst estimate holds and
+      the bench's waveform does not: at ff_hot, with VG on VB and VB 0.64 V under the peak (item
+      56), the pass devices conduct at every peak (97 uA into VOUT at the knee, 2.1 uA at
+      ss_cold) and flatten the top, so the followers recharge H over a wider angle.
+    - Width ratios of followers to replica (same w 1, l 4 bin) of 1, 2 and 3: 5.566, 5.625,
+      5.606 V; 5.425, 5.453, 5.403 V; 5.360, 5.371, 5.300 V. A smaller ratio leaves more of the
+      PTAT term n kT/q ln(...) to offset the hot flattening; tt stays about 35 mV over the other
+      two at every ratio. Ratio 1.5 (3 fingers against 2): 5.470, 5.500, 5.463 V, 37 mV of spread
+      (kept).
+    - Centred by the divider: top MIM units 8.23 um and bottom resistor units 423 um gave
+      5.247, 5.282, 5.247 V; 8.25 um and 425 um give 5.229, 5.264, 5.229 V (kept).
+    With the knee so placed, at an EMF giving a 4.5 V coil peak the limiter NMOS carry 0.024,
+    0.023 and 0.127 uA on average with LG at 0 (their own leakage; 30 us runs, the last 5 us).
+    Open: the extracted core (the drawing still has the old comparator, and its divider read
+    1.4 % low, item 41); the knee in the whole macro, whose tank shapes the top otherwise; the
+    natives' mismatch; the wake-up speed that R22 asks of the loop.
