@@ -72,7 +72,17 @@ the limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res
 devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,610 fF of extracted wiring (run of commit
 101c562). None of the figures above is extracted yet.
 
-The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml, run of commit
-101c562): the field limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on
-average, is 6.18 V tt, 6.28 V ss_cold and 5.99 V ff_hot on the extracted core (schematic 6.08,
-6.18 and 5.83 V) against 5.2 to 5.3 V: missed (doc/failures.md, item 55).
+The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml): the field
+limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on average.
+
+- Peak detector against a VREF replica (ip/core.spice, commit 84aeb7b), schematic, the deck run by
+  hand with plain ngspice at each corner's models and temperature: 5.229 V ss_cold, 5.264 V tt,
+  5.229 V ff_hot against 5.2 to 5.3 V. At an EMF giving a 4.5 V coil peak the limiter NMOS carry
+  0.024, 0.023 and 0.127 uA on average (their own leakage; LG stays at 0). Not yet drawn, so not
+  extracted (doc/failures.md, item 57).
+- The first comparator, as drawn (run of commit 101c562): 6.18 V tt, 6.28 V ss_cold and 5.99 V
+  ff_hot extracted (schematic 6.08, 6.18 and 5.83 V): missed (item 55).
+
+![limiter current against the coil peak](limiter_knee.png)
+
+`python3 doc/plot_knee.py` draws the picture from the three runs' logs; the title names the runs.
