@@ -346,3 +346,11 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     Open: the extracted core (the drawing still has the old comparator, and its divider read
     1.4 % low, item 41); the knee in the whole macro, whose tank shapes the top otherwise; the
     natives' mismatch; the wake-up speed that R22 asks of the loop.
+58. **Open: in the whole macro the coil ends still reach 5.84 V in power-down** (bench pdn at tt,
+    `signoff sim` with the core simulated as schematic, commit 84aeb7b; 6.40 V with the first
+    comparator). vmos_max_v 5.84 V (limit 5.5 V), 5.32 V in the first 2 us after EN; vac min
+    -0.152 V; vout_us 27.1 us (limit 25; not compared with the first comparator on the schematic);
+    pg_us 21.0 us. On the core alone the knee is 5.23 to 5.26 V (item 57), so either the tank's
+    harmonics shape the top so that the followers' drop grows, or the loop (sub-uA into the 1 pF
+    Miller capacitor) is too slow for the power-down entry; the bench saves no coil or LG
+    waveform, so neither has been checked. Not run: pdn at ss_cold and ff_hot, dc at ff_hot.
