@@ -5,16 +5,19 @@
 #
 # Floorplan, north to south:
 #   collector ring (VOUT) round the n-well on VB with its n+ ring:
-#     MX | ME1 | MA1 | MP1 | MPD | MP2 | MA2 | ME2, the limiter's PMOS (MLM, MLO, MLP) at the west
-#     end, MIP and MS1 at the east end
-#   NMOS row in the p+ ring on GND: comparator | ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 | ML2 |
-#     MCL, MIR, MIN, CCD; CLC (the limiter's Miller capacitor) north of the comparator; VGW's sink
-#     MXR above MN1
+#     MX | ME1 | MA1 | MP1 | MPD | MP2 | MA2 | ME2, the limiter's PMOS (the mirror MLM | MLO, the
+#     driver's pull-up MLP under MLM) at the west end, MIP and MS1 at the east end
+#   west of the rings: CH (the peak hold) and CLC (the limiter's Miller capacitor)
+#   NMOS row in the p+ ring on GND: comparator | ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 |
+#     ML2 | MCL, MIR, MIN, CCD; the comparator from the west: the native followers MF1 over MF2
+#     with the replica MFR under them, the native pair MLA over MLB, the VREF-biased units MLT1,
+#     MLT2, MSH, MSR stacked, then MLS, MLK, MLTE and MRE; VGW's sink MXR above MN1
 #   limiter block in the same p+ ring: the divider capacitors in two rows (X1 above X2) and the 26
-#     res_high_po units as one serpentine AC1 - X1 - RE - X2 - AC2 of 400 um strips
+#     res_high_po units as one serpentine AC1 - X1 - RE - X2 - AC2 (400 um strips, the six of
+#     425 um between X1 and X2 reaching 25 um further west)
 # Long nets: CDB, VREF and VGW on met1 between the n+ ring and the collector ring; CD (met2) and
-# LG (met1) along the south edge of the NMOS row; X1, X2 and RE on met3 and AC1, AC2 on met4 down
-# the west side.
+# LG (met1) along the south edge of the NMOS row; VB on met2 from the n+ ring west to the
+# followers; X1, X2 and RE on met3 and AC1, AC2 on met4 down the west side.
 #
 # Straps are sized by the conservative rule of 1 um of width per mA on every metal layer (met1's
 # rule applied to met2 and met3, which are as thick or thicker): the coil-end and VOUT straps on
@@ -51,13 +54,14 @@ proc device {name kind cx cy mirror args} {
     return $h
 }
 
-# A one-finger MOS with its channel centred on (cx, cy). Source and drain columns sit at
-# cx -+ (l/2 + 0.145); gate contacts at cy -+ (w/2 + 0.275) (NMOS) or (w/2 + 0.32) (PMOS).
-# top/bot 0 leave out that gate contact; the generator then centres the rest, so the channel is
-# put back on (cx, cy).
-proc mos {name kind cx cy w l {top 1} {bot 1}} {
+# A MOS of nf fingers of width w with its channels centred on (cx, cy). Source and drain columns
+# sit at cx + (k - nf/2) (l + 0.29), k = 0 .. nf (cx -+ (l/2 + 0.145) for one finger); each
+# finger's gate contacts at cy -+ (w/2 + 0.275) (NMOS) or (w/2 + 0.32) (PMOS), on met1 bars of
+# l - 0.04. top/bot 0 leave out that gate contact; the generator then centres the rest, so the
+# channel is put back on (cx, cy).
+proc mos {name kind cx cy w l {top 1} {bot 1} {nf 1}} {
     set full [expr {$w + ([string match *pfet* $kind] ? 1.0 : 0.88)}]
-    set h [device $name sky130_fd_pr__$kind $cx $cy 0 w $w l $l nf 1 topc $top botc $bot]
+    set h [device $name sky130_fd_pr__$kind $cx $cy 0 w $w l $l nf $nf topc $top botc $bot]
     set dy [expr {($full - $h) / 2.0 * ($top ? 1 : -1)}]
     if {$top != $bot} {
         select cell $name
@@ -198,7 +202,7 @@ set yref -9.5     ;# VREF track (met1)
 set ycd -27.9     ;# CD track (met2)
 set ylg -28.5     ;# LG track (met1)
 set ygw -10.3     ;# VGW track (met1)
-set xgw -88.5     ;# west side of the p+ rings
+set xgw -114.5    ;# west side of the p+ rings
 set xge 83.5      ;# east side of the core's p+ ring
 
 # ------------------------------------------------------------------------------------------------
@@ -267,27 +271,28 @@ vw metal1 -46.175 -5.15 -2.205 0.46
 hw metal1 -5.0 -46.405 -42.365
 
 # ------------------------------------------------------------------------------------------------
-# the limiter's PMOS at the west end of the well: mirror MLM (OB) over MLO (OA), and the driver's
-# pull-up MLP (LG); sources on a VB line down to the ring
+# the limiter's PMOS at the west end of the well: the 1:1 mirror MLM (OB, the diode) beside MLO
+# (OA), sources facing on a VB line down to the ring, gates joined on their top bars; the driver's
+# pull-up MLP (LG) below MLM
 
-mos XMLM pfet_g5v0d10v5 -56.5 2.9 4 2
-mos XMLO pfet_g5v0d10v5 -56.5 -1.2 0.5 2 1 0
+mos XMLM pfet_g5v0d10v5 -56.2 2.9 4 4
+mos XMLO pfet_g5v0d10v5 -50.7 2.9 4 4
 mos XMLP pfet_g5v0d10v5 -56.5 -4.0 2 1 1 0
-vw metal1 -54.6 -6.7 3.2
-rect metal1 -55.47 2.6 -54.45 3.2       ;# MLM source
-rect metal1 -55.47 -1.35 -54.45 -1.05   ;# MLO source
-rect metal1 -55.97 -4.3 -54.45 -3.7     ;# MLP source
-rect metal1 -57.76 4.8 -57.3 5.335      ;# MLM diode
-vw metal1 -56.5 -0.745 0.695 0.23       ;# MLM's gate to MLO's
-vw metal1 -57.645 -2.795 -0.95 0.23     ;# MLO's drain (OA) to MLP's gate
-rect metal1 -57.76 -2.795 -56.9 -2.565
-# OB, OA and LG leave west on met2 and run down to the comparator
-v1 -57.645 2.5
-hw metal2 2.5 -59.95 -57.645
-vw metal2 -59.8 -17.8 2.5
-v1 -57.645 -1.9
-hw metal2 -1.9 -59.35 -57.645
-vw metal2 -59.2 -18.8 -1.9
+rect metal1 -58.18 5.105 -48.72 5.335   ;# OB: the two gates
+rect metal1 -58.46 4.8 -58.0 5.335      ;# MLM diode
+hw metal1 2.9 -54.055 -52.845           ;# MLM and MLO sources
+vw metal1 -53.45 -6.7 2.9               ;# VB line down to the ring
+rect metal1 -55.97 -4.3 -53.3 -3.7      ;# MLP source
+# OA: MLO's drain west on met2, down to MLP's gate; OA, OB and LG leave west on met2 and run down
+# to the comparator
+v1 -48.555 1.5
+hw metal2 1.5 -59.35 -48.555
+vw metal2 -56.5 -2.68 1.5
+v1 -56.5 -2.68 x
+vw metal2 -59.2 -16.0 1.5
+v1 -58.345 4.2
+hw metal2 4.2 -59.95 -58.345
+vw metal2 -59.8 -19.0 4.2
 v1 -57.145 -4.2
 hw metal2 -4.2 -58.75 -57.145
 vw metal2 -58.6 -26.5 -4.2
@@ -445,26 +450,97 @@ v23 63.0 -24.0
 hw metal2 -24.0 58.8 63.0
 
 # ------------------------------------------------------------------------------------------------
-# the limiter's comparator, west of ML1: tail MLT1 over MLT2 (sources TE, drains TL, gates VREF),
-# the pair MLA2 | MLA1 | MLB, the driver's pull-down MLS, CDB's MLK, MLTE and MRE on CD
+# the limiter's comparator, west of ML1, from the west: the peak followers MF1 over MF2 with the
+# replica MFR under them (natives, columns on one pitch), the native pair MLA over MLB, then the
+# VREF-biased units MLT1, MLT2 (tail, TL), MSH (H) and MSR (R) stacked with their TE columns on the
+# east; the driver's pull-down MLS, CDB's MLK, MLTE and MRE on CD at the east end. X1 and X2 come
+# up on met3 at the west edge, H and R run on met3 and met2, OA and OB come from the well on met3.
 
+set xf -104.265   ;# centre of MF1 and MF2; their columns VB H VB H at xf -6.435 .. xf +6.435
+set xp -92.0      ;# centre of MLA and MLB; columns TL (west) and OA, OB (east)
+foreach {k x} {0 -110.7 1 -106.41 2 -102.12 3 -97.83} {set cf$k $x}
+
+mos XMF1 nfet_05v0_nvt $xf -16.0 1 4 1 1 3
+mos XMF2 nfet_05v0_nvt $xf -19.0 1 4 1 1 3
+mos XMFR nfet_05v0_nvt $cf2 -22.0 1 4 1 1 2
+mos XMLA nfet_05v0_nvt $xp -16.0 1 8
+mos XMLB nfet_05v0_nvt $xp -19.0 1 8
 mos XMLT1 nfet_g5v0d10v5 -76.5 -15.6 0.42 20 1 0
 mos XMLT2 nfet_g5v0d10v5 -76.5 -17.2 0.42 20 0 1
-mos XMLA2 nfet_g5v0d10v5 -86.055 -23.3 8 2 0 1
-mos XMLA1 nfet_g5v0d10v5 -82.855 -23.3 8 2 0 1
-mos XMLB nfet_g5v0d10v5 -79.655 -23.3 8 2 1 0
+mos XMSH nfet_g5v0d10v5 -76.5 -19.2 0.42 20 1 0
+mos XMSR nfet_g5v0d10v5 -76.5 -20.8 0.42 20 0 1
 mos XMLK nfet_g5v0d10v5 -61.0 -19.5 1 1 1 0
-mos XMLS nfet_g5v0d10v5 -65.0 -21.0 0.42 4 1 0
+mos XMLS nfet_g5v0d10v5 -65.0 -24.0 0.42 4 1 0
 mos XMLTE nfet_g5v0d10v5 -70.5 -26.0 1 1 1 0
 mos XMRE nfet_g5v0d10v5 -72.5 -26.0 2 0.5 1 0
 
-# tail: VREF joins the two gates; TL west to the pair; TE on met2 to MLTE
-vw metal1 -76.5 -17.57 -15.23 0.23
+# followers' gates: X1 onto MF1's top bars, X2 onto MF2's bottom bars, from the risers at the
+# west edge
+hw metal1 -15.225 [expr {$cf0 + 0.165}] [expr {$cf3 - 0.165}] 0.23
+hw metal1 -19.775 [expr {$cf0 + 0.165}] [expr {$cf3 - 0.165}] 0.23
+# (3.1 um apart: at 0.8 um the two risers put 7.3 fF between X1 and X2, which swing in antiphase)
+vw metal3 -110.2 [expr {-55.0 - 0.83 * 10}] -15.225
+v12 -109.6 -15.225 -0.6
+vw metal3 -113.3 [expr {-55.0 - 0.83 * 15}] -19.775
+v12 -112.7 -19.775 -0.6
+hw metal1 -19.775 -112.7 [expr {$cf0 + 0.165}] 0.23
+# VB: down from the n+ ring on met2 to the followers' and the replica's drain columns, joined
+# between MF1 and MF2 on met1
+v1 -61.0 -5.0
+hw metal2 -5.0 $cf2 -61.0
+vw metal2 $cf2 -22.0 -5.0
+vw metal2 $cf0 -19.0 -16.0
+foreach x [list $cf0 $cf2] {
+    foreach y {-16.0 -19.0 -17.5} {v1 $x $y}
+}
+v1 $cf2 -22.0
+hw metal1 -17.5 $cf0 $cf2
+# H: the followers' source columns on met2, joined on a met3 line that runs east to MLA's gate
+# and MSH's drain, and up to CH
+foreach x [list $cf1 $cf3] {
+    vw metal2 $x -19.0 -16.0
+    v1 $x -16.0
+    v1 $x -19.0
+    v2 $x -17.5
+}
+hw metal3 -17.5 $cf1 -86.0
+v2 $xp -17.5
+vw metal2 $xp -17.5 -16.775
+v1 $xp -16.775 x
+v2 -86.0 -17.5
+vw metal2 -86.0 -19.2 -17.5
+hw metal2 -19.2 -86.645 -86.0
+v1 -86.645 -19.2
+vw metal3 -100.0 -17.5 -12.6
+v3 -100.0 -12.6
+vw metal4 -100.0 -12.85 -9.0 0.6
+# R: the replica's source columns joined on met3; MSR's drain west on met2 to them and to MLB's gate
+v12 $cf1 -22.0 0.6
+v12 $cf3 -22.0 -0.6
+hw metal3 -22.0 [expr {$cf1 + 0.6}] [expr {$cf3 - 0.6}]
+v1 -86.645 -20.8
+hw metal2 -20.8 $cf3 -86.645
+vw metal2 $cf3 -22.0 -20.8
+vw metal2 $xp -20.8 -19.775
+v1 $xp -19.775 x
+# VREF: the four units' gates joined across their channels; MSR's bottom bar west and along under
+# the replica to its gate bars
+vw metal1 -76.5 -21.4 -15.0 0.23
+rect metal1 -87.15 -21.4 -86.4 -21.17
+vw metal1 -87.0 -22.89 -21.17
+hw metal1 -22.775 [expr {$cf1 + 0.165}] -87.0 0.23
+# TL: MLT1 and MLT2's west columns, west on met1 between the pair's rows to its source columns
 vw metal1 -86.645 -17.41 -15.39 0.23
 rect metal1 -87.35 -16.55 -86.53 -16.25
-vw metal1 -87.2 -19.3 -16.25
+vw metal1 -87.2 -17.65 -16.25
+hw metal1 -17.5 [expr {$xp - 4.145}] -87.2
+vw metal2 [expr {$xp - 4.145}] -19.0 -16.0
+foreach y {-16.0 -19.0 -17.5} {v1 [expr {$xp - 4.145}] $y}
+# TE: the four east columns on met2 down to MLTE
 vw metal1 -66.355 -17.41 -15.39 0.23
+vw metal1 -66.355 -21.01 -18.99 0.23
 v1 -66.355 -16.4
+v1 -66.355 -20.0
 vw metal2 -66.355 -24.0 -16.4
 hw metal2 -24.0 -71.295 -66.205
 vw metal2 -71.145 -26.0 -24.0
@@ -475,23 +551,17 @@ vw metal2 -64.0 -14.6 $yref
 hw metal2 -14.6 -67.15 -63.85
 vw metal2 -67.0 -15.115 -14.6
 v1 -67.0 -15.115
-# pair: TL bar over MLA2 and MLA1, TL and OA bridges, MLB's gate up to the tail's VREF
-rect metal1 -87.35 -19.05 -81.6 -18.75
-vw metal1 -81.71 -19.3 -18.75 0.23
-rect metal1 -81.825 -23.6 -80.685 -23.0
-rect metal1 -85.025 -23.6 -83.885 -23.0
-vw metal1 -79.655 -19.14 -17.57 0.23
-# OA and OB from the well lines west on met3, down to the pair
-v2 -59.2 -18.8
-v2 -59.8 -17.8
-hw metal3 -18.8 -84.455 -59.2
-hw metal3 -17.8 -78.51 -59.8
-v2 -84.455 -18.8
-vw metal2 -84.455 -23.3 -18.8
-v1 -84.455 -23.3
-v2 -78.51 -17.8
-vw metal2 -78.51 -23.3 -17.8
-v1 -78.51 -23.3
+# OA and OB: from the well lines west on met3 to the pair's drains; OA also up to CLC and down to
+# MLS's gate
+v12 [expr {$xp + 4.145}] -16.0 0.6
+v12 [expr {$xp + 4.145}] -19.0 0.6
+hw metal3 -16.0 [expr {$xp + 4.745}] -59.2
+hw metal3 -19.0 [expr {$xp + 4.745}] -59.8
+v2 -59.2 -16.0
+v2 -59.8 -19.0
+v2 -65.0 -16.0
+vw metal2 -65.0 -23.515 -16.0
+v1 -65.0 -23.515
 # MLK: gate CDB from its track, drain LG to the LG line, source to the ring
 v1 -62.5 $ycdb
 vw metal2 -62.5 -18.725 $ycdb
@@ -500,13 +570,10 @@ v1 -61.0 -18.725
 v1 -60.355 -19.7
 hw metal2 -19.7 -60.355 -58.6
 vw metal1 -61.645 -29.2 -19.0 0.23
-# MLS: gate OA from met3, drain LG to the LG line, source to the ring
-v2 -65.0 -18.8
-vw metal2 -65.0 -20.515 -18.8
-v1 -65.0 -20.515
-v1 -62.855 -21.0
-hw metal2 -21.0 -62.855 -58.6
-vw metal1 -67.145 -29.2 -20.79 0.23
+# MLS: drain LG to the LG line, source to the ring
+v1 -62.855 -24.0
+hw metal2 -24.0 -62.855 -58.6
+vw metal1 -67.145 -29.2 -23.79 0.23
 # MLTE and MRE: gates CD from the track, sources to the ring; MRE's drain (RE) west to met3
 foreach x {-70.5 -72.5} y {-25.225 -24.725} {
     vw metal2 $x $ycd $y
@@ -516,19 +583,19 @@ vw metal1 -69.855 -29.2 -25.5 0.23
 vw metal1 -72.105 -29.2 -25.0 0.23
 rect metal1 -76.03 -26.3 -72.78 -25.7
 v12 -75.9 -26.0 -0.7
-# X1 and X2 come up on met3 to the pair's gates
-foreach x {-82.855 -86.055} {
-    rect metal2 [expr {$x - 0.25}] -28.7 [expr {$x + 0.25}] -27.4
-    v1 $x -27.575
-    v2 $x -28.35
-}
 
 # CLC, the Miller capacitor, north of the comparator: bottom plate (OA) on met3 down to OA's met3,
 # top plate (LG) east on met4 to the LG line
 device XCLC sky130_fd_pr__cap_mim_m3_1 -78.07 0.2 1 w 22 l 22
-vw metal3 -84.455 -18.8 -10.0
+vw metal3 -84.455 -16.0 -10.0
 rect metal4 -68.0 -9.8 -58.95 -9.2
 v23 -58.6 -9.5 -0.6
+
+# CH, the peak-hold capacitor, west of CLC: top plate (H) from the H line on met4, bottom plate
+# (GND) down on met3 to the p+ ring
+device XCH sky130_fd_pr__cap_mim_m3_1 -101.0 -2.9 0 w 16 l 16
+rect metal3 -109.4 -14.0 -108.2 -10.9
+v12 -108.4 -13.75 -0.6
 
 # ------------------------------------------------------------------------------------------------
 # p+ ring on GND round the NMOS row and the limiter block (one side shared)
@@ -537,58 +604,67 @@ ring mvpsd mvpsc $xgw -29.5 $xge -13.75
 ring mvpsd mvpsc $xgw -78.0 321.5 -29.5
 
 # ------------------------------------------------------------------------------------------------
-# limiter block: 26 res_high_po units of 400 um, one strip each, as one serpentine from AC1 (top
-# strip, west end) to AC2 (bottom strip, west end); junctions alternate between the ends, X1 and
-# X2 are taken at the west end, RE (the strings' common foot) at the east end and brought back on
-# met2. Strip j sits at y = -55 - 0.83 j; heads at x -85.05..-82.945 and 316.945..319.05.
+# limiter block: 26 res_high_po units, one strip each, as one serpentine from AC1 (top strip, west
+# end) to AC2 (bottom strip, west end); junctions alternate between the ends, X1 and X2 are taken
+# at the west end, RE (the strings' common foot) at the east end and brought back on met2. Strip
+# j sits at y = -55 - 0.83 j. The ten units of 400 um at either end of the serpentine have their
+# heads at x -85.05..-82.945 and 316.945..319.05; the six of 425 um between X1 and X2 (strips 10
+# to 15) share the east heads and reach west to -110.05..-107.945, where the X taps sit. The
+# junctions of a 400 um and a 425 um strip at the west end run along the longer strip on met1.
 
-device XR sky130_fd_pr__res_high_po_0p35 117.0 -65.375 2 w 0.35 l 400 nx 26
 proc ys {j} {expr {-55.0 - 0.83 * $j}}
+device XR sky130_fd_pr__res_high_po_0p35 117.0 [expr {([ys 0] + [ys 9]) / 2}] 2 w 0.35 l 400 nx 10
+device XRM sky130_fd_pr__res_high_po_0p35 104.5 [expr {([ys 10] + [ys 15]) / 2}] 2 w 0.35 l 425 nx 6
+device XRB sky130_fd_pr__res_high_po_0p35 117.0 [expr {([ys 16] + [ys 25]) / 2}] 2 w 0.35 l 400 nx 10
 for {set j 0} {$j < 25} {incr j} {
-    set x1 [expr {$j % 2 ? -85.05 : 316.945}]
+    set x1 [expr {$j % 2 ? ($j > 9 && $j < 15 ? -110.05 : -85.05) : 316.945}]
     rect metal1 $x1 [expr {[ys [expr {$j + 1}]] - 0.125}] [expr {$x1 + 2.105}] [expr {[ys $j] + 0.125}]
 }
-set yx1 [expr {([ys 9] + [ys 10]) / 2}]
-set yx2 [expr {([ys 15] + [ys 16]) / 2}]
+foreach j {10 15} {hw metal1 [ys $j] -110.05 -82.945 0.25}
 set yre [expr {([ys 12] + [ys 13]) / 2}]
-# taps at the west heads
+# taps at the west heads: AC1 and AC2 at the ends, X1 (strip 10) and X2 (strip 15) on their
+# risers at the west edge
 v1 -84.0 [ys 0] x
 hw metal2 [ys 0] -84.0 -74.8
-v1 -84.0 $yx1 x
-hw metal2 $yx1 -84.0 -82.855
-v2 -82.855 $yx1
-v1 -84.0 $yx2 x
-hw metal2 $yx2 -86.055 -84.0
-v2 -86.055 $yx2
 v1 -84.0 [ys 25] x
 hw metal2 [ys 25] -84.0 -74.8
+v1 -109.0 [ys 10] x
+hw metal2 [ys 10] -110.2 -109.0
+v2 -110.2 [ys 10]
+v1 -109.0 [ys 15] x
+hw metal2 [ys 15] -113.3 -109.0
+v2 -113.3 [ys 15]
 # RE back along the strips
 v1 318.0 $yre x
 hw metal2 $yre -76.6 318.0
 v2 -76.6 $yre
-# X1, X2 and RE up on met3; AC1 and AC2 come down on met4
-vw metal3 -82.855 $yx1 -28.35
-vw metal3 -86.055 $yx2 -28.35
+# RE up on met3 to MRE; AC1 and AC2 come down on met4
 vw metal3 -76.6 $yre -26.0
 v23 -74.8 [ys 0] 0.6
 v23 -74.8 [ys 25] -0.6
 
-# the divider capacitors: row A (X1) above row B (X2), each three units from the coil end (CT)
-# then ten to GND (CB), met3 from x = -71
+# the divider capacitors: row A (X1) above row B (X2), each three units of 8.25 um from the coil
+# end (CT) then ten of 8 um to GND (CB), met3 from x = -71; cx returns the centre of unit i
 set xm -71.0
+set xcb [expr {$xm + 3 * 11.31}]
+proc cx {i} {
+    global xm xcb
+    expr {$i < 3 ? [mimx $xm 8.25 $i] : [mimx $xcb 8 [expr {$i - 3}]]}
+}
+set xend [expr {[cx 12] + 4.93}]   ;# east edge of the rows
 foreach {r ya ac x ctn cbn} {A -36.5 AC1 X1 XCT1 XCB1 B -47.5 AC2 X2 XCT2 XCB2} {
-    mims ${ctn}_ $xm $ya 8 3
-    mims ${cbn}_ [expr {$xm + 3 * 11.06}] $ya 8 10
+    mims ${ctn}_ $xm $ya 8.25 3
+    mims ${cbn}_ $xcb $ya 8 10
     set up [expr {$r eq "A" ? 1 : -1}]
     # the X bus (met4) beyond the row: CT strips and CB top plates
     set yb [expr {$ya + $up * 4.9}]
-    hw metal4 $yb [expr {[mimx $xm 8 0] + 4.43}] [expr {[mimx $xm 8 12] + 1.0}] 0.6
+    hw metal4 $yb [expr {[cx 0] + 4.555}] [expr {[cx 12] + 1.0}] 0.6
     # the coil-end bus on the other side: CT top plates
     set yc [expr {$ya - $up * 4.9}]
     for {set i 0} {$i < 13} {incr i} {
-        set c [mimx $xm 8 $i]
+        set c [cx $i]
         if {$i < 3} {
-            rect metal4 [expr {$c + 4.43}] [expr {min($ya + $up * 4.0, $yb)}] [expr {$c + 4.91}] [expr {max($ya + $up * 4.0, $yb)}]
+            rect metal4 [expr {$c + 4.555}] [expr {min($ya + $up * 4.125, $yb)}] [expr {$c + 5.035}] [expr {max($ya + $up * 4.125, $yb)}]
             rect metal4 [expr {$c - 2.0}] [expr {min($ya - $up * 3.5, $yc)}] [expr {$c + 1.0}] [expr {max($ya - $up * 3.5, $yc)}]
         } else {
             rect metal4 [expr {$c - 2.0}] [expr {min($ya + $up * 3.5, $yb)}] [expr {$c + 1.0}] [expr {max($ya + $up * 3.5, $yb)}]
@@ -600,21 +676,21 @@ foreach {r ya ac x ctn cbn} {A -36.5 AC1 X1 XCT1 XCB1 B -47.5 AC2 X2 XCT2 XCB2} 
     rect metal3 [expr {$xm - 1.2}] [expr {$ya - 0.5}] $xm [expr {$ya + 0.5}]
     v2 [expr {$xm - 0.8}] $ya
 }
-# X1 and X2 from their met3 lines on met2 to the tabs
-hw metal2 -36.5 -82.855 -71.8
-v2 -82.855 -36.5
-hw metal2 -47.5 -86.055 -71.8
-v2 -86.055 -47.5
+# X1 and X2 from their risers on met2 to the tabs
+hw metal2 -36.5 -110.2 -71.8
+v2 -110.2 -36.5
+hw metal2 -47.5 -113.3 -71.8
+v2 -113.3 -47.5
 # AC1: straight into its bus (met4); AC2: its bus starts east of AC1's line, reached on met2
-hw metal4 -41.4 -74.2 [expr {[mimx $xm 8 2] + 1.0}] 0.6
-hw metal4 -42.6 -73.2 [expr {[mimx $xm 8 2] + 1.0}] 0.6
+hw metal4 -41.4 -74.2 [expr {[cx 2] + 1.0}] 0.6
+hw metal4 -42.6 -73.2 [expr {[cx 2] + 1.0}] 0.6
 v23 -74.8 -42.6 -0.6
 hw metal2 -42.6 -74.8 -73.8
 v23 -73.8 -42.6 0.6
 # GND: row A's CB plates up to the GND strap, row B's round the east end of row A
 rect metal3 -30.0 -32.3 -20.0 -30.0
-rect metal3 71.5 -48.0 74.0 -47.0
-rect metal3 72.5 -48.0 74.0 -28.5
+rect metal3 [expr {$xend - 0.08}] -48.0 [expr {$xend + 2.42}] -47.0
+rect metal3 [expr {$xend + 0.92}] -48.0 [expr {$xend + 2.42}] -28.5
 
 # AC1 and AC2 on met4 from the coil-end straps to the west side
 v3 -50.0 -20.0
@@ -631,7 +707,7 @@ rect metal3 -57.5 -21.8 -3.1 -0.2          ;# AC1: MP1's sources, MA1, MQ1, MN1'
 rect metal3 3.1 -21.8 57.5 -0.2            ;# AC2
 rect metal3 -41.6 0.2 58.6 13.0            ;# VOUT: pass drains, north
 rect metal3 -57.5 -30.3 57.5 -22.2         ;# GND: clamp and limiter sources, south
-rect metal3 57.5 -30.3 74.0 -28.5          ;# GND on to CCD's bottom plate and the block
+rect metal3 57.5 -30.3 [expr {$xend + 2.42}] -28.5   ;# GND on to CCD's bottom plate and the block
 foreach x {-30 -10 10 30} {stack $x -29.5}
 
 # ------------------------------------------------------------------------------------------------
