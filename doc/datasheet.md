@@ -60,17 +60,22 @@ doc/plot_main.py (`make plots RUN="..."`).
 The core cell as drawn by layout/core.tcl (`make layout`; the picture from `make layout-plot`).
 North: the pass devices MP1 and MP2 with the detector finger MPD between them, the active well
 switches at each coil end's strap (MA, then ME outwards; on the west side also the diode MX that
-sets their gate line VGW) and the limiter's PMOS, MIP and MS1 at the ends, in one n-well with its
-n+ ring on VB and the collector ring on VOUT round it. Below: the NMOS row in a p+ ring on GND,
-the clamp pair MN1/MN2 with the native pre-clamp pair, the well rectifier's natives and the
-limiter NMOS beside them, the limiter's comparator at the west end, the carrier detector at the
-east end and VGW's sink MXR above MN1; the Miller capacitor CLC at the north-west corner. South:
-the limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units of
-400 um as one serpentine of strips, which sets the cell's width.
+sets their gate line VGW), the limiter's mirror MLM | MLO and driver pull-up MLP at the west end
+and MIP and MS1 at the east end, in one n-well with its n+ ring on VB and the collector ring on
+VOUT round it; west of the rings the limiter's hold capacitor CH and Miller capacitor CLC. Below:
+the NMOS row in a p+ ring on GND, the clamp pair MN1/MN2 with the native pre-clamp pair, the well
+rectifier's natives and the limiter NMOS beside them, the carrier detector at the east end, VGW's
+sink MXR above MN1, and the limiter's comparator at the west end: the native followers MF1 over
+MF2 with the replica MFR under them, the native pair MLA over MLB, the four VREF-biased units
+MLT1, MLT2, MSH and MSR stacked, then the driver's pull-down and the enables. South: the
+limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units as one
+serpentine of strips, which sets the cell's width: 400 um strips, and the six of 425 um between
+X1 and X2 reaching 25 um further west.
 
-`signoff run signoff/core.toml`: DRC passes (KLayout deck and Magic's rules), LVS matches (90
-devices, 8 ports), 412.0 x 91.5 um (37,690 um2), 1,610 fF of extracted wiring (run of commit
-101c562). None of the figures above is extracted yet.
+`signoff run signoff/core.toml` on the drawing of commit 994ab4f: DRC passes (KLayout deck and
+Magic's rules), LVS matches (95 devices, 8 ports), 437.0 x 91.5 um (39,976 um2), 1,692 fF of
+extracted wiring; pex runs and `make extracted` builds the simulated copy. The other figures above
+are schematic.
 
 The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml): the field
 limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on average.
@@ -78,8 +83,10 @@ limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on a
 - Peak detector against a VREF replica (ip/core.spice, commit 84aeb7b), schematic, the deck run by
   hand with plain ngspice at each corner's models and temperature: 5.229 V ss_cold, 5.264 V tt,
   5.229 V ff_hot against 5.2 to 5.3 V. At an EMF giving a 4.5 V coil peak the limiter NMOS carry
-  0.024, 0.023 and 0.127 uA on average (their own leakage; LG stays at 0). Not yet drawn, so not
-  extracted (doc/failures.md, item 57).
+  0.024, 0.023 and 0.127 uA on average (their own leakage; LG stays at 0).
+- The same, extracted (`signoff run signoff/core.toml`, drawing of commit 994ab4f): 5.325 V
+  ss_cold, 5.344 V tt, 5.333 V ff_hot: missed, 80 to 104 mV over the schematic, the drawn
+  divider's lower ratio (doc/failures.md, items 41 and 59).
 - The first comparator, as drawn (run of commit 101c562): 6.18 V tt, 6.28 V ss_cold and 5.99 V
   ff_hot extracted (schematic 6.08, 6.18 and 5.83 V): missed (item 55).
 

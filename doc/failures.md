@@ -354,3 +354,15 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     harmonics shape the top so that the followers' drop grows, or the loop (sub-uA into the 1 pF
     Miller capacitor) is too slow for the power-down entry; the bench saves no coil or LG
     waveform, so neither has been checked. Not run: pdn at ss_cold and ff_hot, dc at ff_hot.
+59. **Open: the extracted knee is 5.325 to 5.344 V** (row knee of `signoff run
+    signoff/core.toml` on the drawing of commit 994ab4f, the peak detector of item 57: 5.325 V
+    ss_cold, 5.344 V tt, 5.333 V ff_hot; schematic 5.229, 5.264, 5.229 V), 80 to 104 mV (1.5 to
+    2.0 %) over the schematic. Cause: the divider's ratio as drawn (item 41). In the simulated
+    copy X1 carries 101 fF to GND, 23 fF to AC1 and 4.7 fF to X2 beside the model's 427 fF (CT)
+    and 1,341 fF (CB); X2 the same within 2 fF. At 13.56 MHz, with X2 in antiphase, that is a
+    ratio of about 0.236 against 0.2416, some 2 % low (from the capacitances; no ratio deck run).
+    On the way: the first drawing ran the X1 and X2 risers 0.8 um apart over 45 um, 7.3 fF between
+    two nodes that swing in antiphase, and read 5.330, 5.349 and 5.339 V; 3.1 um apart (kept) they
+    leave 4.7 fF and the knee 5 to 6 mV lower. Not done: trimming the divider to the drawn ratio
+    (ip/core.spice, about 2 % more top capacitance), and shortening X's routes, which the six
+    425 um strips' taps at the west edge lengthened (about 40 um of met2 and 45 um of met3 each).
