@@ -643,28 +643,30 @@ vw metal3 -76.6 $yre -26.0
 v23 -74.8 [ys 0] 0.6
 v23 -74.8 [ys 25] -0.6
 
-# the divider capacitors: row A (X1) above row B (X2), each three units of 8.25 um from the coil
+# the divider capacitors: row A (X1) above row B (X2), each three units of wct um from the coil
 # end (CT) then ten of 8 um to GND (CB), met3 from x = -71; cx returns the centre of unit i
+set wct 8.34
 set xm -71.0
-set xcb [expr {$xm + 3 * 11.31}]
+set xcb [expr {$xm + 3 * ($wct + 3.06)}]
 proc cx {i} {
-    global xm xcb
-    expr {$i < 3 ? [mimx $xm 8.25 $i] : [mimx $xcb 8 [expr {$i - 3}]]}
+    global xm xcb wct
+    expr {$i < 3 ? [mimx $xm $wct $i] : [mimx $xcb 8 [expr {$i - 3}]]}
 }
 set xend [expr {[cx 12] + 4.93}]   ;# east edge of the rows
 foreach {r ya ac x ctn cbn} {A -36.5 AC1 X1 XCT1 XCB1 B -47.5 AC2 X2 XCT2 XCB2} {
-    mims ${ctn}_ $xm $ya 8.25 3
+    mims ${ctn}_ $xm $ya $wct 3
     mims ${cbn}_ $xcb $ya 8 10
     set up [expr {$r eq "A" ? 1 : -1}]
     # the X bus (met4) beyond the row: CT strips and CB top plates
     set yb [expr {$ya + $up * 4.9}]
-    hw metal4 $yb [expr {[cx 0] + 4.555}] [expr {[cx 12] + 1.0}] 0.6
+    hw metal4 $yb [expr {[cx 0] + $wct / 2.0 + 0.43}] [expr {[cx 12] + 1.0}] 0.6
     # the coil-end bus on the other side: CT top plates
-    set yc [expr {$ya - $up * 4.9}]
+    set yc [expr {$ya - $up * 4.95}]
     for {set i 0} {$i < 13} {incr i} {
         set c [cx $i]
         if {$i < 3} {
-            rect metal4 [expr {$c + 4.555}] [expr {min($ya + $up * 4.125, $yb)}] [expr {$c + 5.035}] [expr {max($ya + $up * 4.125, $yb)}]
+            set h [expr {$wct / 2.0}]
+            rect metal4 [expr {$c + $h + 0.43}] [expr {min($ya + $up * $h, $yb)}] [expr {$c + $h + 0.91}] [expr {max($ya + $up * $h, $yb)}]
             rect metal4 [expr {$c - 2.0}] [expr {min($ya - $up * 3.5, $yc)}] [expr {$c + 1.0}] [expr {max($ya - $up * 3.5, $yc)}]
         } else {
             rect metal4 [expr {$c - 2.0}] [expr {min($ya + $up * 3.5, $yb)}] [expr {$c + 1.0}] [expr {max($ya + $up * 3.5, $yb)}]
@@ -682,11 +684,11 @@ v2 -110.2 -36.5
 hw metal2 -47.5 -113.3 -71.8
 v2 -113.3 -47.5
 # AC1: straight into its bus (met4); AC2: its bus starts east of AC1's line, reached on met2
-hw metal4 -41.4 -74.2 [expr {[cx 2] + 1.0}] 0.6
-hw metal4 -42.6 -73.2 [expr {[cx 2] + 1.0}] 0.6
-v23 -74.8 -42.6 -0.6
-hw metal2 -42.6 -74.8 -73.8
-v23 -73.8 -42.6 0.6
+hw metal4 -41.45 -74.2 [expr {[cx 2] + 1.0}] 0.6
+hw metal4 -42.55 -73.2 [expr {[cx 2] + 1.0}] 0.6
+v23 -74.8 -42.55 -0.6
+hw metal2 -42.55 -74.8 -73.8
+v23 -73.8 -42.55 0.6
 # GND: row A's CB plates up to the GND strap, row B's round the east end of row A
 rect metal3 -30.0 -32.3 -20.0 -30.0
 rect metal3 [expr {$xend - 0.08}] -48.0 [expr {$xend + 2.42}] -47.0

@@ -74,19 +74,19 @@ X1 and X2 reaching 25 um further west.
 
 `signoff run signoff/core.toml` on the drawing of commit 994ab4f: DRC passes (KLayout deck and
 Magic's rules), LVS matches (95 devices, 8 ports), 437.0 x 91.5 um (39,976 um2), 1,692 fF of
-extracted wiring; pex runs and `make extracted` builds the simulated copy. The other figures above
-are schematic.
+extracted wiring; pex runs and `make extracted` builds the simulated copy. The divider's top MIM
+units were then drawn at 8.34 um (the next commit): DRC, LVS and pex pass again, area 39,976 um2.
 
 The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml): the field
 limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on average.
 
-- Peak detector against a VREF replica (ip/core.spice, commit 84aeb7b), schematic, the deck run by
-  hand with plain ngspice at each corner's models and temperature: 5.229 V ss_cold, 5.264 V tt,
-  5.229 V ff_hot against 5.2 to 5.3 V. At an EMF giving a 4.5 V coil peak the limiter NMOS carry
-  0.024, 0.023 and 0.127 uA on average (their own leakage; LG stays at 0).
-- The same, extracted (`signoff run signoff/core.toml`, drawing of commit 994ab4f): 5.325 V
-  ss_cold, 5.344 V tt, 5.333 V ff_hot: missed, 80 to 104 mV over the schematic, the drawn
-  divider's lower ratio (doc/failures.md, items 41 and 59).
+- Peak detector against a VREF replica, extracted, top divider units 8.34 um (`signoff run
+  signoff/core.toml`): 5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot against 5.2 to 5.3 V: met.
+- The same circuit with 8.25 um top units (commit 84aeb7b), schematic, the deck run by hand with
+  plain ngspice at each corner's models and temperature: 5.229 V ss_cold, 5.264 V tt, 5.229 V
+  ff_hot; at an EMF giving a 4.5 V coil peak the limiter NMOS carry 0.024, 0.023 and 0.127 uA on
+  average (their own leakage; LG stays at 0). Extracted as drawn then (commit 994ab4f): 5.325 to
+  5.344 V, the drawn divider's lower ratio (doc/failures.md, items 41 and 59).
 - The first comparator, as drawn (run of commit 101c562): 6.18 V tt, 6.28 V ss_cold and 5.99 V
   ff_hot extracted (schematic 6.08, 6.18 and 5.83 V): missed (item 55).
 

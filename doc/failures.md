@@ -346,23 +346,36 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     Open: the extracted core (the drawing still has the old comparator, and its divider read
     1.4 % low, item 41); the knee in the whole macro, whose tank shapes the top otherwise; the
     natives' mismatch; the wake-up speed that R22 asks of the loop.
-58. **Open: in the whole macro the coil ends still reach 5.84 V in power-down** (bench pdn at tt,
-    `signoff sim` with the core simulated as schematic, commit 84aeb7b; 6.40 V with the first
-    comparator). vmos_max_v 5.84 V (limit 5.5 V), 5.32 V in the first 2 us after EN; vac min
-    -0.152 V; vout_us 27.1 us (limit 25; not compared with the first comparator on the schematic);
-    pg_us 21.0 us. On the core alone the knee is 5.23 to 5.26 V (item 57), so either the tank's
-    harmonics shape the top so that the followers' drop grows, or the loop (sub-uA into the 1 pF
-    Miller capacitor) is too slow for the power-down entry; the bench saves no coil or LG
-    waveform, so neither has been checked. Not run: pdn at ss_cold and ff_hot, dc at ff_hot.
-59. **Open: the extracted knee is 5.325 to 5.344 V** (row knee of `signoff run
-    signoff/core.toml` on the drawing of commit 994ab4f, the peak detector of item 57: 5.325 V
-    ss_cold, 5.344 V tt, 5.333 V ff_hot; schematic 5.229, 5.264, 5.229 V), 80 to 104 mV (1.5 to
-    2.0 %) over the schematic. Cause: the divider's ratio as drawn (item 41). In the simulated
-    copy X1 carries 101 fF to GND, 23 fF to AC1 and 4.7 fF to X2 beside the model's 427 fF (CT)
-    and 1,341 fF (CB); X2 the same within 2 fF. At 13.56 MHz, with X2 in antiphase, that is a
-    ratio of about 0.236 against 0.2416, some 2 % low (from the capacitances; no ratio deck run).
-    On the way: the first drawing ran the X1 and X2 risers 0.8 um apart over 45 um, 7.3 fF between
-    two nodes that swing in antiphase, and read 5.330, 5.349 and 5.339 V; 3.1 um apart (kept) they
-    leave 4.7 fF and the knee 5 to 6 mV lower. Not done: trimming the divider to the drawn ratio
-    (ip/core.spice, about 2 % more top capacitance), and shortening X's routes, which the six
-    425 um strips' taps at the west edge lengthened (about 40 um of met2 and 45 um of met3 each).
+58. **Open: the limiter comes in about 2 us late on entry to power-down** (bench pdn at tt,
+    `signoff sim` with the core simulated as schematic, commit 84aeb7b; 6.48 V with the first
+    comparator in the CI run of commit 4d29fe4, extracted). vmos_max_v 5.84 V across AC1 to AC2
+    (limit 5.5 V), 5.32 V in the first 2 us after EN; vac min -0.152 V; pg_us 21.0 us. A copy of
+    the deck that also wrote the coil ends, VB, VG, LG, H, R and OA showed the cause: once EN falls
+    (25 us) the hold pull-up raises VG by about 0.3 V/us, the pass devices let go and the coil
+    peak climbs from 4.1 V to 5.5 V by 30 us. H passes R near 29.5 us, but OA must then fall about
+    1.9 V under VB at the comparator's 0.3 uA into the 1 pF Miller capacitor before LG reaches
+    the limiter NMOS's threshold: LG rose only from 32 us, the peak reached 5.84 V at 33 us and
+    came back under 5.5 V at 40 us. From then on the limiter holds the unloaded coil at 5.32 to
+    5.33 V, steady to the end of the power-down (LG 0.79 V), so the steady knee is right and the
+    loop's speed is what is missing. Tried, not kept (same deck, tt): CLC at 11 x 11 um (about
+    0.25 pF): 5.74 V, the peak at 32 us, LG up 0.5 us sooner; four tail units instead of two with
+    CLC at 16 x 16 um: the coil 5.76 V, but the tail node TL reached 7.05 V over GND (the run's
+    worst stress). Either change also moves the limiter loop's crossover up by about four times,
+    which no run has checked against the tank's envelope pole. Next: LG held near the limiter
+    NMOS's threshold while the carrier is on (a standing bias in place of the driver's hard
+    pull-down) or a slew boost in the comparator, so that the loop answers within the tank's
+    0.5 us; or a slower hold ramp. Not run: pdn at ss_cold and ff_hot with the new comparator.
+59. **The extracted knee was 5.325 to 5.344 V** (row knee of `signoff run signoff/core.toml` on
+    the drawing of commit 994ab4f, the peak detector of item 57: 5.325 V ss_cold, 5.344 V tt,
+    5.333 V ff_hot; schematic 5.229, 5.264, 5.229 V), 80 to 104 mV (1.5 to 2.0 %) over the
+    schematic. Cause: the divider's ratio as drawn (item 41). In the simulated copy X1 carries
+    101 fF to GND, 23 fF to AC1 and 4.7 fF to X2 beside the model's 427 fF (CT) and 1,341 fF
+    (CB); X2 the same within 2 fF. At 13.56 MHz, with X2 in antiphase, that is a ratio of about
+    0.236 against 0.2416, some 2 % low (from the capacitances; no ratio deck run). On the way:
+    the first drawing ran the X1 and X2 risers 0.8 um apart over 45 um, 7.3 fF between two nodes
+    that swing in antiphase, and read 5.330, 5.349 and 5.339 V; 3.1 um apart (kept) they leave
+    4.7 fF and the knee 5 to 6 mV lower. Fix: the top MIM units at 8.34 um (2.1 % more top
+    capacitance; the resistors, whose ratio the extraction keeps, unchanged), the coil-end buses
+    moved 0.05 um apart for the larger units' met4 strips. Extracted knee, same row:
+    5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot (limit 5.2 to 5.3 V: met). X's routes, lengthened
+    by the 425 um strips' taps at the west edge, are not shortened.
