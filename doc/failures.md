@@ -310,10 +310,72 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     about a ninth of the cycle. The kit's narrow PMOS carries far more: DC operating points of the
     pair alone (tt, 27 C, VB 5 V, OA 4 V) give 0.018 uA out for 0.03 uA in (0.59), 0.096 uA for
     0.25 uA (0.38) and 0.26 uA for 1 uA (0.26). OA is then held up until the peaks stand far over
-    VREF x 13 / 3. A 1/38 mirror was tried and not kept (item 46).
+    VREF x 13 / 3. A 1/38 mirror was tried and not kept (item 46). The comparator was replaced by
+    a peak-held input against a replica (item 57).
 56. **Open: MS1 conducts from VB into VOUT while the carrier is on.** A scratch deck of the core
     alone (tt, schematic; VOUT 3.3 V, VREF 1.2 V, VG on VB, VB fed only by the core into 20 pF,
     an EMF of 5.4 V through 1 kohm a side; 30 us, the last 10 us read): coil peak 5.14 V, CD
     3.27 V on average (3.02 to 3.52 V), VB 4.52 V. MS1's source is then VB, 1.25 V over its
     gate on average, and it carries 4.7 uA into VOUT, so VB rests 0.6 V under the coil peak
     (MA1 carries 3.2 uA forward and 0.6 uA back). Its comment takes VOUT for its source.
+57. **A peak detector with a replica follower: the knee hung on the top's shape, not on a ratio**
+    (benches/core_knee.sp run by hand on the schematic: a copy with the corner's .lib section and
+    .temp, tt 27 C, ss -40 C, ff 125 C). Native followers from X1 and X2 charge a hold node H
+    (0.5 pF, one VREF-biased sink); VREF goes through a replica native at an equal sink current to
+    R; a 1:1 comparator takes H against R and drives LG through the old driver. Knees as ss_cold,
+    tt, ff_hot:
+    - followers 7 fingers each against a 1-finger replica (the weak-inversion estimate of the
+      recharge burst, B = sqrt(2 pi A / (n kT/q)) near 14 for a sine top), pair l 4, mirror l 2:
+      5.262, 5.239, 5.126 V. The pair's systematic offset was 8.6 mV at ss_cold and 2.5 mV at
+      ff_hot; pair l 8 and mirror l 4: 5.255, 5.233, 5.121 V (kept).
+    - Cause of the 134 mV spread: at the knee, H's follower drop was 36 mV smaller than the
+      replica's at ff_hot, 10 mV at tt, 2.3 mV at ss_cold. With an ideal half-sine on X the same
+      pair of followers gave 1.1, 2.2 and -3.2 mV (scratch deck), so the burst estimate holds and
+      the bench's waveform does not: at ff_hot, with VG on VB and VB 0.64 V under the peak (item
+      56), the pass devices conduct at every peak (97 uA into VOUT at the knee, 2.1 uA at
+      ss_cold) and flatten the top, so the followers recharge H over a wider angle.
+    - Width ratios of followers to replica (same w 1, l 4 bin) of 1, 2 and 3: 5.566, 5.625,
+      5.606 V; 5.425, 5.453, 5.403 V; 5.360, 5.371, 5.300 V. A smaller ratio leaves more of the
+      PTAT term n kT/q ln(...) to offset the hot flattening; tt stays about 35 mV over the other
+      two at every ratio. Ratio 1.5 (3 fingers against 2): 5.470, 5.500, 5.463 V, 37 mV of spread
+      (kept).
+    - Centred by the divider: top MIM units 8.23 um and bottom resistor units 423 um gave
+      5.247, 5.282, 5.247 V; 8.25 um and 425 um give 5.229, 5.264, 5.229 V (kept).
+    With the knee so placed, at an EMF giving a 4.5 V coil peak the limiter NMOS carry 0.024,
+    0.023 and 0.127 uA on average with LG at 0 (their own leakage; 30 us runs, the last 5 us).
+    Open: the extracted core (the drawing still has the old comparator, and its divider read
+    1.4 % low, item 41); the knee in the whole macro, whose tank shapes the top otherwise; the
+    natives' mismatch; the wake-up speed that R22 asks of the loop.
+58. **Open: the limiter comes in about 2 us late on entry to power-down** (bench pdn at tt,
+    `signoff sim` with the core simulated as schematic, commit 84aeb7b; 6.48 V with the first
+    comparator in the CI run of commit 4d29fe4, extracted). vmos_max_v 5.84 V across AC1 to AC2
+    (limit 5.5 V), 5.32 V in the first 2 us after EN; vac min -0.152 V; pg_us 21.0 us. A copy of
+    the deck that also wrote the coil ends, VB, VG, LG, H, R and OA showed the cause: once EN falls
+    (25 us) the hold pull-up raises VG by about 0.3 V/us, the pass devices let go and the coil
+    peak climbs from 4.1 V to 5.5 V by 30 us. H passes R near 29.5 us, but OA must then fall about
+    1.9 V under VB at the comparator's 0.3 uA into the 1 pF Miller capacitor before LG reaches
+    the limiter NMOS's threshold: LG rose only from 32 us, the peak reached 5.84 V at 33 us and
+    came back under 5.5 V at 40 us. From then on the limiter holds the unloaded coil at 5.32 to
+    5.33 V, steady to the end of the power-down (LG 0.79 V), so the steady knee is right and the
+    loop's speed is what is missing. Tried, not kept (same deck, tt): CLC at 11 x 11 um (about
+    0.25 pF): 5.74 V, the peak at 32 us, LG up 0.5 us sooner; four tail units instead of two with
+    CLC at 16 x 16 um: the coil 5.76 V, but the tail node TL reached 7.05 V over GND (the run's
+    worst stress). Either change also moves the limiter loop's crossover up by about four times,
+    which no run has checked against the tank's envelope pole. Next: LG held near the limiter
+    NMOS's threshold while the carrier is on (a standing bias in place of the driver's hard
+    pull-down) or a slew boost in the comparator, so that the loop answers within the tank's
+    0.5 us; or a slower hold ramp. Not run: pdn at ss_cold and ff_hot with the new comparator.
+59. **The extracted knee was 5.325 to 5.344 V** (row knee of `signoff run signoff/core.toml` on
+    the drawing of commit 994ab4f, the peak detector of item 57: 5.325 V ss_cold, 5.344 V tt,
+    5.333 V ff_hot; schematic 5.229, 5.264, 5.229 V), 80 to 104 mV (1.5 to 2.0 %) over the
+    schematic. Cause: the divider's ratio as drawn (item 41). In the simulated copy X1 carries
+    101 fF to GND, 23 fF to AC1 and 4.7 fF to X2 beside the model's 427 fF (CT) and 1,341 fF
+    (CB); X2 the same within 2 fF. At 13.56 MHz, with X2 in antiphase, that is a ratio of about
+    0.236 against 0.2416, some 2 % low (from the capacitances; no ratio deck run). On the way:
+    the first drawing ran the X1 and X2 risers 0.8 um apart over 45 um, 7.3 fF between two nodes
+    that swing in antiphase, and read 5.330, 5.349 and 5.339 V; 3.1 um apart (kept) they leave
+    4.7 fF and the knee 5 to 6 mV lower. Fix: the top MIM units at 8.34 um (2.1 % more top
+    capacitance; the resistors, whose ratio the extraction keeps, unchanged), the coil-end buses
+    moved 0.05 um apart for the larger units' met4 strips. Extracted knee, same row:
+    5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot (limit 5.2 to 5.3 V: met). X's routes, lengthened
+    by the 425 um strips' taps at the west edge, are not shortened.
