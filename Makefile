@@ -95,8 +95,8 @@ lg_set_tt := temp=27 vdd=1.8 vin=5.2
 lg_set_ss_cold := temp=-40 vdd=1.62 vin=5.0
 lg_set_ff_hot := temp=125 vdd=1.98 vin=5.4
 # 0.05 mA: base 2.5 kHz (400 us window); 2 mA: base 10 kHz (100 us window)
-lg_tones_0.05 := f0=2.5k f1=2.5k f2=5k f3=10k f4=20k tinj=20u tstop=420u
-lg_tones_2 := f0=10k f1=20k f2=40k f3=70k f4=120k tinj=40u tstop=170u
+lg_tones_0.05 := f0=2.5k f1=5k f2=10k f3=20k f4=40k tinj=20u tstop=420u
+lg_tones_2 := f0=10k f1=40k f2=80k f3=160k f4=320k tinj=40u tstop=170u
 
 loopgain: $(addsuffix /wave.txt,$(LG_RUNS))
 	$(PYTHON) benches/post/loopgain.py --out doc/loopgain.md $(LG_RUNS)

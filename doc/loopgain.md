@@ -11,8 +11,8 @@ around |T| = 1, and the phase margin is 180 degrees plus the phase of T there.
 
 | load | tones | base period (window) | run length |
 |---|---|---|---|
-| 0.05 mA | 2.5, 5, 10, 20 kHz | 400 us | 420 us |
-| 2 mA | 20, 40, 70, 120 kHz | 100 us | 170 us |
+| 0.05 mA | 5, 10, 20, 40 kHz | 400 us | 420 us |
+| 2 mA | 40, 80, 160, 320 kHz | 100 us | 170 us |
 
 The figures are schematic (kit models, estimated wire loads). You read the phase margin with about
 +-4 degrees of interpolation error between tones. The target is 45 degrees at every corner and both
