@@ -21,4 +21,23 @@ loads, and the aim is 60.
 ## Results
 
 <!-- loopgain table -->
+| corner | load (mA) | crossover (kHz) | phase margin (deg) | |T| and phase at the tones |
+|---|---|---|---|---|
+| tt | 0.05 | 13.1 | 43.2 | 5 kHz: 2.02, -253 deg; 10 kHz: 1.4, -152 deg; 20 kHz: 0.587, -112 deg; 40 kHz: 0.344, -89 deg |
+| tt | 2 | 172.6 | 59.2 | 40 kHz: 4.74, -114 deg; 80 kHz: 2.36, -113 deg; 160 kHz: 1.09, -118 deg; 320 kHz: 0.496, -145 deg |
+| ss_cold | 0.05 | 18.2 | 47.4 | 5 kHz: 2.19, -219 deg; 10 kHz: 1.32, -168 deg; 20 kHz: 0.957, -127 deg; 40 kHz: 0.648, -73 deg |
+| ss_cold | 2 | 151.6 | 57.9 | 40 kHz: 4.23, -117 deg; 80 kHz: 2.06, -114 deg; 160 kHz: 0.94, -123 deg; 320 kHz: 0.417, -155 deg |
+| ff_hot | 0.05 | 22.9 | 52.1 | 5 kHz: 1.81, -143 deg; 10 kHz: 5.37, -188 deg; 20 kHz: 1.1, -139 deg; 40 kHz: 0.688, -82 deg |
+| ff_hot | 2 | 204.0 | 59.6 | 40 kHz: 5.48, -117 deg; 80 kHz: 2.77, -112 deg; 160 kHz: 1.31, -113 deg; 320 kHz: 0.607, -134 deg |
 <!-- end of loopgain table -->
+
+The table is `make -j3 loopgain` on a clone of commit 4d29fe4 (the first field limiter; the
+regulation loop's blocks as now) with the tones of commit 0b1953c, schematic, 2026-12-22. At 2 mA
+the loop crosses over at 150 to 200 kHz with 58 to 60 degrees. The 0.05 mA rows are not to be
+trusted: |T| is not monotonic over the tones (ff_hot: 1.81 at 5 kHz, 5.37 at 10 kHz; tt: a phase
+of -253 degrees at 5 kHz), so something other than the small-signal loop (the unload comparator
+near its trip, or the loop's slow tail still settling in the 400 us record) moves the output at
+those tones; an earlier run with tones of 2.5 to 20 kHz read 8.5 kHz and 38.5 degrees at tt. Bench
+stab, which fits a second-order response to small load steps, finds no value at any corner: its
+main mode is slower than its 20 us windows, the PI tail that the crossover figures above do not
+show.
