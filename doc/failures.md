@@ -196,7 +196,7 @@ each).
     ip/core.spice); drawn, the extraction gives them their 1.16 um2 and 8.58 um back, which would
     have counted them twice. Fix: the replaced junctions are listed by device and side, and the
     junctions of the fingers are summed side by side in the schematic's terminal order.
-41. **Open: the divider's ratio is 1.4 % lower in the extracted core.** A scratch ngspice deck of
+41. **The divider's ratio was 1.4 % lower in the extracted core** (mended: item 59). A scratch ngspice deck of
     the core alone (tt, 27 C; each coil end 0 to 5 V at 13.56 MHz in antiphase, VB and VG 5 V,
     VOUT 3.3 V, VREF 1.2 V) reads X over the coil end, peak to peak, 0.2241 at both ends on the
     schematic against 0.2208 (X1) and 0.2210 (X2) on build/extracted/core_sim.spice. The knee,
