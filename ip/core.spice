@@ -105,9 +105,8 @@ XME2 VB CDB WA2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * with 8.25 um top units, run by hand: 5.264, 5.229 and 5.229 V, and at a coil peak of 4.5 V the
 * limiter NMOS carry 0.024, 0.023 and 0.127 uA (LG at 0: their own leakage). Open: the loop's
 * speed (about 2 us from the knee to the NMOS's threshold: the coil overshoots on entry to
-* power-down, doc/failures.md item 58), mismatch (the natives' pair and followers), and the tail
-* node TL, which has no path while CD is low (items 57 to 59). Everything here is enabled by CD:
-* nothing draws from VB with the carrier absent.
+* power-down, doc/failures.md item 58) and mismatch (the natives' pair and followers) (items 57
+* to 60). Everything here is enabled by CD: nothing draws from VB with the carrier absent.
 * dividers per end: resistors 10 units of 400 um over 3 of 425 um (about 5.4 Mohm; ratio 0.2417);
 * MIM 3 units of 8.34 x 8.34 um over 10 of 8 x 8 um. The capacitors' ratio is 2 % over the
 * resistors' on the schematic, so that with the drawn wiring of X1 and X2 to GND (about 100 fF
@@ -174,11 +173,18 @@ XMF1 VB X1 H GND sky130_fd_pr__nfet_05v0_nvt w=3 l=4 nf=3 ad=0.58 as=0.58 pd=5.1
 XMF2 VB X2 H GND sky130_fd_pr__nfet_05v0_nvt w=3 l=4 nf=3 ad=0.58 as=0.58 pd=5.16 ps=5.16
 * CH, about 0.5 pF (256 um2): MSH's 0.1 to 0.22 uA droops H 7 to 16 mV over half a carrier period
 XCH H GND sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-* MSH: one VREF-biased unit, the same as MSR, MLT1 and MLT2, so that H and R see equal currents
-XMSH H VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* MSH: one VREF-biased unit, the same as MSR, MLT1 and MLT2, so that H and R see equal currents.
+* Each sink's enable (MSHE, MSRE, MLTE, gate CD) sits on top, between the node and its sink: with
+* the enable under a shared source node, the long sinks' channels formed when CD rose and drew
+* their charge from the floating nodes above, and TL reached 7.15 V, R 2.78 V (bench dc, ff_hot,
+* the first 20 ns; doc/failures.md item 60). w 1, l 1: a channel of 1 um2 to form, a drop of a few
+* mV at 0.4 uA
+XMSHE H CD HM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSH HM VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * replica: VREF through two fingers of the followers' bin at MSH's current, in DC
 XMFR VB VREF R GND sky130_fd_pr__nfet_05v0_nvt w=2 l=4 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
-XMSR R VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSRE R CD RM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSR RM VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * comparator: H against R in DC; OA falls while H stands over R
 * MLA, MLB: natives, since H and R sit near 0.7 to 0.95 V, too low for a 5 V pair over a tail;
 * l 8 for output resistance (l 4 left 2.5 to 8.6 mV of systematic offset, about 35 mV of knee)
@@ -187,11 +193,11 @@ XMLB OB R TL GND sky130_fd_pr__nfet_05v0_nvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=
 * MLM, MLO: a 1:1 mirror of one size, l 4 for output resistance
 XMLM OB OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMLO OA OB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail: two VREF-biased units, 0.2 to 0.4 uA over the corners; MLTE opens the tail and both
-* sinks while the carrier is absent
-XMLT1 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLT2 TL VREF TE GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMLTE TE CD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tail: two VREF-biased units, 0.2 to 0.4 uA over the corners, under MLTE, which opens the tail
+* while the carrier is absent
+XMLTE TL CD TM GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMLT1 TM VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMLT2 TM VREF GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * gate driver: an inverter on VB, so LG is released as fast as it is raised; the long NMOS holds
 * the crossing current to a few uA while the limiter regulates. CDB grounds LG with the carrier
 * absent.
