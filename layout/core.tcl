@@ -11,7 +11,8 @@
 #   NMOS row in the p+ ring on GND: comparator | ML1 | MW1/MC1 | MQ1 | MN1 | MN2 | MQ2 | MW2/MC2 |
 #     ML2 | MCL, MIR, MIN, CCD; the comparator from the west: the native followers MF1 over MF2
 #     with the replica MFR under them, the native pair MLA over MLB, the VREF-biased units MLT1,
-#     MLT2, MSH, MSR stacked, then MLS, MLK, MLTE and MRE; VGW's sink MXR above MN1
+#     MLT2, MSH, MSR stacked (sources east, on GND) with their enables MLTE | MSHE | MSRE in a row
+#     under them on the CD track, then MRE, MLS and MLK; VGW's sink MXR above MN1
 #   limiter block in the same p+ ring: the divider capacitors in two rows (X1 above X2) and the 26
 #     res_high_po units as one serpentine AC1 - X1 - RE - X2 - AC2 (400 um strips, the six of
 #     425 um between X1 and X2 reaching 25 um further west)
@@ -412,7 +413,7 @@ foreach {s n} {-1 1 1 2} {
 # ------------------------------------------------------------------------------------------------
 # south tracks: CD on met2 from the comparator to the east, LG on met1
 
-hw metal2 $ycd -72.65 58.95
+hw metal2 $ycd -84.8 58.95
 hw metal1 $ylg -58.75 [expr {$xml + 0.15}]
 v1 -58.6 -26.5
 vw metal1 -58.6 $ylg -26.5
@@ -452,9 +453,12 @@ hw metal2 -24.0 58.8 63.0
 # ------------------------------------------------------------------------------------------------
 # the limiter's comparator, west of ML1, from the west: the peak followers MF1 over MF2 with the
 # replica MFR under them (natives, columns on one pitch), the native pair MLA over MLB, then the
-# VREF-biased units MLT1, MLT2 (tail, TL), MSH (H) and MSR (R) stacked with their TE columns on the
-# east; the driver's pull-down MLS, CDB's MLK, MLTE and MRE on CD at the east end. X1 and X2 come
-# up on met3 at the west edge, H and R run on met3 and met2, OA and OB come from the well on met3.
+# VREF-biased units MLT1, MLT2 (TM), MSH (HM) and MSR (RM) stacked, their sources (east columns)
+# on GND through MLS's source line; under them, on the CD track, each sink's enable: MLTE (TL to
+# TM), MSHE (H to HM) and MSRE (R to RM), gates on their bottom bars, the sinks' nodes brought
+# east on met1 from the west columns and down on met2, TL, H and R down on met2 beside them. Then
+# MRE on CD, the driver's pull-down MLS and CDB's MLK at the east end. X1 and X2 come up on met3 at
+# the west edge, H and R run on met3 and met2, OA and OB come from the well on met3.
 
 set xf -104.265   ;# centre of MF1 and MF2; their columns VB H VB H at xf -6.435 .. xf +6.435
 set xp -92.0      ;# centre of MLA and MLB; columns TL (west) and OA, OB (east)
@@ -471,7 +475,9 @@ mos XMSH nfet_g5v0d10v5 -76.5 -19.2 0.42 20 1 0
 mos XMSR nfet_g5v0d10v5 -76.5 -20.8 0.42 20 0 1
 mos XMLK nfet_g5v0d10v5 -61.0 -19.5 1 1 1 0
 mos XMLS nfet_g5v0d10v5 -65.0 -24.0 0.42 4 1 0
-mos XMLTE nfet_g5v0d10v5 -70.5 -26.0 1 1 1 0
+mos XMLTE nfet_g5v0d10v5 -84.5 -25.0 1 1 0 1
+mos XMSHE nfet_g5v0d10v5 -81.5 -25.0 1 1 0 1
+mos XMSRE nfet_g5v0d10v5 -78.5 -25.0 1 1 0 1
 mos XMRE nfet_g5v0d10v5 -72.5 -26.0 2 0.5 1 0
 
 # followers' gates: X1 onto MF1's top bars, X2 onto MF2's bottom bars, from the risers at the
@@ -503,23 +509,25 @@ foreach x [list $cf1 $cf3] {
     v1 $x -19.0
     v2 $x -17.5
 }
-hw metal3 -17.5 $cf1 -86.0
+hw metal3 -17.5 $cf1 -82.145
 v2 $xp -17.5
 vw metal2 $xp -17.5 -16.775
 v1 $xp -16.775 x
-v2 -86.0 -17.5
-vw metal2 -86.0 -19.2 -17.5
-hw metal2 -19.2 -86.645 -86.0
-v1 -86.645 -19.2
+v2 -82.145 -17.5
+vw metal2 -82.145 -25.0 -17.5
+v1 -82.145 -25.0
 vw metal3 -100.0 -17.5 -12.6
 v3 -100.0 -12.6
 vw metal4 -100.0 -12.85 -9.0 0.6
-# R: the replica's source columns joined on met3; MSR's drain west on met2 to them and to MLB's gate
+# R: the replica's source columns joined on met3, on east under the sinks to MSRE's drain column;
+# up on met2 to MLB's gate
 v12 $cf1 -22.0 0.6
 v12 $cf3 -22.0 -0.6
-hw metal3 -22.0 [expr {$cf1 + 0.6}] [expr {$cf3 - 0.6}]
-v1 -86.645 -20.8
-hw metal2 -20.8 $cf3 -86.645
+hw metal3 -22.0 [expr {$cf1 + 0.6}] -79.145
+v2 -79.145 -22.0
+vw metal2 -79.145 -25.0 -22.0
+v1 -79.145 -25.0
+hw metal2 -20.8 $cf3 [expr {$xp + 0.15}]
 vw metal2 $cf3 -22.0 -20.8
 vw metal2 $xp -20.8 -19.775
 v1 $xp -19.775 x
@@ -529,22 +537,39 @@ vw metal1 -76.5 -21.4 -15.0 0.23
 rect metal1 -87.15 -21.4 -86.4 -21.17
 vw metal1 -87.0 -22.89 -21.17
 hw metal1 -22.775 [expr {$cf1 + 0.165}] -87.0 0.23
-# TL: MLT1 and MLT2's west columns, west on met1 between the pair's rows to its source columns
-vw metal1 -86.645 -17.41 -15.39 0.23
-rect metal1 -87.35 -16.55 -86.53 -16.25
-vw metal1 -87.2 -17.65 -16.25
+# TL: the pair's source columns east on met1 between its rows, then on met2 over the sinks and
+# down to MLTE's drain column
 hw metal1 -17.5 [expr {$xp - 4.145}] -87.2
 vw metal2 [expr {$xp - 4.145}] -19.0 -16.0
 foreach y {-16.0 -19.0 -17.5} {v1 [expr {$xp - 4.145}] $y}
-# TE: the four east columns on met2 down to MLTE
+vw metal1 -87.2 -18.35 -17.35
+v1 -87.2 -18.2
+hw metal2 -18.2 -87.33 -84.995
+vw metal2 -85.145 -25.0 -18.05
+v1 -85.145 -25.0
+# TM, HM and RM: the sinks' west columns (MLT1 and MLT2's joined) east on met1 over the field and
+# the channels, then down on met2 to the enables' source columns
+vw metal1 -86.645 -17.41 -15.39 0.23
+hw metal1 -16.4 -86.645 -83.855 0.23
+v1 -83.855 -16.4
+vw metal2 -83.855 -25.0 -16.4
+v1 -83.855 -25.0
+hw metal1 -19.2 -86.645 -80.855 0.23
+v1 -80.855 -19.2
+vw metal2 -80.855 -25.0 -19.2
+v1 -80.855 -25.0
+hw metal1 -20.8 -86.645 -77.855 0.23
+v1 -77.855 -20.8
+vw metal2 -77.855 -25.0 -20.8
+v1 -77.855 -25.0
+# GND: the four east columns on met2 down to MLS's source line
 vw metal1 -66.355 -17.41 -15.39 0.23
 vw metal1 -66.355 -21.01 -18.99 0.23
 v1 -66.355 -16.4
 v1 -66.355 -20.0
-vw metal2 -66.355 -24.0 -16.4
-hw metal2 -24.0 -71.295 -66.205
-vw metal2 -71.145 -26.0 -24.0
-v1 -71.145 -26.0
+vw metal2 -66.355 -24.75 -16.4
+hw metal2 -24.6 -67.3 -66.205
+v1 -67.145 -24.6
 # VREF from its track, down and west onto MLT1's gate bar
 v1 -64.0 $yref
 vw metal2 -64.0 -14.6 $yref
@@ -574,13 +599,15 @@ vw metal1 -61.645 -29.2 -19.0 0.23
 v1 -62.855 -24.0
 hw metal2 -24.0 -62.855 -58.6
 vw metal1 -67.145 -29.2 -23.79 0.23
-# MLTE and MRE: gates CD from the track, sources to the ring; MRE's drain (RE) west to met3
-foreach x {-70.5 -72.5} y {-25.225 -24.725} {
-    vw metal2 $x $ycd $y
-    v1 $x $y
-}
-vw metal1 -69.855 -29.2 -25.5 0.23
+# MRE: gate CD from the track, source to the ring, drain (RE) west to met3
+vw metal2 -72.5 $ycd -24.725
+v1 -72.5 -24.725
 vw metal1 -72.105 -29.2 -25.0 0.23
+# MLTE, MSHE and MSRE: gates CD from the track below, onto their bottom bars
+foreach x {-84.5 -81.5 -78.5} {
+    vw metal2 $x $ycd -25.775
+    v1 $x -25.775
+}
 rect metal1 -76.03 -26.3 -72.78 -25.7
 v12 -75.9 -26.0 -0.7
 
