@@ -80,7 +80,8 @@ the NMOS row in a p+ ring on GND, the clamp pair MN1/MN2 with the native pre-cla
 rectifier's natives and the limiter NMOS beside them, the carrier detector at the east end, VGW's
 sink MXR above MN1, and the limiter's comparator at the west end: the native followers MF1 over
 MF2 with the replica MFR under them, the native pair MLA over MLB, the four VREF-biased units
-MLT1, MLT2, MSH and MSR stacked, then the driver's pull-down and the enables. South: the
+MLT1, MLT2, MSH and MSR stacked over their enables MLTE, MSHE and MSRE (each between its node and
+its sink), then MRE, the driver's pull-down and CDB's MLK. South: the
 limiter's divider, its 26 MIM units in two rows (X1 above X2) and its 26 res_high_po units as one
 serpentine of strips, which sets the cell's width: 400 um strips, and the six of 425 um between
 X1 and X2 reaching 25 um further west.
@@ -89,12 +90,21 @@ X1 and X2 reaching 25 um further west.
 Magic's rules), LVS matches (95 devices, 8 ports), 437.0 x 91.5 um (39,976 um2), 1,692 fF of
 extracted wiring; pex runs and `make extracted` builds the simulated copy. The divider's top MIM
 units were then drawn at 8.34 um (the next commit): DRC, LVS and pex pass again, area 39,976 um2.
+With each of the comparator's sinks under its own enable (MLTE, MSHE, MSRE; commit 3e4a725): DRC
+passes, LVS matches (97 devices, 8 ports), pex runs; 437.0 x 91.5 um (39,976 um2) as before, 1,702
+fF of extracted wiring (the sum of the C elements of build/extracted/core.spice).
 
 The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml): the field
 limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on average.
 
-- Peak detector against a VREF replica, extracted, top divider units 8.34 um (`signoff run
-  signoff/core.toml`): 5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot against 5.2 to 5.3 V: met.
+- Each sink under its own enable, extracted, drawing of commit 3e4a725 (`signoff run -j 2
+  signoff/core.toml`): 5.302 V tt, 5.283 V ss_cold, 5.290 V ff_hot against 5.2 to 5.3 V: missed
+  at tt by 2.2 mV. The same tt deck on the schematic (ip/core.spice in place of the extraction,
+  plain ngspice): 5.229 V, against 5.211 V with the enables under a shared source node, so the
+  12 mV rise is the circuit's, not the drawing's (doc/failures.md, item 61).
+- Peak detector against a VREF replica, extracted, top divider units 8.34 um, the enables under a
+  shared source node (`signoff run signoff/core.toml`): 5.290 V tt, 5.270 V ss_cold, 5.282 V
+  ff_hot against 5.2 to 5.3 V: met.
 - The same circuit with 8.25 um top units (commit 84aeb7b), schematic, the deck run by hand with
   plain ngspice at each corner's models and temperature: 5.229 V ss_cold, 5.264 V tt, 5.229 V
   ff_hot; at an EMF giving a 4.5 V coil peak the limiter NMOS carry 0.024, 0.023 and 0.127 uA on

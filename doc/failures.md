@@ -379,3 +379,14 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     moved 0.05 um apart for the larger units' met4 strips. Extracted knee, same row:
     5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot (limit 5.2 to 5.3 V: met). X's routes, lengthened
     by the 425 um strips' taps at the west edge, are not shortened.
+61. **Open: the extracted knee at tt is 5.302 V, 2.2 mV over 5.3 V, with each of the comparator's
+    sinks under its own enable** (row knee of `signoff run -j 2 signoff/core.toml` on the drawing
+    of commit 3e4a725: 5.302 V tt, 5.283 V ss_cold, 5.290 V ff_hot; with MLT1, MLT2, MSH and MSR
+    under one enable on a shared node TE: 5.290, 5.270 and 5.282 V). DRC, LVS (97 devices) and
+    pex pass. Cause: the circuit, not the drawing. The tt deck of that run with ip/core.spice in
+    place of the extraction (plain ngspice, one thread) reads 5.229 V, and 5.211 V with the
+    netlist before the enables moved: 17 mV up on the schematic, 12 mV extracted; the drawing's
+    own share (extracted over schematic) is 73 mV, against 79 mV before. Which of the three
+    enables moves the knee (MSHE and MSRE in series with H's and R's sinks, or MLTE on the tail)
+    was not run apart. Next: find that share on the schematic, then bring tt back under 5.3 V by
+    the circuit (the divider's ratio or the sinks' balance), with ss_cold and ff_hot rerun.
