@@ -101,14 +101,14 @@ XME2 VB CDB WA2 VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.5
 * divided amplitude A (about 14 at 27 C) and less for a flatter top. The width ratio W_F/W_R of 1.5
 * leaves part of that PTAT term to cancel the top's flattening when hot (ff_hot, where the pass
 * devices conduct at the peaks with VG on VB); the divider centres the knee. Knee (row knee of
-* signoff/core.toml, extracted): 5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot; on the schematic
+* signoff/core.toml, extracted): 5.277 V tt, 5.259 V ss_cold, 5.266 V ff_hot; on the schematic
 * with 8.25 um top units, run by hand: 5.264, 5.229 and 5.229 V, and at a coil peak of 4.5 V the
 * limiter NMOS carry 0.024, 0.023 and 0.127 uA (LG at 0: their own leakage). Open: the loop's
 * speed (about 2 us from the knee to the NMOS's threshold: the coil overshoots on entry to
 * power-down, doc/failures.md item 58) and mismatch (the natives' pair and followers) (items 57
 * to 60). Everything here is enabled by CD: nothing draws from VB with the carrier absent.
 * dividers per end: resistors 10 units of 400 um over 3 of 425 um (about 5.4 Mohm; ratio 0.2417);
-* MIM 3 units of 8.34 x 8.34 um over 10 of 8 x 8 um. The capacitors' ratio is 2 % over the
+* MIM 3 units of 8.38 x 8.38 um over 10 of 8 x 8 um. The capacitors' ratio is 2.5 % over the
 * resistors' on the schematic, so that with the drawn wiring of X1 and X2 to GND (about 100 fF
 * each, extracted) both ratios are about 0.2417; at 8.25 um the extracted knee read 5.325 to
 * 5.344 V (item 59)
@@ -125,9 +125,9 @@ XRT1_10 D1_9 X1 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRB1_1 X1 E1_1 GND sky130_fd_pr__res_high_po w=0.35 l=425
 XRB1_2 E1_1 E1_2 GND sky130_fd_pr__res_high_po w=0.35 l=425
 XRB1_3 E1_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=425
-XCT1_1 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-XCT1_2 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-XCT1_3 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+XCT1_1 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
+XCT1_2 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
+XCT1_3 AC1 X1 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
 XCB1_1 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB1_2 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB1_3 X1 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
@@ -151,9 +151,9 @@ XRT2_10 D2_9 X2 GND sky130_fd_pr__res_high_po w=0.35 l=400
 XRB2_1 X2 E2_1 GND sky130_fd_pr__res_high_po w=0.35 l=425
 XRB2_2 E2_1 E2_2 GND sky130_fd_pr__res_high_po w=0.35 l=425
 XRB2_3 E2_2 RE GND sky130_fd_pr__res_high_po w=0.35 l=425
-XCT2_1 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-XCT2_2 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
-XCT2_3 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.34 l=8.34
+XCT2_1 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
+XCT2_2 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
+XCT2_3 AC2 X2 sky130_fd_pr__cap_mim_m3_1 w=8.38 l=8.38
 XCB2_1 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB2_2 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XCB2_3 X2 GND sky130_fd_pr__cap_mim_m3_1 w=8 l=8

@@ -672,7 +672,7 @@ v23 -74.8 [ys 25] -0.6
 
 # the divider capacitors: row A (X1) above row B (X2), each three units of wct um from the coil
 # end (CT) then ten of 8 um to GND (CB), met3 from x = -71; cx returns the centre of unit i
-set wct 8.34
+set wct 8.38
 set xm -71.0
 set xcb [expr {$xm + 3 * ($wct + 3.06)}]
 proc cx {i} {

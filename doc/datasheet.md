@@ -92,16 +92,17 @@ extracted wiring; pex runs and `make extracted` builds the simulated copy. The d
 units were then drawn at 8.34 um (the next commit): DRC, LVS and pex pass again, area 39,976 um2.
 With each of the comparator's sinks under its own enable (MLTE, MSHE, MSRE; commit 3e4a725): DRC
 passes, LVS matches (97 devices, 8 ports), pex runs; 437.0 x 91.5 um (39,976 um2) as before, 1,702
-fF of extracted wiring (the sum of the C elements of build/extracted/core.spice).
+fF of extracted wiring (the sum of the C elements of build/extracted/core.spice). The divider's top
+units then at 8.38 um: DRC, LVS and pex pass again, same area.
 
 The core alone, in power-down (benches/core_knee.sp, row knee of signoff/core.toml): the field
 limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on average.
 
-- Each sink under its own enable, extracted, drawing of commit 3e4a725 (`signoff run -j 2
-  signoff/core.toml`): 5.302 V tt, 5.283 V ss_cold, 5.290 V ff_hot against 5.2 to 5.3 V: missed
-  at tt by 2.2 mV. The same tt deck on the schematic (ip/core.spice in place of the extraction,
-  plain ngspice): 5.229 V, against 5.211 V with the enables under a shared source node, so the
-  12 mV rise is the circuit's, not the drawing's (doc/failures.md, item 61).
+- As built now: each sink under its own enable, top divider units 8.38 um, extracted (`signoff
+  run signoff/core.toml`, the next commit after 6113f29): 5.277 V tt, 5.259 V ss_cold, 5.266 V
+  ff_hot against 5.2 to 5.3 V: met. With 8.34 um units (drawing of commit 3e4a725): 5.302 V tt,
+  5.283 V ss_cold, 5.290 V ff_hot, tt missed by 2.2 mV; the 12 mV rise over the shared-enable
+  circuit is the circuit's, not the drawing's (doc/failures.md, item 61).
 - Peak detector against a VREF replica, extracted, top divider units 8.34 um, the enables under a
   shared source node (`signoff run signoff/core.toml`): 5.290 V tt, 5.270 V ss_cold, 5.282 V
   ff_hot against 5.2 to 5.3 V: met.

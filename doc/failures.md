@@ -379,7 +379,22 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     moved 0.05 um apart for the larger units' met4 strips. Extracted knee, same row:
     5.290 V tt, 5.270 V ss_cold, 5.282 V ff_hot (limit 5.2 to 5.3 V: met). X's routes, lengthened
     by the 425 um strips' taps at the west edge, are not shortened.
-61. **Open: the extracted knee at tt is 5.302 V, 2.2 mV over 5.3 V, with each of the comparator's
+60. **A floating tail node reached 7.15 V when the carrier came** (bench dc at ff_hot, `signoff
+    sim` with the core simulated as schematic, commit 84aeb7b: vmos_max_v 7.15 V between TL and
+    GND, 4.95 V with the first comparator). The run starts with the carrier at full amplitude;
+    a copy of the deck cut to 300 ns and writing the comparator's nodes showed it: with CD low,
+    the shared source node TE of the four VREF-biased sinks (MLT1, MLT2, MSH, MSR, each w 0.42,
+    l 20) sat at 0.64 V under the enable MLTE, and their drains TL and R floated. When CD rose
+    (18 ns) MLTE pulled TE to GND and the long channels formed, drawing their electrons from the
+    floating drains: TL went from 1.26 V to 7.13 V and R from 1.27 V to 2.78 V, then fell back
+    through the sinks within 50 ns. The natives' small sources leave TL a few fF, against some
+    40 fF of gate under each long sink. Fix: each sink's enable on top of it (MLTE between TL and
+    the tail, new MSHE and MSRE between H, R and their sinks), so that the long channels stay
+    formed over a node held at GND. The same short deck with the fix: TL at most 1.42 V, R at
+    most 1.35 V. With the extracted core of the old arrangement (CI run of commit 0b1953c) bench
+    dc at ff_hot read 4.94 V, across AC1 to AC2: the drawn wiring on TL took the kick under the
+    coil's own stress there, which nothing guarantees at another corner or start.
+61. **The extracted knee at tt was 5.302 V, 2.2 mV over 5.3 V, with each of the comparator's
     sinks under its own enable** (row knee of `signoff run -j 2 signoff/core.toml` on the drawing
     of commit 3e4a725: 5.302 V tt, 5.283 V ss_cold, 5.290 V ff_hot; with MLT1, MLT2, MSH and MSR
     under one enable on a shared node TE: 5.290, 5.270 and 5.282 V). DRC, LVS (97 devices) and
@@ -388,5 +403,6 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     netlist before the enables moved: 17 mV up on the schematic, 12 mV extracted; the drawing's
     own share (extracted over schematic) is 73 mV, against 79 mV before. Which of the three
     enables moves the knee (MSHE and MSRE in series with H's and R's sinks, or MLTE on the tail)
-    was not run apart. Next: find that share on the schematic, then bring tt back under 5.3 V by
-    the circuit (the divider's ratio or the sinks' balance), with ss_cold and ff_hot rerun.
+    was not run apart. Fix: the divider's top MIM units at 8.38 um instead of 8.34 (about 0.7 %
+    more of the coil end on X). Same row, extracted: 5.277 V tt, 5.259 V ss_cold, 5.266 V ff_hot
+    (met); DRC, LVS and pex pass.
