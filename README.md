@@ -42,33 +42,34 @@ simulated from its schematic.
 
 ## Results
 
-The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit 4d29fe4
+The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit 3c31d37
 (2026-12-22), `signoff run signoff/rail.toml` over the corners tt (5.2 V, 27 C), ss_cold (5.0 V,
--40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples (rows regulation_mismatch),
+-40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples (row regulation_mismatch),
 ngspice 45 with the kit's models. In every whole-macro bench **the core is its capacitance
 extraction** (build/extracted/core_sim.spice, from the drawn layout/core.tcl) and every other block
 is its schematic with estimated wire loads; signoff's status column says "on the schematic"
-because not every block is extracted. That run ended SIGNOFF FAIL: its pending list was the
-earlier one. `signoff/pending` was then rewritten from its report: every row missed or not built
-below has a row there with its figures and cause.
+because not every block is extracted. The same run's `signoff run signoff/core.toml` passed (DRC,
+LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). The whole macro's run
+ended SIGNOFF OPEN (every failure on the pending list); `signoff/pending` was then rewritten from
+its report with the run's figures (one row, stress_step, now met, removed).
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.56827 | % | tt | 0.56827 | 0.56827 | met on the schematic |
-| whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.82985 | % | ss_cold | 0.31233 | 0.82985 | met on the schematic |
-| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.9316 | % | ff_hot | 0.54399 | 0.9316 | met on the schematic |
-| the same over fixed-seed mismatch samples | at most 2 | 1.4415 | % | tt sample 9 | 0.32829 | 1.4415 | met on the schematic |
-| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.17677 | % | tt | 0.10361 | 0.17677 | met on the schematic |
-| line regulation over 5.0 to 5.4 V | at most 2 | 63.627 | mV/V | ff_hot | 48.341 | 63.627 | missed on the schematic (stretch) |
-| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 79.956 | % | ff_hot | 79.956 | 81.612 | met on the schematic |
-| load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 22.974 | us | ss_cold | 14.622 | 22.974 | missed on the schematic |
-| overshoot as a share of the first deviation | at most 30 | 176.13 | % | tt | 73.387 | 176.13 | missed on the schematic |
+| whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.57012 | % | tt | 0.57012 | 0.57012 | met on the schematic |
+| whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.82961 | % | ss_cold | 0.31221 | 0.82961 | met on the schematic |
+| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.9337 | % | ff_hot | 0.53897 | 0.9337 | met on the schematic |
+| the same over fixed-seed mismatch samples | at most 2 | 1.3936 | % | tt sample 1 | 0.48233 | 1.3936 | met on the schematic |
+| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.18242 | % | tt | 0.10372 | 0.18242 | met on the schematic |
+| line regulation over 5.0 to 5.4 V | at most 2 | 64.087 | mV/V | ff_hot | 47.901 | 64.087 | missed on the schematic (stretch) |
+| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 79.898 | % | ff_hot | 79.898 | 81.583 | met on the schematic |
+| load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 22.448 | us | ss_cold | 14.521 | 22.448 | missed on the schematic |
+| overshoot as a share of the first deviation | at most 30 | 167.34 | % | tt | 73.567 | 167.34 | missed on the schematic |
 | overshoots after each load step | at most 1 | 2 |  | ss_cold | 1 | 2 | missed on the schematic |
-| cold start from 0 V to within 1%, 5.0 V, 1 mA, no stuck state | at most 60 | 55.642 | us | tt | 38.542 | 55.642 | met on the schematic |
-| output back within 1% after EN rises, 1 mA held through 50 us of power-down, 5.0 V | at most 25 | 29.545 | us | ss_cold | 16.611 | 29.545 | missed on the schematic |
-| power-good high after EN rises, same run | at most 25 | 22.006 | us | tt | 20.006 | 22.006 | met on the schematic |
-| current drawn from the output beyond the load, typical | at most 120 | 20.91 | uA | tt | 20.91 | 20.91 | met on the schematic |
-| power-down current drawn from the output at 125 C, divider and bias included | at most 2 | 0.60897 | uA | ff_hot temp=125 | 0.4725 | 0.60897 | met on the schematic |
+| cold start from 0 V to within 1%, 5.0 V, 1 mA, no stuck state | at most 60 | 54.683 | us | tt | 37.611 | 54.683 | met on the schematic |
+| output back within 1% after EN rises, 1 mA held through 50 us of power-down, 5.0 V | at most 25 | 27.867 | us | ss_cold | 16.593 | 27.867 | missed on the schematic |
+| power-good high after EN rises, same run | at most 25 | 22.006 | us | ff_hot | 19.006 | 22.006 | met on the schematic |
+| current drawn from the output beyond the load, typical | at most 120 | 20.941 | uA | tt | 20.941 | 20.941 | met on the schematic |
+| power-down current drawn from the output at 125 C, divider and bias included | at most 2 | 0.60885 | uA | ff_hot temp=125 | 0.4723 | 0.60885 | met on the schematic |
 | regulation loop phase margin at 0.05 mA and 2 mA | at least 45 |  | deg |  |  |  | not measured |
 | self-biased current reference starts | at most 2 | 1.1975 | us | ss_cold | 0.8525 | 1.1975 | met on the schematic |
 | model efficiency against the transistors at 5.0 V and 2 mA | at most 3 |  | points |  |  |  | not measured |
@@ -78,34 +79,34 @@ below has a row there with its figures and cause.
 | routing violations of the sequencer in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.8959 | V | ss_cold | 4.6393 | 4.8959 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.6031 | V | ss_cold | 4.9508 | 5.6031 | missed on the schematic |
-| largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.5132 | V | ss_cold | 4.992 | 5.5132 | missed on the schematic |
-| largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.8959 | V | ss_cold | 4.4216 | 4.8959 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 6.5442 | V | ss_cold | 5.3878 | 6.5442 | missed on the schematic |
-| largest voltage between any two terminals of any MOS, bench iq | at most 5.5 | 5.331 | V | tt | 5.331 | 5.331 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench ipd | at most 5.5 | 3.4182 | V | tt temp=125 | 3.4157 | 3.4182 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.9287 | V | ss_cold | 4.6616 | 4.9287 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.5551 | V | ss_cold | 4.9376 | 5.5551 | missed on the schematic |
+| largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.4925 | V | ss_cold | 4.9775 | 5.4925 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.9287 | V | ss_cold | 4.4201 | 4.9287 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 5.9694 | V | tt | 5.3475 | 5.9694 | missed on the schematic |
+| largest voltage between any two terminals of any MOS, bench iq | at most 5.5 | 5.3232 | V | tt | 5.3232 | 5.3232 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench ipd | at most 5.5 | 3.4182 | V | tt temp=125 | 3.4158 | 3.4182 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench stab | at most 5.5 |  | V |  |  |  | not measured |
 | largest voltage between any two terminals of any MOS, bench biasup | at most 5.5 | 3.8547 | V | ff_hot | 3.6672 | 3.8547 | met on the schematic |
-| wake-up after a long power-down (output near 0 V, carrier on): back within 1%, no stuck state | at most 60 | 51.101 | us | tt | 34.757 | 51.101 | met on the schematic |
-| EN 20 us after the carrier: output within 1%, no stuck state | at most 60 | 51.294 | us | tt | 35.005 | 51.294 | met on the schematic |
-| output pulled to 1 V and released: back within 1%, no stuck state | at most 60 | 38.226 | us | tt | 27.349 | 38.226 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench pdnlong | at most 5.5 | 5.018 | V | ss_cold | 4.5528 | 5.018 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench startlate | at most 5.5 | 5.0175 | V | ss_cold | 4.5606 | 5.0175 | met on the schematic |
-| largest voltage between any two terminals of any MOS, power-down at 5.4 V (bench pdnhi, R12, R22) | at most 5.5 | 6.857 | V | ss_cold | 5.8379 | 6.857 | missed on the schematic |
-| power-down current at 125 C with one coil end starting at 3.3 V: no DC path through a well switch and a pre-clamp native (R19) | at most 2 | 0.60914 | uA | ff_hot temp=125 | 0.47275 | 0.60914 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench ipdhot | at most 5.5 | 3.35 | V | ff_hot temp=125 | 3.307 | 3.35 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench overload | at most 5.5 | 5.066 | V | tt | 4.8604 | 5.066 | met on the schematic |
-| lowest coil end during a cold start (R8: no substrate injection) | at least -0.3 | -0.34153 | V | ss_cold | -0.34153 | -0.27312 | missed on the schematic |
-| lowest coil end, bench main | at least -0.3 | -0.34153 | V | ss_cold | -0.34153 | -0.28504 | missed on the schematic |
-| lowest coil end, bench overload | at least -0.3 | -0.22062 | V | ff_hot | -0.22062 | -0.14842 | met on the schematic |
-| peak coil current at cold start (R8) | at most 30 | 37.467 | mA | ss_cold | 27.681 | 37.467 | missed on the schematic |
+| wake-up after a long power-down (output near 0 V, carrier on): back within 1%, no stuck state | at most 60 | 50.013 | us | tt | 33.549 | 50.013 | met on the schematic |
+| EN 20 us after the carrier: output within 1%, no stuck state | at most 60 | 50.253 | us | tt | 33.789 | 50.253 | met on the schematic |
+| output pulled to 1 V and released: back within 1%, no stuck state | at most 60 | 38.254 | us | tt | 27.395 | 38.254 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench pdnlong | at most 5.5 | 5.3102 | V | tt | 4.5509 | 5.3102 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench startlate | at most 5.5 | 5.3091 | V | tt | 4.5727 | 5.3091 | met on the schematic |
+| largest voltage between any two terminals of any MOS, power-down at 5.4 V (bench pdnhi, R12, R22) | at most 5.5 | 6.3329 | V | ss_cold | 5.4698 | 6.3329 | missed on the schematic |
+| power-down current at 125 C with one coil end starting at 3.3 V: no DC path through a well switch and a pre-clamp native (R19) | at most 2 | 0.60913 | uA | ff_hot temp=125 | 0.47273 | 0.60913 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench ipdhot | at most 5.5 | 3.312 | V | ff_hot temp=125 | 3.307 | 3.312 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench overload | at most 5.5 | 5.056 | V | tt | 4.8576 | 5.056 | met on the schematic |
+| lowest coil end during a cold start (R8: no substrate injection) | at least -0.3 | -0.32445 | V | ss_cold | -0.32445 | -0.2432 | missed on the schematic |
+| lowest coil end, bench main | at least -0.3 | -0.32445 | V | ss_cold | -0.32445 | -0.25832 | missed on the schematic |
+| lowest coil end, bench overload | at least -0.3 | -0.22133 | V | ff_hot | -0.22133 | -0.14865 | met on the schematic |
+| peak coil current at cold start (R8) | at most 30 | 34.38 | mA | ss_cold | 26.091 | 34.38 | missed on the schematic |
 | time PG is high while VOUT is outside the window 2.97 to 3.465 V, bench main | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench start | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench pdn | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
-| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00089818 | % | ss_cold | 0.00089818 | 0.16541 | met on the schematic |
-| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 17.035 | uA | ff_hot | 0.23223 | 17.035 | missed on the schematic |
-| share of steady-state time the unload shunt is on (R5) | at most 0 | 0.10381 |  | ss_cold | 0 | 0.10381 | missed on the schematic |
+| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00080738 | % | ss_cold | 0.00080738 | 0.18938 | met on the schematic |
+| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 16.8 | uA | ff_hot | 0.22801 | 16.8 | missed on the schematic |
+| share of steady-state time the unload shunt is on (R5) | at most 0 | 0.10319 |  | ss_cold | 0 | 0.10319 | missed on the schematic |
 
 ![bench main at typical](doc/main_tt.png)
 
@@ -115,22 +116,23 @@ How long each bench simulates at tt in the same run (`make test` prints every ru
 | bench | simulated us | time points (tt) |
 |---|---|---|
 | biasup | 30 | 6,038 |
-| dc | 110 | 198,505 |
-| iq | 70 | 121,025 |
-| main | 130 | 234,786 |
-| overload | 110 | 208,319 |
-| pdn | 105 | 190,958 |
-| pdnhi | 135 | 245,967 |
-| pdnlong | 90 | 158,620 |
-| stab | 180 | 321,699 |
-| start | 80 | 146,539 |
-| startlate | 90 | 158,626 |
-| step | 140 | 237,482 |
+| dc | 110 | 198,186 |
+| iq | 70 | 120,359 |
+| main | 130 | 234,747 |
+| overload | 110 | 208,071 |
+| pdn | 105 | 191,046 |
+| pdnhi | 135 | 236,198 |
+| pdnlong | 90 | 157,948 |
+| stab | 180 | 320,980 |
+| start | 80 | 146,638 |
+| startlate | 90 | 157,920 |
+| step | 140 | 236,396 |
 
-The whole `signoff run signoff/rail.toml` took 55 minutes on 8 cores (3,296 s for the
-specification rows; the whole `.ci/run` about 62 minutes), over the 30 minutes aimed at: each
-whole-macro run takes 3 to 10 CPU-minutes, about twice the time points that the same circuit takes
-without XSPICE bridges (doc/failures.md, item 29).
+The whole `signoff run signoff/rail.toml` took 62 minutes on 8 cores (3,708 s for the
+specification rows; the whole `.ci/run` about 69 minutes, its first 18 minutes beside another
+whole run), over the 30 minutes aimed at and the
+60 allowed here: each whole-macro run takes 3 to 10 CPU-minutes, about twice the time points that
+the same circuit takes without XSPICE bridges (doc/failures.md, item 29; signoff/pending, ci-time).
 
 ## Set-up on a fresh machine
 
