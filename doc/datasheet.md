@@ -127,4 +127,4 @@ limiter's knee, the peak of AC1 - AC2 at which the limiter NMOS carry 10 uA on a
 
 ![limiter current against the coil peak](limiter_knee.png)
 
-The picture: the segments of the knee search in the CI run of commit 3c31d37 (extracted core, as built now; build/signoff/core/spec/core_knee/CORNER/run.log), drawn by `python3 doc/plot_knee.py OUT.png LABEL CORNER=LOG ...`; the limiter holds the peak within 5.25 to 5.30 V from 10 uA to about 300 uA.
+The picture: the segments of the knee search in the CI run of commit 3c31d37 (extracted core, as built now; build/signoff/core/spec/core_knee/CORNER/run.log), drawn by `python3 doc/plot_knee.py OUT.png LABEL CORNER=LOG ...`; the limiter holds the peak within 5.23 to 5.28 V from 10 uA to 300 uA (every segment of the three runs in that range).
