@@ -550,18 +550,12 @@ v1 -85.145 -25.0
 # TM, HM and RM: the sinks' west columns (MLT1 and MLT2's joined) east on met1 over the field and
 # the channels, then down on met2 to the enables' source columns
 vw metal1 -86.645 -17.41 -15.39 0.23
-hw metal1 -16.4 -86.645 -83.855 0.23
-v1 -83.855 -16.4
-vw metal2 -83.855 -25.0 -16.4
-v1 -83.855 -25.0
-hw metal1 -19.2 -86.645 -80.855 0.23
-v1 -80.855 -19.2
-vw metal2 -80.855 -25.0 -19.2
-v1 -80.855 -25.0
-hw metal1 -20.8 -86.645 -77.855 0.23
-v1 -77.855 -20.8
-vw metal2 -77.855 -25.0 -20.8
-v1 -77.855 -25.0
+foreach {y x} {-16.4 -83.855 -19.2 -80.855 -20.8 -77.855} {
+    hw metal1 $y -86.645 $x 0.23
+    v1 $x $y
+    vw metal2 $x -25.0 $y
+    v1 $x -25.0
+}
 # GND: the four east columns on met2 down to MLS's source line
 vw metal1 -66.355 -17.41 -15.39 0.23
 vw metal1 -66.355 -21.01 -18.99 0.23
