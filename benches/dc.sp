@@ -7,6 +7,9 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 * 5.0 V and 2 mA (the collectors of every parasitic PNP: pass devices and well switches);
 * irev_ua and irev_pk_ma (a pass device's current back into its coil end while
 * that end is below VOUT) and ovs_duty (unload shunt on) over every level.
+* follower_share_<input>_<load> at each level (R2: 5p0_2 is 5.0 V, 2 mA): the native follower's
+* mean current into VG over that of every pull-up (follower, driver PMOS, floor clamp, hold,
+* start-up replicas), each counted while it flows into VG, over the level's whole carrier periods.
 * In the deck: vg_margin_v (0.05 mA, 5.4 V: the highest gate the driver reaches, VB - 0.1 V, less
 * the gate held) and inat_rev_na (the natives' mean current from VB back into a coil end). The
 * kit's @m[id] is a magnitude either way, so directions come from the terminal voltages.
@@ -33,6 +36,18 @@ set projroot = "$ROOT"
 save v(xdut.xana.xerr.sg)
 save @m.xdut.xana.xcore.xmw1.msky130_fd_pr__nfet_05v0_nvt[id]
 save @m.xdut.xana.xcore.xmw2.msky130_fd_pr__nfet_05v0_nvt[id]
+* VG's pull-ups (the post's follower_share): the native follower, the driver's PMOS, the floor
+* clamp, the hold pull-up and the start-up replicas
+save @m.xdut.xana.xerr.xmnf.msky130_fd_pr__nfet_05v0_nvt[id]
+save @m.xdut.xana.xerr.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xerr.xmpu2.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xerr.xmpu3.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xerr.xmpu4.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xerr.xmnd.msky130_fd_pr__nfet_05v0_nvt[id]
+save @m.xdut.xana.xerr.xmhold.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xerr.xmra.msky130_fd_pr__pfet_g5v0d10v5[id]
+save @m.xdut.xana.xerr.xmrb.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(xdut.xana.xerr.sa) v(xdut.xana.xerr.sb)
 set wr_singlescale
 set wr_vecnames
 source run.ctl
@@ -53,7 +68,18 @@ let icsub = @q.xdut.xana.xqac1.qsky130_fd_pr__pnp_05v5_w3p40l3p40[ic] + @q.xdut.
 let idmp1 = @m.xdut.xana.xcore.xmp1.msky130_fd_pr__pfet_g5v0d10v5[id]
 let idmp2 = @m.xdut.xana.xcore.xmp2.msky130_fd_pr__pfet_g5v0d10v5[id]
 let sg = v(xdut.xana.xerr.sg)
-wrdata wave.txt vout vac1 iac1 vac2 iac2 iload icsub idmp1 idmp2 sg
+let vb = v(xdut.xana.vb)
+let vg = v(xdut.xana.vg)
+let vsa = v(xdut.xana.xerr.sa)
+let vsb = v(xdut.xana.xerr.sb)
+let inf = @m.xdut.xana.xerr.xmnf.msky130_fd_pr__nfet_05v0_nvt[id]
+* MPU1 to MPU4 share their terminals: their magnitudes add
+let ipu = @m.xdut.xana.xerr.xmpu1.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xana.xerr.xmpu2.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xana.xerr.xmpu3.msky130_fd_pr__pfet_g5v0d10v5[id] + @m.xdut.xana.xerr.xmpu4.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ind = @m.xdut.xana.xerr.xmnd.msky130_fd_pr__nfet_05v0_nvt[id]
+let ihold = @m.xdut.xana.xerr.xmhold.msky130_fd_pr__pfet_g5v0d10v5[id]
+let ira = @m.xdut.xana.xerr.xmra.msky130_fd_pr__pfet_g5v0d10v5[id]
+let irb = @m.xdut.xana.xerr.xmrb.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata wave.txt vout vac1 iac1 vac2 iac2 iload icsub idmp1 idmp2 sg vb vg vsa vsb inf ipu ind ihold ira irb
 .include benches/control.inc
 .endc
 .end

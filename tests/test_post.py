@@ -287,11 +287,18 @@ LEVELS = [("5.0", "2", "2e-6", "6e-6"), ("5.0", "0.05", "8e-6", "12e-6"),
           ("5.4", "0.05", "14e-6", "18e-6"), ("5.4", "2", "20e-6", "24e-6")]
 
 
-def dc_record(tmp_path, outs, flip=False):
+PULLS = [(6, 2), (0.5, 8), (3, 3), (0.1, 16)]  # (follower, driver PMOS) mean uA in each level
+
+
+def dc_record(tmp_path, outs, flip=False, pulls=PULLS, drop=None):
     """A dc record: the output's (low, high) in each level of LEVELS, ramping inside the level;
     a coil that delivers 7.656 mW (3.83 V square ends, 3.14 mA sine); 2 mA load; 2 uA into the
     substrate under a capacitive current of zero mean, with the steps crowded (5 to 1) in the
-    half-periods where that current is positive, as a simulator crowds them at the edges."""
+    half-periods where that current is positive, as a simulator crowds them at the edges.
+    VG's pull-ups: in each level the follower's mean (uA) rides on a carrier-rate swing of the
+    same size, the driver PMOS's is steady; the floor clamp (0.2 uA), the hold pull-up (0.3 uA)
+    and replica MRB (0.5 uA, from SB over VG) add 1 uA into VG, and replica MRA carries 1 uA out
+    of VG (SA under VG), which is no pull-up. `drop` leaves a column out."""
     t = np.arange(0, 24e-6 + T8, T8 / 8)
     extra = t[np.sin(2 * math.pi * rp.F_CARRIER * t) > 0][:, None] + np.arange(1, 5)[None, :] * T8 / 40
     t = np.unique(np.concatenate([t, extra.ravel()]))
@@ -307,9 +314,19 @@ def dc_record(tmp_path, outs, flip=False):
     idmp1 = np.where(vac1 > vout, 6e-3, 5e-6)
     idmp2 = np.where(vac2 > vout, 6e-3, 3e-6)
     sg = np.where((t >= 15e-6) & (t < 16e-6), 1.8, 0.0)
+    inf, ipu = 1e-6 + 0 * t, 1e-6 + 0 * t
+    for (f, p), (_, _, a, b) in zip(pulls, LEVELS):
+        sel = (t >= float(a) - 1e-6) & (t <= float(b) + 1e-6)
+        inf[sel] = f * 1e-6 * (1 + phase[sel])
+        ipu[sel] = p * 1e-6
+    vg = 2.0 + 0.02 * phase
     cols = {"time": t, "vout": vout + carrier(t), "vac1": vac1, "iac1": iac1, "vac2": vac2,
             "iac2": iac1 if flip else -iac1, "iload": 2e-3 + 0 * t, "icsub": -2e-6 - 3e-4 * np.sin(2 * math.pi * rp.F_CARRIER * t),
-            "idmp1": idmp1, "idmp2": idmp2, "sg": sg}
+            "idmp1": idmp1, "idmp2": idmp2, "sg": sg, "vb": 4.5 + 0 * t, "vg": vg, "vsa": 1.5 + 0 * t,
+            "vsb": 4.0 + 0 * t, "inf": inf, "ipu": ipu, "ind": 0.2e-6 + 0 * t, "ihold": 0.3e-6 + 0 * t,
+            "ira": 1e-6 + 0 * t, "irb": 0.5e-6 + 0 * t}
+    if drop:
+        del cols[drop]
     return write_wave(tmp_path / "wave.txt", cols)
 
 
@@ -356,6 +373,70 @@ def test_dc_bench_fails_on_a_flipped_coil_current_or_missing_levels(tmp_path, ca
     assert rp.main(dc_args(dc_record(tmp_path, base, flip=True))) == 2
     with pytest.raises(SystemExit):
         rp.main(["dc", "--wave", dc_record(tmp_path, base), "--eff-from", "1e-6", "--eff-to", "2e-6"])
+
+
+SHARE_NAMES = ["follower_share_5p0_2", "follower_share_5p0_0p05", "follower_share_5p4_0p05", "follower_share_5p4_2"]
+
+
+@pytest.mark.parametrize("pulls", [PULLS, PULLS[::-1]])
+def test_dc_follower_share_known_answers_in_either_order(tmp_path, capsys, pulls):
+    # follower larger (6 against 2 uA), PMOS larger (0.5 against 8), equal, nearly none; and the
+    # same levels the other way round, so each figure must come from its own level
+    assert rp.main(dc_args(dc_record(tmp_path, [(3.3, 3.3)] * 4, pulls=pulls))) == 0
+    out = figures(capsys)
+    for name, (f, p) in zip(SHARE_NAMES, pulls):
+        assert out[name] == pytest.approx(f / (f + p + 1.0), rel=1e-3), name
+
+
+def test_whole_periods_and_their_mean():
+    t = np.linspace(0, 20 * T, 20 * 64 + 1)
+    assert rp.whole_periods(t, 2 * T, 7.6 * T) == pytest.approx((2 * T, 7 * T))
+    v = 1 + np.sin(2 * math.pi * rp.F_CARRIER * t)
+    assert rp.span_mean(t, v, 0.3 * T, 5.3 * T) == pytest.approx(1, abs=1e-3)
+    with pytest.raises(rp.PostError):
+        rp.whole_periods(t, 2 * T, 2.9 * T)      # no whole period
+    with pytest.raises(rp.PostError):
+        rp.whole_periods(t, 15 * T, 25 * T)      # runs past the record
+
+
+@pytest.mark.parametrize("drop", ["inf", "ipu", "ind", "ihold", "ira", "irb", "vb", "vg", "vsa", "vsb"])
+def test_dc_follower_share_fails_without_a_column(tmp_path, capsys, drop):
+    assert rp.main(dc_args(dc_record(tmp_path, [(3.3, 3.3)] * 4, drop=drop))) == 2
+    assert "follower_share" not in capsys.readouterr().out
+
+
+def test_dc_follower_share_fails_on_a_window_outside_the_record_or_no_pull_up(tmp_path, capsys):
+    path = dc_record(tmp_path, [(3.3, 3.3)] * 4)
+    args = dc_args(path)
+    args[args.index("24e-6")] = "30e-6"          # the last level runs 6 us past the record
+    assert rp.main(args) == 2
+    err = capsys.readouterr()
+    assert "follower_share_5p4_2" not in err.out and "not inside the record" in err.err
+    args = dc_args(path)
+    args[args.index("24e-6")] = "20.05e-6"       # under one carrier period
+    assert rp.main(args) == 2
+    assert "follower_share_5p4_2" not in capsys.readouterr().out
+    garbled = tmp_path / "garbled"
+    garbled.mkdir()
+    header, *lines = open(path).read().splitlines()
+    col = header.split().index("ihold")
+    rows = [line.split() for line in lines]
+    rows[len(rows) // 2][col] = "1.0e-6x"        # a garbled number
+    (garbled / "wave.txt").write_text(header + "\n" + "\n".join(" ".join(r) for r in rows) + "\n")
+    assert rp.main(dc_args(str(garbled / "wave.txt"))) == 2
+    assert "follower_share" not in capsys.readouterr().out
+
+
+def test_dc_follower_share_fails_where_nothing_pulls_vg_up(tmp_path):
+    t = np.linspace(0, 10 * T, 641)
+    wave = {"time": t, "vg": 2.0 + 0 * t, "vb": 4.5 + 0 * t, "vsa": 1.5 + 0 * t, "vsb": 1.5 + 0 * t}
+    for col in ("inf", "ipu", "ind", "ihold", "ira", "irb"):
+        wave[col] = 0 * t
+    wave["ira"] = 1e-6 + 0 * t                   # only current out of VG
+    with pytest.raises(rp.PostError):
+        rp.follower_share(wave, 0, 10 * T)
+    wave["ipu"] = 4e-6 + 0 * t
+    assert rp.follower_share(wave, 0, 10 * T)[0] == 0.0
 
 
 def test_reverse_current_follows_the_terminals_not_the_sign_of_id():

@@ -353,6 +353,62 @@ def signed_drain_current(id_abs, v_drain, v_source):
     return id_abs * np.sign(v_drain - v_source)
 
 
+def current_into(id_abs, v_other, v_node):
+    """Current that a MOS carries into `node` from its other channel terminal (at v_other): @m[id]
+    is a magnitude (tests/test_pullup.py), so the direction is that of the terminal voltages."""
+    return id_abs * np.sign(v_other - v_node)
+
+
+def whole_periods(t, t0, t1, period=1.0 / F_CARRIER):
+    """(t0, t0 + n period) for the most whole carrier periods that fit in [t0, t1]; the span must
+    lie inside the record, and hold one period at least."""
+    n = math.floor((t1 - t0) / period * (1 + 1e-9))
+    if n < 1:
+        raise PostError(f"the window {t0:g} to {t1:g} s holds no whole carrier period")
+    end = t0 + n * period
+    if t0 < t[0] or end > t[-1] * (1 + 1e-12):
+        raise PostError(f"the window {t0:g} to {end:g} s is not inside the record ({t[0]:g} to {t[-1]:g} s)")
+    return t0, end
+
+
+def span_mean(t, v, a, b):
+    """Time-weighted mean of v over [a, b], with the ends interpolated (trapezoids)."""
+    cum = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
+    return float((np.interp(b, t, cum) - np.interp(a, t, cum)) / (b - a))
+
+
+# VG's pull-ups in ip/erramp.spice, as the dc deck writes them: (column of @m[id], column of the
+# terminal away from VG, name). The native follower MNF (drain VB, source VG) and the driver's
+# PMOS MPU1 to MPU4 (source VB, drain VG; one column, their sum) are the class-AB driver's; the
+# floor clamp MND, the hold pull-up MHOLD and the start-up replicas MRA, MRB (from SA, SB) also
+# feed VG from above, and count in the sum.
+FOLLOWER = ("inf", "vb", "follower MNF")
+PULLUPS = [FOLLOWER, ("ipu", "vb", "driver PMOS MPU"), ("ind", "vb", "floor clamp MND"),
+           ("ihold", "vb", "hold MHOLD"), ("ira", "vsa", "replica MRA"), ("irb", "vsb", "replica MRB")]
+
+
+def follower_share(wave, t0, t1):
+    """The native follower's share of VG's pull-up current over the whole carrier periods of
+    [t0, t1]: its mean current into VG over the sum of the means of every pull-up's. Each
+    device's current counts while it flows into VG (a device that carries current out of VG then
+    pulls down, and is not a pull-up). Returns (share, {name: mean A})."""
+    t, vg = column(wave, "time"), column(wave, "vg")
+    a, b = whole_periods(t, t0, t1)
+    means = {}
+    for col, other, name in PULLUPS:
+        up = np.maximum(current_into(column(wave, col), column(wave, other), vg), 0.0)
+        means[name] = span_mean(t, up, a, b)
+    total = sum(means.values())
+    if not total > 0:
+        raise PostError(f"no current pulls VG up between {a:g} and {b:g} s")
+    return means[FOLLOWER[2]] / total, means
+
+
+def level_tag(vin, ma):
+    """A level's part of a figure's name: 5.0 V, 0.05 mA -> 5p0_0p05."""
+    return f"{vin:.1f}_{ma:g}".replace(".", "p")
+
+
 def level_windows(args):
     """[(vin, ma, t0, t1)] from --level VIN MA T0 T1."""
     if not args.level:
@@ -435,6 +491,12 @@ def run_dc(wave, args):
         on = (gw > 1.0).astype(float)
         duty.append(float(np.sum(0.5 * (on[1:] + on[:-1]) * np.diff(tw)) / (tw[-1] - tw[0])))
     emit("ovs_duty", max(duty))
+
+    # gate driver (R2): which device carries VG's pull-up current, at each level
+    for vin, ma, t0, t1 in levels:
+        share, means = follower_share(wave, t0, t1)
+        print(f"level {vin:g} V {ma:g} mA: VG pull-up " + ", ".join(f"{name} {m * 1e6:.4g} uA" for name, m in means.items()))
+        emit(f"follower_share_{level_tag(vin, ma)}", share)
 
 
 def run_iq(wave, args):
