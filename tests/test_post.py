@@ -393,6 +393,9 @@ def test_whole_periods_and_their_mean():
     assert rp.whole_periods(t, 2 * T, 7.6 * T) == pytest.approx((2 * T, 7 * T))
     v = 1 + np.sin(2 * math.pi * rp.F_CARRIER * t)
     assert rp.span_mean(t, v, 0.3 * T, 5.3 * T) == pytest.approx(1, abs=1e-3)
+    # 1 aA in the window after 1 mA before it: read from the window, not from a running integral
+    i = np.where(t < 10 * T, 1e-3, 1e-18)
+    assert rp.span_mean(t, i, 12 * T, 18 * T) == pytest.approx(1e-18, rel=1e-6, abs=0)
     with pytest.raises(rp.PostError):
         rp.whole_periods(t, 2 * T, 2.9 * T)      # no whole period
     with pytest.raises(rp.PostError):

@@ -372,9 +372,13 @@ def whole_periods(t, t0, t1, period=1.0 / F_CARRIER):
 
 
 def span_mean(t, v, a, b):
-    """Time-weighted mean of v over [a, b], with the ends interpolated (trapezoids)."""
-    cum = np.concatenate(([0.0], np.cumsum(0.5 * (v[1:] + v[:-1]) * np.diff(t))))
-    return float((np.interp(b, t, cum) - np.interp(a, t, cum)) / (b - a))
+    """Time-weighted mean of v over [a, b], with the ends interpolated (trapezoids). Integrated
+    over the span alone: a running integral from the record's start would bury a current of fA
+    under the charge of the start-up's uA."""
+    inside = (t > a) & (t < b)
+    ts = np.concatenate(([a], t[inside], [b]))
+    vs = np.concatenate(([np.interp(a, t, v)], v[inside], [np.interp(b, t, v)]))
+    return float(np.trapezoid(vs, ts) / (b - a))
 
 
 # VG's pull-ups in ip/erramp.spice, as the dc deck writes them: (column of @m[id], column of the
