@@ -24,7 +24,7 @@ that covers it. The figures of each row are in the README's results table and in
      - A native follower cannot lift the shared gate to where the pass devices block at light load.
      - major
      - Class-AB driver: the follower pulls up where it has headroom, a PMOS from VB takes the top of the range.
-     - Bench dc prints vg_margin_v; the follower's share is not printed yet (pending follower-share).
+     - Bench dc prints vg_margin_v and, at each level, follower_share_<input>_<load>: the native follower's share of VG's pull-up current (tests/test_pullup.py, tests/test_post.py).
    * - R3
      - One detector finger cannot both clamp the floor and let the gate slew: 0.15 to 0.6 mA backwards or a slow gate.
      - major
