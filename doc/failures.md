@@ -72,7 +72,12 @@ Each failure met while building the macro, with its cause and its fix. Figures a
 23. **Loop gain below the plan**: the pass stage's transconductance at 1 mA measured 2.9 mS (the
     plan's arithmetic gave about 7 mS), a 44 kHz crossover. Fix: twice the input pair's gm.
 24. **The native follower has no headroom in regulation**, as the design review predicted (R2):
-    it is kept, and the PMOS pull-up from VB carries the top of VG's range.
+    it is kept, and the PMOS pull-up from VB carries the top of VG's range. Bench dc's
+    follower_share (the follower's mean current into VG over that of every pull-up, each level's
+    whole carrier periods; `signoff sim` of commit 0971433's deck, extracted core, post of commit
+    c132140): at most 1.0e-9 at tt (MPU 3.9 uA), 1.6e-12 at ss_cold (MPU 2.6 uA) and 1.0e-7 at
+    ff_hot (MPU 4.6 to 6.5 uA) at every level but ff_hot 5.0 V 2 mA, where it is 0.61 of only
+    27 nA: there the pull-up is cut (item 62).
 25. **Power-down current 3 uA at 125 C, limit 2 uA** (bench ipd, tt): with the carrier off one
     coil end floated up to 2 V on leakage, so the series well switch (gates on the coil ends) went
     half off, VB sagged 0.3 V under VOUT, the VOUT-side parasitic PNP carried 3.7 uA and the pass
@@ -406,3 +411,11 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     was not run apart. Fix: the divider's top MIM units at 8.38 um instead of 8.34 (about 0.7 %
     more of the coil end on X). Same row, extracted: 5.277 V tt, 5.259 V ss_cold, 5.266 V ff_hot
     (met); DRC, LVS and pex pass.
+62. **Open: at ff_hot, 5.0 V and 2 mA the overdrive cut holds through the whole level** (bench dc,
+    `signoff sim` of commit 0971433's deck at ff_hot, extracted core; and a copy of the deck that
+    also writes DET, CUTD, DBP and XH, same run otherwise). DET sits at 1.76 to 1.96 V from 5 to
+    35 us, so CUTD is low, MPK holds DBP at VB and the driver PMOS carries 0.9 pA; VG (2.57 to
+    2.92 V) rests on the follower (17 nA, XH 0.29 V over VG) and the start-up replicas (10 nA),
+    while the output regulates (3.2975 to 3.2990 V). In that level each pass device carries
+    16.8 uA back into its coil end while the end is below VOUT: the worst of row reverse at ff_hot
+    (limit 10 uA); the other levels read 1.13 uA (5.0 V, 1 mA) or less. Not mended.
