@@ -9,13 +9,15 @@
 #   make plots RUN="..."       doc/main_tt.png from the last whole run (needs matplotlib)
 #   make loopgain              loop gain by injection at FB, 0.05 and 2 mA, three corners, into
 #                              doc/loopgain.md (plain ngspice, not signed off); -j2 runs two at once
+#   make crossings             each block's shortest bench at the four crossings of the ranges
+#                              (signoff/crossings/, not in CI) into doc/crossings.md; -j2 runs two
 SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BENCH    ?= main
 CORNER   ?= tt
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps layout layout-plot extracted main sim test signoff step-mismatch plots loopgain clean
+.PHONY: all build deps layout layout-plot extracted main sim test signoff step-mismatch plots loopgain crossings clean
 
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
@@ -121,6 +123,33 @@ lg-header:
 	  echo ".param $(wordlist 2,3,$(lg_set_$(C))) load=$(L) $(lg_tones_$(L)) amp=0.7m"; \
 	  for f in ip/core.spice ip/erramp.spice ip/bias.spice ip/pgcomp.spice ip/lshift.spice ip/divider.spice \
 	    benches/source.inc benches/loopgain.sp; do echo ".include $(CURDIR)/$$f"; done; } > $(OUT)
+
+# Crossings: core_knee on the core alone (signoff/crossings/core.toml), biasup and start on the
+# macro (signoff/crossings/rail.toml). One folder a run, build/crossings/BENCH-CORNER; its console
+# output goes to BENCH-CORNER.log and its exit code and commit to BENCH-CORNER.rc. `signoff sim`
+# exits 1 on a missed row, so the code is recorded, not obeyed: the document judges each run.
+CROSSINGS  ?= slow_cold_high fast_hot_low fast_rc_high slow_rc_low
+CROSS_BENCHES ?= start core_knee biasup
+CROSS_RUNS := $(foreach b,$(CROSS_BENCHES),$(foreach c,$(CROSSINGS),build/crossings/$(b)-$(c)))
+cross_cfg_core_knee := core
+cross_cfg_biasup := rail
+cross_cfg_start := rail
+CROSS_SOURCES := $(wildcard ip/*.spice benches/*.sp benches/*.inc benches/post/rail_post.py \
+  benches/post/stress.py signoff/*.toml signoff/crossings/*.toml) layout/core.tcl \
+  build/sequencer.vvp build/extracted/core_sim.spice
+
+crossings: $(addsuffix .rc,$(CROSS_RUNS))
+	$(PYTHON) benches/post/crossings.py --out doc/crossings.md $(CROSS_RUNS)
+
+build/crossings/%.rc: $(CROSS_SOURCES) | deps
+	@mkdir -p build/crossings
+	@b=$(firstword $(subst -, ,$*)); c=$(word 2,$(subst -, ,$*)); \
+	echo "== crossings: $$b at $$c"; \
+	cfg=signoff/crossings/$(cross_cfg_$(firstword $(subst -, ,$*))).toml; \
+	commit=$$(git rev-parse --short HEAD); git diff --quiet HEAD -- ip layout benches signoff || commit="$$commit+"; \
+	$(SIGNOFF) sim $$cfg $$b --corner $$c --samples 0 --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	printf 'exit %s\ncommit %s\nconfig %s\n' $$? $$commit $$cfg > $@; \
+	tail -n 1 build/crossings/$*.log
 
 clean:
 	rm -rf build

@@ -150,6 +150,9 @@ also installs any missing system package and then calls `make test`.
 While designing: `make sim BENCH=dc CORNER=ss_cold` runs one bench at one corner
 (`signoff sim signoff/rail.toml BENCH --corner CORNER --samples 0`).
 
+Outside CI, `make -j2 crossings` runs each block's shortest bench (core_knee, biasup, start) at the
+four crossings of the specification's ranges and writes doc/crossings.md.
+
 ## Layout of the repository
 
 | folder | what |
@@ -158,6 +161,6 @@ While designing: `make sim BENCH=dc CORNER=ss_cold` runs one bench at one corner
 | rtl/ | the wake-up sequencer (SystemVerilog) and its d_cosim wrapper |
 | benches/ | the ngspice decks, their shared includes (the macro with the sequencer, the coil source, the harness, the common control lines) and post/ (measurement scripts) |
 | layout/ | core.tcl (the core cell drawn in Magic with the kit's generators; `make layout`), zero_pass_junctions.py (the simulated copy of its extraction; `make extracted`), plot_layout.py (doc/core_layout.png; `make layout-plot`) |
-| signoff/ | rail.toml (kind models: every row of the specification, the whole-macro benches on the extracted core, the planted circuit fault), rail.limits.toml (copy of the locked rows), core.toml (kind analog: the drawn core's DRC, LVS, extraction, its own row knee and the planted layout fault), pending (every row not met or not built, with its figure and cause) |
-| tests/ | pytest: the measurement scripts (known answers, both orders, garbled input), the stress figure, the device-current sign on a one-device deck, the parasitic PNPs, the simulated copy of the extracted core, the knee search; cases/ holds the test inputs the project writes, among them the planted faults (patches that signoff applies to a copy) |
-| doc/ | datasheet.md (preliminary), design_review.rst (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), loopgain.md (`make loopgain`), main_tt.png and its generator plot_main.py, core_layout.png (the drawn core, from layout/plot_layout.py) |
+| signoff/ | rail.toml (kind models: every row of the specification, the whole-macro benches on the extracted core, the planted circuit fault), rail.limits.toml (copy of the locked rows), core.toml (kind analog: the drawn core's DRC, LVS, extraction, its own row knee and the planted layout fault), pending (every row not met or not built, with its figure and cause), crossings/ (the two configurations again with the four crossings as corners; not in CI) |
+| tests/ | pytest: the measurement scripts (known answers, both orders, garbled input), the stress figure, the device-current sign on a one-device deck, the parasitic PNPs, the simulated copy of the extracted core, the knee search, the crossings document; cases/ holds the test inputs the project writes, among them the planted faults (patches that signoff applies to a copy) |
+| doc/ | datasheet.md (preliminary), design_review.rst (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), loopgain.md (`make loopgain`), crossings.md (`make crossings`), main_tt.png and its generator plot_main.py, core_layout.png (the drawn core, from layout/plot_layout.py) |
