@@ -406,3 +406,19 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     was not run apart. Fix: the divider's top MIM units at 8.38 um instead of 8.34 (about 0.7 %
     more of the coil end on X). Same row, extracted: 5.277 V tt, 5.259 V ss_cold, 5.266 V ff_hot
     (met); DRC, LVS and pex pass.
+
+## Crossings
+
+62. **Open: the field limiter is on through the cold start's power-down interval** (bench start
+    at the crossings slow_cold_high and slow_rc_low, doc/crossings.md, runs of commit cf660be,
+    extracted core: coil floor -0.324 and -0.309 V, limit -0.3 V; inrush 34.5 and 33.1 mA, limit
+    30 mA; the same figures as ss_cold in signoff/pending). A copy of the slow_cold_high deck that
+    also writes LG and the limiter, clamp and pass currents (plain ngspice, first 6 us) shows LG at
+    1.9 to 2.4 V while EN is low, with the coil's differential peak (about 5.2 V) under the
+    settled knee. The limiter NMOS carry 20.8 mA peak and take 43.5 mW of the coil's 46.9 mW, and
+    the clamp on the low end returns that current at -0.32 V (the floor is under -0.3 V only from
+    1.70 to 2.73 us, not in the first carrier cycles, where it stays above -0.19 V). After EN the
+    limiter still carries about 10 mA at the inrush peak (34.5 mA at 3.52 us, the pass device
+    about 24 mA), and LG falls to 1.2 V only by 6 us. Likely cause: the limiter's comparator
+    settles in tens of microseconds, and while VB rises from 0 its output stage drives LG up with
+    VB (OA not written). Not mended yet.
