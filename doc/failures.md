@@ -370,6 +370,13 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     NMOS's threshold while the carrier is on (a standing bias in place of the driver's hard
     pull-down) or a slew boost in the comparator, so that the loop answers within the tank's
     0.5 us; or a slower hold ramp. Not run: pdn at ss_cold and ff_hot with the new comparator.
+    Tried later, not kept (bench pdn at tt, `signoff sim` of commit 3513877 with the core
+    extracted and a scratch copy of ip/erramp.spice): the hold pull-up MHOLD as 5 and as 10
+    units of w 0.42, l 20 in series, a fifth and a tenth of its current. The coil then climbs at
+    about 0.04 V/us instead of 0.3 V/us, but still peaks at 5.79 V and 5.69 V (the knee passed
+    near 48 us, the peak at 60 us, back to 5.39 V only by 74 us): the limiter's loop takes about
+    10 us to answer, so a slower rise overshoots almost as far. The stacks' inner nodes also
+    float while the hold is off (vmos_max_v 28 V in both runs).
 59. **The extracted knee was 5.325 to 5.344 V** (row knee of `signoff run signoff/core.toml` on
     the drawing of commit 994ab4f, the peak detector of item 57: 5.325 V ss_cold, 5.344 V tt,
     5.333 V ff_hot; schematic 5.229, 5.264, 5.229 V), 80 to 104 mV (1.5 to 2.0 %) over the
@@ -419,3 +426,42 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     while the output regulates (3.2975 to 3.2990 V). In that level each pass device carries
     16.8 uA back into its coil end while the end is below VOUT: the worst of row reverse at ff_hot
     (limit 10 uA); the other levels read 1.13 uA (5.0 V, 1 mA) or less. Not mended.
+
+## Crossings
+
+63. **Open: the field limiter is on through the cold start's power-down interval** (bench start
+    at the crossings slow_cold_high and slow_rc_low, doc/crossings.md, runs of commit cf660be,
+    extracted core: coil floor -0.324 and -0.309 V, limit -0.3 V; inrush 34.5 and 33.1 mA, limit
+    30 mA; the same figures as ss_cold in signoff/pending). A copy of the slow_cold_high deck that
+    also writes LG and the limiter, clamp and pass currents (plain ngspice, first 6 us) shows LG at
+    1.9 to 2.4 V while EN is low, with the coil's differential peak (about 5.2 V) under the
+    settled knee. The limiter NMOS carry 20.8 mA peak and take 43.5 mW of the coil's 46.9 mW, and
+    the clamp on the low end returns that current at -0.32 V (the floor is under -0.3 V only from
+    1.70 to 2.73 us, not in the first carrier cycles, where it stays above -0.19 V). After EN the
+    limiter still carries about 10 mA at the inrush peak (34.5 mA at 3.52 us, the pass device
+    about 24 mA), and LG falls to 1.2 V only by 6 us. Likely cause: the limiter's comparator
+    settles in tens of microseconds, and while VB rises from 0 its output stage drives LG up with
+    VB (OA not written). Not mended yet.
+    OA written (bench start at ss_cold, `signoff sim` of commit 3513877, extracted core, a copy
+    of the deck that also writes LG, OA, H, R, CD and the currents of ML1, MN2 and MA1): OA sits
+    at 0.9 V with VB at 2.1 V (0.75 us) and at 2.3 V with VB at 3.9 V (2 us), while H (0.70 V)
+    stays under R (0.80 V). The mirror's 0.2 to 0.4 uA cannot raise OA and the 1 pF Miller
+    capacitor as fast as VB rises (about 2 V/us), so the driver's inverter sees OA in its
+    transition region and drives LG up with VB; LG then follows OA down only as slowly. The same
+    run: ML1 20.8 mA and MN2 19.2 mA at 2.25 us, MA1 0.07 mA.
+    Tried, not kept (scratch copies of ip/core.spice, `signoff sim --schematic`, commit
+    3513877):
+    - A symmetric stage: diode loads MLM and MLO on VB, four-times copies MLP (into LG) and MLQ,
+      and an NMOS mirror MNQ, MNO that takes MLQ's copy out of LG, so LG takes four times the
+      pair's current difference and no node lags VB; CLC as 1 pF from LG to GND. Bench start at
+      ss_cold: inrush 25.8 mA, coil floor -0.187 V, cold start 36.3 us (all met). But the knee
+      (row knee, core alone) read 5.230 V at tt, 5.173 V at ff_hot and under 5.2 V at ss_cold
+      (the first segment, 5.204 V, already carried 22 uA), and bench pdn at tt read 5.685 V with
+      a limit cycle of about 7 us: the coil swings 4.6 to 5.7 V and VB and VG (held at VB) with
+      it.
+    - The same stage with a diode (w 0.42, l 20) in place of LG's capacitor, a proportional
+      limiter: knee 5.223 V at tt, 5.105 V at ff_hot.
+    The symmetric stage has no systematic offset. The present comparator's offset (its inverter
+    trips about 1.9 V under VB, reached through the first stage's finite gain) grows when hot
+    and holds the ff_hot knee up, so a new stage needs a temperature term of its own and a new
+    centring of the divider, and its loop a second look at the slow VB and VG it now meets.
