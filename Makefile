@@ -15,6 +15,7 @@ SIGNOFF  ?= signoff
 PYTHON   ?= python3
 BENCH    ?= main
 CORNER   ?= tt
+JOBS     ?= 2
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build deps layout layout-plot extracted main sim test signoff step-mismatch plots loopgain crossings clean
@@ -70,7 +71,7 @@ signoff: build deps
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done
 
 step-mismatch: build deps
-	$(SIGNOFF) sim signoff/rail.toml step --corner tt --samples 10
+	$(SIGNOFF) sim signoff/mismatch/rail.toml step --corner tt --samples 10 -j $(JOBS) --out build/mismatch
 
 # The datasheet's main curve, from the last `make test` (or `signoff run`) at typical.
 plots:
