@@ -425,7 +425,17 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     2.92 V) rests on the follower (17 nA, XH 0.29 V over VG) and the start-up replicas (10 nA),
     while the output regulates (3.2975 to 3.2990 V). In that level each pass device carries
     16.8 uA back into its coil end while the end is below VOUT: the worst of row reverse at ff_hot
-    (limit 10 uA); the other levels read 1.13 uA (5.0 V, 1 mA) or less. Not mended.
+    (limit 10 uA); the other levels read 1.13 uA (5.0 V, 1 mA) or less.
+    A likely share of it: MPD sees VOUT to DET (about 1.5 V) while a pass device that conducts
+    backwards sees VOUT to its low coil end (about 3.3 V), so with the drain-induced lowering of
+    the threshold at L 0.5 the pass devices carry more than 48 times MPD's 0.1 uA.
+    Tried, not kept (scratch copy of ip/erramp.spice, `signoff sim` of commit 8528352, extracted
+    core): DET held low by an NMOS diode (w 1, l 4) and its current mirrored twice up to a new
+    node DX, which took DET's place at the floor clamp, the cuts, the hold clear, the reference
+    and the averaging capacitor. Bench dc at ff_hot: reverse 11.5 uA (limit 10 uA), but line
+    0.97 % (limit 0.2 %; 0.10 % before) and regulation 1.05 %; bench start at ss_cold: cold start
+    55.9 us (37.6 us before), coil floor and inrush unchanged. The floor now sits higher, so the
+    pass devices have less overdrive at every corner. Not mended.
 
 ## Crossings
 
