@@ -28,9 +28,6 @@ set projroot = "$ROOT"
 .include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
-* trtol back to 7 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows
-* agree with the default's at tt (doc/ci_time.md)
-set xtrtol=7
 source run.ctl
 wrdata wave.txt vout pg
 .include benches/control.inc
