@@ -133,6 +133,9 @@ specification rows; the whole `.ci/run` about 69 minutes, its first 18 minutes b
 whole run), over the 30 minutes aimed at and the
 60 allowed here: each whole-macro run takes 3 to 10 CPU-minutes, about twice the time points that
 the same circuit takes without XSPICE bridges (doc/failures.md, item 29; signoff/pending, ci-time).
+`set xtrtol=7` would take every carrier bench to about 0.4 of these points, but it moves the
+stress rows of most benches by more than they can bear (up to 1.2 V at tt; bench main's 4.93 to
+5.52 V at ss_cold): only ipd and ipdhot take it, which saves little (doc/ci_time.md, row by row).
 
 ## Set-up on a fresh machine
 
@@ -160,4 +163,4 @@ While designing: `make sim BENCH=dc CORNER=ss_cold` runs one bench at one corner
 | layout/ | core.tcl (the core cell drawn in Magic with the kit's generators; `make layout`), zero_pass_junctions.py (the simulated copy of its extraction; `make extracted`), plot_layout.py (doc/core_layout.png; `make layout-plot`) |
 | signoff/ | rail.toml (kind models: every row of the specification, the whole-macro benches on the extracted core, the planted circuit fault), rail.limits.toml (copy of the locked rows), core.toml (kind analog: the drawn core's DRC, LVS, extraction, its own row knee and the planted layout fault), pending (every row not met or not built, with its figure and cause) |
 | tests/ | pytest: the measurement scripts (known answers, both orders, garbled input), the stress figure, the device-current sign on a one-device deck, the parasitic PNPs, the simulated copy of the extracted core, the knee search; cases/ holds the test inputs the project writes, among them the planted faults (patches that signoff applies to a copy) |
-| doc/ | datasheet.md (preliminary), design_review.rst (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), loopgain.md (`make loopgain`), main_tt.png and its generator plot_main.py, core_layout.png (the drawn core, from layout/plot_layout.py) |
+| doc/ | datasheet.md (preliminary), design_review.rst (the review's findings and the test of each), failures.md (each design failure, its cause and fix; the open ones), loopgain.md (`make loopgain`), ci_time.md (`set xtrtol=7` against the default trtol, row by row, and the time it saves), main_tt.png and its generator plot_main.py, core_layout.png (the drawn core, from layout/plot_layout.py) |

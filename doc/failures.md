@@ -96,6 +96,18 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     sequencer's outputs from equal sources and no bridge the run took 14,600 points, and a single
     adc_bridge on a constant node brought back 34,000. Not mended: the sequencer runs in Icarus
     through d_cosim, as the plan requires; the benches are kept short instead.
+62. **Tried, kept for two benches only: `set xtrtol=7` in every bench** (trtol back to 7 against
+    the 1 that the XSPICE devices impose; every bench at tt, commit 3513877 with the line in
+    benches/prerun.inc, against the CI run of commit 3c31d37). Every carrier bench took about 0.4
+    of its time points and of its CPU time, but the stress figure (vmos_max_v) moved past a
+    quarter of its margin in 8 of 13 benches, both ways and up to 1.2 V: 5.31 to 6.51 V in
+    pdnlong and 5.31 to 6.24 V in startlate (pass to miss, across the error amplifier's source
+    nodes and VB), 5.97 to 5.65 V in pdn. Row line moved 0.182 to 0.123 %, step_settle 19.6 to
+    18.6 us, step_overshoot 167 to 130 %. Main and overload agreed at tt, but at ss_cold
+    stress_main went 4.93 to 5.52 V (pass to miss, SA against VB) and stress_overload 5.03 to
+    5.16 V (commit 5b184b2). Likely cause: the larger steps leave single fast events
+    under-resolved. Fix: the line only in ipd and ipdhot, whose rows agree at every corner (few
+    points saved); doc/ci_time.md has the rows and times.
 
 ## Open after the first run at every corner
 

@@ -1,0 +1,284 @@
+# Simulation time: `set xtrtol=7` against the default, row by row
+
+Any XSPICE device in a deck (the sequencer's d_cosim and its bridges) makes ngspice lower `trtol`
+from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in run.log). With
+`set xtrtol=7` in the deck's .control block before the analysis, ngspice keeps 7 ("Override trtol
+to 7 for xspice 'A' devices"): the time step may grow until the estimated truncation error is
+seven times what trtol 1 allows, so a run takes fewer time points. This page compares every row
+that reads a figure of the benches with and without it, at tt, then the benches that agreed there
+at ss_cold and ff_hot, and says which benches take it.
+
+You keep the default wherever a single row needs it. The whole `.ci/run` takes 62 to 69 minutes
+on 8 cores against the 60 allowed and the 30 aimed at. In short: xtrtol cuts every carrier bench to
+about 0.4 of its time points and CPU, but it moves the stress rows of most benches by more than
+they can bear, so only ipd and ipdhot take it, and the run is not measurably shorter for it.
+
+## The runs
+
+| name | what | made by |
+|---|---|---|
+| default | every bench at tt with the default trtol (1) | the CI run of commit 3c31d37 (`bash .ci/run`), build/signoff/rail/spec/values.csv |
+| default, rerun | dc, pdn, start, main, overload at tt, default trtol, for CPU time | commit 3513877, `signoff sim signoff/rail.toml BENCH --corner tt --samples 0` |
+| xtrtol | every bench at tt with `set xtrtol=7` in the lines every bench runs before its analysis | commit 3513877 with that line at the head of benches/prerun.inc (the trial form), same command |
+| candidates | main, overload, ipd, ipdhot with the line in their own decks, at tt, ss_cold and ff_hot | commit 5b184b2, same command with `--corner C` |
+| taken | ipd and ipdhot with the line in their own decks | commit 8f4c605 (the same decks as 5b184b2 for these two) |
+
+Commit 3513877 holds the same circuit and the same drawn core as 3c31d37 (the core's extraction
+is byte for byte the one that CI run simulated). Every run simulates the core's capacitance
+extraction (build/extracted/core_sim.spice) and every other block from its schematic; the kit's
+models at the corner named, 27 C at tt (ipd and ipdhot at 125 C, as their rows say), one thread,
+no mismatch samples. The reruns with the default gave the CI run's figure in every row they read,
+to the last digit printed, so the default column is the CI run's.
+
+Every run with the line printed "Override trtol to 7 for xspice 'A' devices" in its run.log;
+every default run printed "Reducing trtol to 1". Bench biasup (the bias cell alone)
+has no XSPICE device and does not run benches/prerun.inc: it is the same run either way.
+
+## The criterion
+
+A row agrees when both hold:
+
+1. the difference between the xtrtol figure and the default figure is at most a quarter of the
+   default figure's distance to its limit (the nearer limit, for a row with two);
+2. it turns no pass into a miss and no miss into a pass.
+
+A row whose default figure sits on its limit (pg_false rows, unload_idle, step_ring) agrees only
+with the same figure. A bench takes `set xtrtol=7` only if every row that reads it agrees, at tt
+and at every other corner the bench runs (the corners were added after main failed at ss_cold,
+below). Rows of the stretch goals are judged the same way. The criterion is the project's choice for this page,
+not a limit of the specification.
+
+## Rows at tt
+
+Default: CI run of 3c31d37. xtrtol: commit 3513877 with the trial line. "Quarter" is a quarter of
+the default figure's distance to its limit.
+
+| row | bench | limit | default | xtrtol | difference | quarter | verdict |
+|---|---|---|---|---|---|---|---|
+| main_tt | main | at most 2 % | 0.5701 | 0.5743 | +0.00421 | 0.357 | agrees |
+| main | main | at most 2 % | 0.5701 | 0.5743 | +0.00421 | 0.357 | agrees |
+| stress_main | main | at most 5.5 V | 4.662 | 4.669 | +0.00701 | 0.21 | agrees |
+| coil_floor_main | main | at least -0.3 V | -0.2766 | -0.2744 | +0.00223 | 0.00585 | agrees |
+| pg_false_main | main | at most 0 us | 0 | 0 | 0 | 0 | agrees |
+| overload_recover | overload | at most 60 us | 38.25 | 38.11 | -0.148 | 5.44 | agrees |
+| stress_overload | overload | at most 5.5 V | 5.056 | 5.123 | +0.0675 | 0.111 | agrees |
+| coil_floor_overload | overload | at least -0.3 V | -0.1615 | -0.1615 | -6e-06 | 0.0346 | agrees |
+| ipd | ipd | at most 2 uA | 0.5296 | 0.5296 | 0 | 0.368 | agrees |
+| stress_ipd | ipd | at most 5.5 V | 3.418 | 3.394 | -0.0246 | 0.52 | agrees |
+| ipd_preset | ipdhot | at most 2 uA | 0.5299 | 0.5299 | 0 | 0.368 | agrees |
+| stress_ipdhot | ipdhot | at most 5.5 V | 3.308 | 3.308 | 0 | 0.548 | agrees |
+| bias_start | biasup | at most 2 us | 1.123 | 1.123 | 0 | 0.219 | agrees (no XSPICE) |
+| stress_biasup | biasup | at most 5.5 V | 3.786 | 3.786 | 0 | 0.429 | agrees (no XSPICE) |
+| regulation | dc | at most 2 % | 0.5390 | 0.5104 | -0.0286 | 0.365 | agrees |
+| line | dc | at most 0.2 % | 0.1824 | 0.1230 | -0.0594 | 0.00439 | **differs** |
+| line_stretch | dc | at most 2 mV/V | 47.90 | 48.61 | +0.712 | 11.5 | agrees |
+| efficiency | dc | at least 70 % | 81.14 | 80.37 | -0.767 | 2.79 | agrees |
+| stress_dc | dc | at most 5.5 V | 5.307 | 5.155 | -0.152 | 0.0483 | **differs** |
+| substrate | dc | -0.05 to 1 % | 0.000955 | 0.000269 | -0.000687 | 0.0127 | agrees |
+| reverse | dc | at most 10 uA | 2.743 | 1.967 | -0.776 | 1.81 | agrees |
+| unload_idle | dc | at most 0 | 0 | 0 | 0 | 0 | agrees |
+| step_settle | step | at most 20 us | 19.62 | 18.60 | -1.01 | 0.0954 | **differs** |
+| step_overshoot | step | at most 30 % | 167.3 | 129.8 | -37.5 | 34.3 | **differs** |
+| step_ring | step | at most 1 | 1 | 1 | 0 | 0 | agrees |
+| stress_step | step | at most 5.5 V | 5.323 | 5.278 | -0.0448 | 0.0442 | **differs** |
+| cold_start | start | at most 60 us | 54.68 | 54.27 | -0.415 | 1.33 | agrees |
+| stress_start | start | at most 5.5 V | 4.515 | 5.257 | +0.742 | 0.246 | **differs** |
+| coil_floor_start | start | at least -0.3 V | -0.2641 | -0.2609 | +0.00322 | 0.00898 | agrees |
+| inrush | start | at most 30 mA | 26.09 | 26.14 | +0.048 | 0.977 | agrees |
+| pg_false_start | start | at most 0 us | 0 | 0 | 0 | 0 | agrees |
+| pd_output | pdn | at most 25 us | 27.21 | 27.06 | -0.157 | 0.553 | agrees (a miss both ways) |
+| pd_pg | pdn | at most 25 us | 22.01 | 22.01 | 0 | 0.749 | agrees |
+| stress_pdn | pdn | at most 5.5 V | 5.969 | 5.646 | -0.323 | 0.117 | **differs** (a miss both ways) |
+| pg_false_pdn | pdn | at most 0 us | 0 | 0 | 0 | 0 | agrees |
+| iq | iq | at most 120 uA | 20.94 | 20.95 | +0.0056 | 24.8 | agrees |
+| stress_iq | iq | at most 5.5 V | 5.323 | 5.278 | -0.0448 | 0.0442 | **differs** |
+| stress_pdnhi | pdnhi | at most 5.5 V | 6.092 | 5.942 | -0.150 | 0.148 | **differs** (a miss both ways) |
+| stability | stab | at least 45 deg | no value | no value | | | cannot be judged |
+| stress_stab | stab | at most 5.5 V | no value | no value | | | cannot be judged |
+| pdnlong_start | pdnlong | at most 60 us | 50.01 | 49.75 | -0.258 | 2.50 | agrees |
+| stress_pdnlong | pdnlong | at most 5.5 V | 5.310 | 6.506 | +1.20 | 0.0475 | **differs: pass to miss** |
+| startlate_start | startlate | at most 60 us | 50.25 | 49.85 | -0.406 | 2.44 | agrees |
+| stress_startlate | startlate | at most 5.5 V | 5.309 | 6.238 | +0.928 | 0.0477 | **differs: pass to miss** |
+
+Bench stab gives rows stability and stress_stab no value either way: its post stops on a mode it
+cannot read. It stops at another place with xtrtol (default: "the record fits no oscillating
+mode"; xtrtol: 0.8 deg after the step at 25 us, 37.4 deg at 70 us, 47.8 deg at 115 us, then a
+mode longer than the window at 160 us), and the run's own stress figure, which row stress_stab
+would read, moves from 5.323 to 5.278 V, as in bench step. Bench stab keeps the default.
+
+Row regulation_mismatch (bench dc over 10 fixed-seed mismatch samples) was not run with xtrtol:
+bench dc's single runs already disagree, so dc keeps the default and its samples with it.
+
+## What moves, and why the stress rows decide
+
+The figures read over many carrier cycles (regulation, efficiency, start and recovery times,
+currents) move by a fraction of their margins. The rows that differ are the ones that read one
+fast event:
+
+- **Stress** (vmos_max_v, the largest voltage across any MOS over the whole run) moves both ways,
+  by up to 1.2 V, past its quarter in 8 of the 13 benches that run an XSPICE device (9 with stab,
+  whose row has no value yet). With the default the worst pair is AC1 to AC2 in every bench with
+  the carrier on. With xtrtol it is another pair in five of them: the error amplifier's source
+  nodes against VB in start, pdnlong and startlate (5.26, 6.51 and 6.24 V), a coil end against
+  ground in pdn and overload.
+- The same stress figure moves with changes that should not move it. Bench start with the
+  divider's 231 units folded into 4 (the measurement below) reads 4.516 V against 4.515 V with the
+  default trtol, but 4.699 V against 5.257 V with xtrtol.
+- **line** compares the output at 5.0 V and 2 mA, read at 30 to 35 us just after the wake-up,
+  with the output at 5.4 V and 2 mA. With xtrtol the first level reads 3.2947 to 3.2964 V against
+  3.2890 to 3.2932 V, the second 3.2924 to 3.2951 V against 3.2921 to 3.2950 V: the row moves by a
+  third of its value (0.182 to 0.123 %), where a quarter of its margin is 0.0044 %.
+- **step_settle** and **step_overshoot** read the ringing after a 100 ns load edge: 1 us and
+  37 percentage points.
+
+The likely cause: the larger step that trtol 7 allows leaves these peaks and edges
+under-resolved. With the default the figures of a rerun are identical, and the change to the
+divider left them where they were.
+
+## The candidates at ss_cold and ff_hot
+
+Four benches had every row agree at tt: main, overload, ipd and ipdhot. Every bench runs at all
+three corners in a whole run, so these four were also run with xtrtol at ss_cold and ff_hot
+(commit 5b184b2, the line in their own decks, `signoff sim signoff/rail.toml BENCH --corner C
+--samples 0`) and compared with the CI run of commit 3c31d37 there, by the same criterion.
+
+| row | corner | limit | default | xtrtol | difference | quarter | verdict |
+|---|---|---|---|---|---|---|---|
+| main | ss_cold | at most 2 % | 0.8296 | 0.8040 | -0.0256 | 0.293 | agrees |
+| stress_main | ss_cold | at most 5.5 V | 4.929 | 5.516 | +0.587 | 0.143 | **differs: pass to miss** |
+| coil_floor_main | ss_cold | at least -0.3 V | -0.3245 | -0.3201 | +0.00432 | 0.00611 | agrees (a miss both ways) |
+| pg_false_main | ss_cold | at most 0 us | 0 | 0 | 0 | 0 | agrees |
+| main | ff_hot | at most 2 % | 0.3122 | 0.3137 | +0.00145 | 0.422 | agrees |
+| stress_main | ff_hot | at most 5.5 V | 4.773 | 4.806 | +0.0327 | 0.182 | agrees |
+| coil_floor_main | ff_hot | at least -0.3 V | -0.2583 | -0.2567 | +0.00165 | 0.0104 | agrees |
+| pg_false_main | ff_hot | at most 0 us | 0 | 0 | 0 | 0 | agrees |
+| overload_recover | ss_cold | at most 60 us | 27.39 | 27.07 | -0.323 | 8.15 | agrees |
+| stress_overload | ss_cold | at most 5.5 V | 5.030 | 5.157 | +0.126 | 0.117 | **differs** |
+| coil_floor_overload | ss_cold | at least -0.3 V | -0.1486 | -0.1633 | -0.0147 | 0.0378 | agrees |
+| overload_recover | ff_hot | at most 60 us | 33.43 | 33.29 | -0.138 | 6.64 | agrees |
+| stress_overload | ff_hot | at most 5.5 V | 4.858 | 4.873 | +0.0156 | 0.161 | agrees |
+| coil_floor_overload | ff_hot | at least -0.3 V | -0.2213 | -0.2224 | -0.00109 | 0.0197 | agrees |
+| ipd | ss_cold | at most 2 uA | 0.4723 | 0.4723 | 0 | 0.382 | agrees |
+| stress_ipd | ss_cold | at most 5.5 V | 3.416 | 3.408 | -0.00762 | 0.521 | agrees |
+| ipd | ff_hot | at most 2 uA | 0.6088 | 0.6088 | 0 | 0.348 | agrees |
+| stress_ipd | ff_hot | at most 5.5 V | 3.418 | 3.412 | -0.00622 | 0.52 | agrees |
+| ipd_preset | ss_cold | at most 2 uA | 0.4727 | 0.4727 | 0 | 0.382 | agrees |
+| stress_ipdhot | ss_cold | at most 5.5 V | 3.307 | 3.312 | +0.00519 | 0.548 | agrees |
+| ipd_preset | ff_hot | at most 2 uA | 0.6091 | 0.6091 | 0 | 0.348 | agrees |
+| stress_ipdhot | ff_hot | at most 5.5 V | 3.312 | 3.311 | -0.0008 | 0.547 | agrees |
+
+(ipd and ipdhot run at 125 C at every corner, as their rows say.) Bench main at ss_cold shows the
+same pattern as start, pdnlong and startlate at tt: with xtrtol the worst pair is the error
+amplifier's source node SA against VB, at 5.52 V, where the default reads 4.93 V across AC1 to
+AC2. Bench main with xtrtol would turn row stress_main into a miss at ss_cold that the default
+does not show. So main and overload keep the default, and the tt comparison alone is not enough
+to take xtrtol: a bench takes it only where its rows agree at every corner it runs.
+
+## Adopted
+
+| bench | xtrtol | reason |
+|---|---|---|
+| ipd | taken | every row agrees at tt, ss_cold and ff_hot (few points saved: the carrier is off) |
+| ipdhot | taken | the same |
+| biasup | not applicable | no XSPICE device; trtol stays 7 |
+| main | default | agrees at tt; stress_main differs at ss_cold, pass to miss |
+| overload | default | agrees at tt; stress_overload differs at ss_cold |
+| dc | default | line and stress_dc differ at tt |
+| step | default | step_settle, step_overshoot and stress_step differ at tt |
+| start | default | stress_start differs at tt |
+| pdn | default | stress_pdn differs at tt |
+| iq | default | stress_iq differs at tt |
+| pdnhi | default | stress_pdnhi differs at tt |
+| stab | default | no row value either way; its stress moves at tt as step's does |
+| pdnlong | default | stress_pdnlong differs at tt, pass to miss |
+| startlate | default | stress_startlate differs at tt, pass to miss |
+
+Benches ipd and ipdhot carry `set xtrtol=7` in their own decks, after benches/prerun.inc and
+before `source run.ctl` (which runs the analysis); benches/prerun.inc keeps the default for every
+other bench. Checked with those decks (commit 5b184b2, whose ipd and ipdhot decks are the ones
+now committed): at tt every run.log says "Override trtol to 7", and every figure the run prints
+(rows and others) equals the xtrtol trial's to the last digit.
+
+Figures that no row reads moved in main and overload at tt: in overload, pg_false_us (PG high
+while the output is pulled out of the window) from 2.94 to 3.94 us and qsub_nc (the charge into
+the substrate) from 0.119 to -0.024 nC; in main, qsub_nc from 1.76 to 1.60 nC and inrush_ma from
+28.91 to 29.03 mA.
+
+## Time points and CPU seconds
+
+CPU seconds are user plus system time of the whole `signoff sim` command (ngspice and the post
+scripts) under `/usr/bin/time -v`, one thread, on the 8-core machine while other runs shared it.
+The default's time points are the CI run's (the reruns took the same points). CPU with the
+default was measured for five benches; for the others the time points are the guide (2.5 to
+3.0 ms of CPU a point in every carrier bench measured here, 1.4 to 1.7 ms in ipd and ipdhot).
+
+At tt:
+
+| bench | points, default | points, xtrtol | ratio | CPU s, default | CPU s, xtrtol | ratio | taken |
+|---|---|---|---|---|---|---|---|
+| main | 234,747 | 93,964 | 0.40 | 610 | 247 | 0.41 | no |
+| overload | 208,071 | 81,622 | 0.39 | 546 | 206 | 0.38 | no |
+| ipd | 69,882 | 64,285 | 0.92 | | 98 | | yes |
+| ipdhot | 69,520 | 64,227 | 0.92 | | 87 | | yes |
+| biasup | 6,038 | 6,038 | 1.00 | | 3 | | no XSPICE |
+| dc | 198,186 | 77,596 | 0.39 | 585 | 195 | 0.33 | no |
+| step | 236,396 | 93,954 | 0.40 | | 261 | | no |
+| start | 146,638 | 58,898 | 0.40 | 389 | 158 | 0.41 | no |
+| pdn | 191,046 | 72,062 | 0.38 | 567 | 197 | 0.35 | no |
+| iq | 120,359 | 47,494 | 0.39 | | 118 | | no |
+| pdnhi | 236,198 | 91,447 | 0.39 | | 243 | | no |
+| stab | 320,980 | 125,776 | 0.39 | | 348 | | no |
+| pdnlong | 157,948 | 63,962 | 0.40 | | 170 | | no |
+| startlate | 157,920 | 63,919 | 0.40 | | 164 | | no |
+
+At ss_cold and ff_hot (commit 5b184b2; default points from the CI run of commit 3c31d37):
+
+| bench | corner | points, default | points, xtrtol | ratio | CPU s, xtrtol |
+|---|---|---|---|---|---|
+| main | ss_cold | 222,063 | 90,707 | 0.41 | 207 |
+| main | ff_hot | 225,512 | 96,732 | 0.43 | 277 |
+| overload | ss_cold | 197,464 | 78,926 | 0.40 | 186 |
+| overload | ff_hot | 195,390 | 83,911 | 0.43 | 231 |
+| ipd | ss_cold | 68,741 | 64,281 | 0.94 | 108 |
+| ipd | ff_hot | 69,872 | 64,286 | 0.92 | 88 |
+| ipdhot | ss_cold | 68,265 | 64,224 | 0.94 | 97 |
+| ipdhot | ff_hot | 69,471 | 64,229 | 0.92 | 99 |
+
+What the adoption saves: ipd and ipdhot take 6 to 8 % fewer points, some 7 CPU seconds a run by
+the points, about 40 CPU seconds over the six runs of a whole run. That does not bring the whole
+`.ci/run` nearer 60 minutes in any way that counts; the time has to come from elsewhere. Had
+every bench agreed at every corner, xtrtol would have cut every carrier bench to about 0.4 of its
+points and CPU. The whole `.ci/run` was not rerun, so its length with this change is not
+measured.
+
+## The divider's share of the time
+
+The divider (ip/divider.spice) is 231 res_high_po units, each a subcircuit with two resistors, two
+capacitors and an inner node, about 480 nodes. To price them, a scratch copy of commit 3513877
+(not committed) replaced them with 4 units, one for each segment (80, 4, 9 1/3 and 137 2/3
+units), each as long as gives its segment's resistance at tt (975.2, 47.6, 112.7 and
+1679.0 um at W 1.41 um). The deck's expanded netlist went from 555 resistors and 842 capacitors to
+85 and 372. Bench start at tt:
+
+| trtol | divider | points | CPU s | t_us | vmos_max_v |
+|---|---|---|---|---|---|
+| default (1) | 231 units | 146,638 | 389 | 54.68 | 4.515 |
+| default (1) | 4 units (scratch) | 146,579 | 382 | 54.58 | 4.516 |
+| 7 | 231 units | 58,898 | 158 | 54.27 | 5.257 |
+| 7 | 4 units (scratch) | 58,916 | 157 | 54.17 | 4.699 |
+
+The 231 units cost about 2 % of the CPU time and no time points; the MOS models, not the
+resistor string, likely set the cost of a step. On time alone, folding the divider would not be
+worth it (its units set its ratios by unit count alone). No product file was changed for this
+measurement.
+
+## Running it again
+
+You compare a bench the same way: run it at each corner with and without the line, and read the
+rows from each run's spec/values.csv:
+
+    signoff sim signoff/rail.toml BENCH --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/sim_BENCH
+    grep -c "Override trtol to 7" build/sim_BENCH/spec/BENCH/*/run.log
+
+Rerun the comparison whenever the circuit or a bench changes the events that its rows read; a
+bench that has taken xtrtol keeps it only while its rows still agree.
