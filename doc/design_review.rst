@@ -39,7 +39,7 @@ that covers it. The figures of each row are in the README's results table and in
      - The unload trip lies inside its own offset spread.
      - major
      - The unload branch shares the error amplifier's input pair (designed offset +0.3 %).
-     - Row unload_idle (dc.ovs_duty); ``make step-mismatch`` (not run yet).
+     - Row unload_idle (dc.ovs_duty); ``make step-mismatch`` (doc/step_mismatch.md: one of 10 samples cycles in steady state, open).
    * - R6
      - Clamping the gate to the well with the coil carrying current over-volts VB.
      - major

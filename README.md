@@ -155,6 +155,8 @@ While designing: `make sim BENCH=dc CORNER=ss_cold` runs one bench at one corner
 
 Outside CI, `make -j2 crossings` runs each block's shortest bench (core_knee, biasup, start) at the
 four crossings of the specification's ranges and writes doc/crossings.md.
+`make step-mismatch JOBS=3` runs bench step over 10 fixed-seed mismatch samples at tt
+(signoff/mismatch/rail.toml); doc/step_mismatch.md holds its figures.
 
 ## Layout of the repository
 

@@ -293,6 +293,15 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     overshoots 1. Fix: the main pair's gm two and a half times larger (2 uA a side, RZ kept, since
     RZ's own lag grows as its square) and CC 4.2 pF (zero near 16 kHz, 10 us). Bench step at tt:
     settle_us 20.2 (0.05 to 2 mA; the step down 9.2), overshoot_pct 83.6, overshoots 1 (item 53).
+    Tried later, not kept (scratch copies of ip/erramp.spice, `signoff sim` of commit 8528352,
+    extracted core): CC of 39 x 39 um (about 3.0 pF, zero near 22 kHz) and of 32.5 x 32.5 um
+    (about 2.1 pF, zero near 32 kHz). Bench step at ss_cold: settle 25.8 and 16.9 us (22.4 us
+    with 4.2 pF), overshoot 76 and 120 % (125 %), later lobes 2 and 1 (2); with 2.1 pF at tt
+    23.5 us (19.6 us) and at ff_hot 17.0 us (14.5 us). Bench pdn at ss_cold: pd_output 28.5 and
+    29.6 us (27.9 us). With 2.1 pF bench dc at ss_cold lost regulation: 2.42 % (limit 2 %;
+    0.68 % with 4.2 pF) and line 2.36 % (limit 0.2 %), and bench stab at tt found a mode of
+    60 us, longer than its windows. A higher zero alone does not shorten the tail at every
+    corner and costs the light-load loop its margin.
 51. **Every wake-up tripped the unload shunt.** In power-down the divider's taps float up to VSNS;
     after EN, FB came down from 3.3 V in about 0.5 us, the comparator tripped and stayed tripped
     for 2 us, the shunt took 70 mV off the output and its boost wound ZC 0.4 V up (scratch deck,
