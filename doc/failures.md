@@ -293,7 +293,7 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     overshoots 1. Fix: the main pair's gm two and a half times larger (2 uA a side, RZ kept, since
     RZ's own lag grows as its square) and CC 4.2 pF (zero near 16 kHz, 10 us). Bench step at tt:
     settle_us 20.2 (0.05 to 2 mA; the step down 9.2), overshoot_pct 83.6, overshoots 1 (item 53).
-    Tried later, not kept (scratch copies of ip/erramp.spice, `signoff sim` of commit 8528352,
+    Tried later, not kept (scratch copies of ip/erramp.spice, `signoff sim` of commit 7a0e686,
     extracted core): CC of 39 x 39 um (about 3.0 pF, zero near 22 kHz) and of 32.5 x 32.5 um
     (about 2.1 pF, zero near 32 kHz). Bench step at ss_cold: settle 25.8 and 16.9 us (22.4 us
     with 4.2 pF), overshoot 76 and 120 % (125 %), later lobes 2 and 1 (2); with 2.1 pF at tt
