@@ -136,6 +136,9 @@ the same circuit takes without XSPICE bridges (doc/failures.md, item 29; signoff
 `set xtrtol=7` would take every carrier bench to about 0.4 of these points, but it moves the
 stress rows of most benches by more than they can bear (up to 1.2 V at tt; bench main's 4.93 to
 5.52 V at ss_cold): only ipd and ipdhot take it, which saves little (doc/ci_time.md, row by row).
+`set xtrtol=3` takes them to about 0.55 of their points and keeps the rows of main at every
+corner and of iq: those two take it (about 4 % of a whole run's CPU); the other benches keep the
+default until their rows are compared at ss_cold and ff_hot.
 
 ## Set-up on a fresh machine
 

@@ -1,4 +1,4 @@
-# Simulation time: `set xtrtol=7` against the default, row by row
+# Simulation time: `set xtrtol` (7, 3, 2) against the default, row by row
 
 Any XSPICE device in a deck (the sequencer's d_cosim and its bridges) makes ngspice lower `trtol`
 from 7 to 1 for the whole circuit ("Reducing trtol to 1 for xspice 'A' devices" in run.log). With
@@ -8,10 +8,13 @@ seven times what trtol 1 allows, so a run takes fewer time points. This page com
 that reads a figure of the benches with and without it, at tt, then the benches that agreed there
 at ss_cold and ff_hot, and says which benches take it.
 
-You keep the default wherever a single row needs it. The whole `.ci/run` takes 62 to 69 minutes
-on 8 cores against the 60 allowed and the 30 aimed at. In short: xtrtol cuts every carrier bench to
+You keep the default wherever a single row needs it. The whole `.ci/run` takes 62 to 69 minutes on
+8 cores against the 60 allowed and the 30 aimed at. In short: xtrtol 7 cuts every carrier bench to
 about 0.4 of its time points and CPU, but it moves the stress rows of most benches by more than
 they can bear, so only ipd and ipdhot take it, and the run is not measurably shorter for it.
+`set xtrtol=3` (section "An intermediate value: xtrtol 3") cuts them to about 0.55 of their
+points and half their CPU, and moves one row of 36 at tt (step_settle, which 2 moves too) and
+stress_overload at ss_cold; main and iq take it, about 4 % of a whole run's CPU.
 
 ## The runs
 
@@ -176,6 +179,9 @@ to take xtrtol: a bench takes it only where its rows agree at every corner it ru
 
 ## Adopted
 
+For 7. Main and iq have since taken 3 (section "An intermediate value: xtrtol 3"); the other
+benches below keep what this table says.
+
 | bench | xtrtol | reason |
 |---|---|---|
 | ipd | taken | every row agrees at tt, ss_cold and ff_hot (few points saved: the carrier is off) |
@@ -271,6 +277,191 @@ The 231 units cost about 2 % of the CPU time and no time points; the MOS models,
 resistor string, likely set the cost of a step. On time alone, folding the divider would not be
 worth it (its units set its ratios by unit count alone). No product file was changed for this
 measurement.
+
+## An intermediate value: xtrtol 3
+
+Since 7 moved the stress rows, the same comparison was made with `set xtrtol=3`, first on the
+benches and corners where 7 moved a row most, then on the others at tt, and on main and overload
+at every corner. Bench step, whose settling row still moved with 3, was tried with 2.
+
+| name | what | made by |
+|---|---|---|
+| xtrtol 3 | pdnlong, startlate, pdn, step, dc, start, pdnhi, iq and stab at tt; main and overload at tt, ss_cold and ff_hot | commit e3e68ea with `set xtrtol=3` in the bench's own deck, where ipd has its line (after benches/prerun.inc and the deck's saves, before `source run.ctl`); committed since for main and iq alone; `signoff sim signoff/rail.toml BENCH --corner C --samples 0` |
+| xtrtol 2 | step at tt | the same with `set xtrtol=2` |
+| default | every bench at every corner, trtol 1 | the CI run of commit 3c31d37, as above (same circuit, same drawn core and extraction) |
+
+Every run simulates the core's capacitance extraction and every other block from its schematic,
+kit models, one thread, no mismatch samples. Every xtrtol run printed "Override trtol to 3 (or 2)
+for xspice 'A' devices" in its run.log. The criterion is the one above. Row main_tt, which a
+whole run reads at tt alone, is left out at ss_cold and ff_hot.
+
+### Rows at tt, xtrtol 3
+
+| row | bench | limit | default | xtrtol 3 | difference | quarter | verdict | xtrtol 7 (above) |
+|---|---|---|---|---|---|---|---|---|
+| main_tt | main | at most 2 % | 0.5701 | 0.5691 | -0.00103 | 0.357 | agrees | 0.5743 |
+| main | main | at most 2 % | 0.5701 | 0.5691 | -0.00103 | 0.357 | agrees | 0.5743 |
+| stress_main | main | at most 5.5 V | 4.662 | 4.665 | +0.00387 | 0.21 | agrees | 4.669 |
+| coil_floor_main | main | at least -0.3 V | -0.2766 | -0.2766 | +1.2e-05 | 0.00585 | agrees | -0.2744 |
+| pg_false_main | main | at most 0 us | 0 | 0 | 0 | 0 | agrees | 0 |
+| overload_recover | overload | at most 60 us | 38.25 | 38.24 | -0.0185 | 5.44 | agrees | 38.11 |
+| stress_overload | overload | at most 5.5 V | 5.056 | 5.093 | +0.0371 | 0.111 | agrees | 5.123 |
+| coil_floor_overload | overload | at least -0.3 V | -0.1615 | -0.1615 | +1.7e-05 | 0.0346 | agrees | -0.1615 |
+| regulation | dc | at most 2 % | 0.5390 | 0.5261 | -0.0129 | 0.365 | agrees | 0.5104 |
+| line | dc | at most 0.2 % | 0.1824 | 0.1829 | +0.00048 | 0.00439 | agrees | 0.1230 |
+| line_stretch | dc | at most 2 mV/V | 47.90 | 46.80 | -1.10 | 11.5 | agrees (a miss both ways) | 48.61 |
+| efficiency | dc | at least 70 % | 81.14 | 80.84 | -0.296 | 2.79 | agrees | 80.37 |
+| stress_dc | dc | at most 5.5 V | 5.307 | 5.281 | -0.0258 | 0.0483 | agrees | 5.155 |
+| substrate | dc | -0.05 to 1 % | 0.000955 | 0.00102 | +6.4e-05 | 0.0127 | agrees | 0.000269 |
+| reverse | dc | at most 10 uA | 2.743 | 2.568 | -0.175 | 1.81 | agrees | 1.967 |
+| unload_idle | dc | at most 0 | 0 | 0 | 0 | 0 | agrees | 0 |
+| step_settle | step | at most 20 us | 19.62 | 19.10 | -0.516 | 0.0954 | **differs** | 18.60 |
+| step_overshoot | step | at most 30 % | 167.3 | 148.1 | -19.2 | 34.3 | agrees (a miss both ways) | 129.8 |
+| step_ring | step | at most 1 | 1 | 1 | 0 | 0 | agrees | 1 |
+| stress_step | step | at most 5.5 V | 5.323 | 5.309 | -0.0138 | 0.0442 | agrees | 5.278 |
+| cold_start | start | at most 60 us | 54.68 | 54.62 | -0.0645 | 1.33 | agrees | 54.27 |
+| stress_start | start | at most 5.5 V | 4.515 | 4.519 | +0.00358 | 0.246 | agrees | 5.257 |
+| coil_floor_start | start | at least -0.3 V | -0.2641 | -0.2634 | +0.00071 | 0.00898 | agrees | -0.2609 |
+| inrush | start | at most 30 mA | 26.09 | 26.09 | -0.0046 | 0.977 | agrees | 26.14 |
+| pg_false_start | start | at most 0 us | 0 | 0 | 0 | 0 | agrees | 0 |
+| pd_output | pdn | at most 25 us | 27.21 | 27.10 | -0.111 | 0.553 | agrees (a miss both ways) | 27.06 |
+| pd_pg | pdn | at most 25 us | 22.01 | 22.01 | -0.0001 | 0.749 | agrees | 22.01 |
+| stress_pdn | pdn | at most 5.5 V | 5.969 | 5.907 | -0.0621 | 0.117 | agrees (a miss both ways) | 5.646 |
+| pg_false_pdn | pdn | at most 0 us | 0 | 0 | 0 | 0 | agrees | 0 |
+| iq | iq | at most 120 uA | 20.94 | 20.93 | -0.0066 | 24.8 | agrees | 20.95 |
+| stress_iq | iq | at most 5.5 V | 5.323 | 5.309 | -0.0138 | 0.0442 | agrees | 5.278 |
+| stress_pdnhi | pdnhi | at most 5.5 V | 6.092 | 6.022 | -0.0699 | 0.148 | agrees (a miss both ways) | 5.942 |
+| stability | stab | at least 45 deg | no value | no value | | | cannot be judged | no value |
+| stress_stab | stab | at most 5.5 V | no value | no value | | | cannot be judged | no value |
+| pdnlong_start | pdnlong | at most 60 us | 50.01 | 49.93 | -0.083 | 2.50 | agrees | 49.75 |
+| stress_pdnlong | pdnlong | at most 5.5 V | 5.310 | 5.305 | -0.00521 | 0.0475 | agrees | 6.506 |
+| startlate_start | startlate | at most 60 us | 50.25 | 50.19 | -0.0645 | 2.44 | agrees | 49.85 |
+| stress_startlate | startlate | at most 5.5 V | 5.309 | 5.305 | -0.00411 | 0.0477 | agrees | 6.238 |
+
+With xtrtol 3 the worst pair of every stress row above is AC1 to AC2, as with the default; the
+error amplifier's source nodes against VB, which set 5.26 to 6.51 V with 7, no longer lead. Row
+line reads 0.1829 % against 0.1824 % (7: 0.1230 %). Of the 36 rows that read a value at tt, only
+step_settle moves past its quarter: 19.10 us against 19.62 us, where the default sits 0.38 us
+under its limit (7: 18.60 us).
+
+Bench stab gives no row a value with 3 either: its post reads 3.6 deg after the step at 25 us,
+then stops at 70 us on a mode longer than the window (default: "the record fits no oscillating
+mode"; 7: stops at 160 us). The run's own stress figure, which row stress_stab would read, is
+5.309 V against 5.323 V with the default, across AC1 to AC2, as in bench step.
+
+### Main and overload at ss_cold and ff_hot, xtrtol 3
+
+| row | corner | limit | default | xtrtol 3 | difference | quarter | verdict | xtrtol 7 (above) |
+|---|---|---|---|---|---|---|---|---|
+| main | ss_cold | at most 2 % | 0.8296 | 0.8142 | -0.0155 | 0.293 | agrees | 0.8040 |
+| stress_main | ss_cold | at most 5.5 V | 4.929 | 4.936 | +0.00699 | 0.143 | agrees | 5.516 |
+| coil_floor_main | ss_cold | at least -0.3 V | -0.3245 | -0.3251 | -0.0006 | 0.00611 | agrees (a miss both ways) | -0.3201 |
+| pg_false_main | ss_cold | at most 0 us | 0 | 0 | 0 | 0 | agrees | 0 |
+| main | ff_hot | at most 2 % | 0.3122 | 0.3125 | +0.0003 | 0.422 | agrees | 0.3137 |
+| stress_main | ff_hot | at most 5.5 V | 4.773 | 4.780 | +0.00732 | 0.182 | agrees | 4.806 |
+| coil_floor_main | ff_hot | at least -0.3 V | -0.2583 | -0.2580 | +0.0003 | 0.0104 | agrees | -0.2567 |
+| pg_false_main | ff_hot | at most 0 us | 0 | 0 | 0 | 0 | agrees | 0 |
+| overload_recover | ss_cold | at most 60 us | 27.39 | 27.32 | -0.0737 | 8.15 | agrees | 27.07 |
+| stress_overload | ss_cold | at most 5.5 V | 5.030 | 4.844 | -0.186 | 0.117 | **differs** | 5.157 |
+| coil_floor_overload | ss_cold | at least -0.3 V | -0.1486 | -0.1484 | +0.00022 | 0.0378 | agrees | -0.1633 |
+| overload_recover | ff_hot | at most 60 us | 33.43 | 33.41 | -0.0184 | 6.64 | agrees | 33.29 |
+| stress_overload | ff_hot | at most 5.5 V | 4.858 | 4.865 | +0.00696 | 0.161 | agrees | 4.873 |
+| coil_floor_overload | ff_hot | at least -0.3 V | -0.2213 | -0.2211 | +0.0002 | 0.0197 | agrees | -0.2224 |
+
+Bench main agrees at all three corners; stress_main at ss_cold reads 4.936 V across AC1 to AC2
+(the default 4.929 V across the same pair; 7 gave 5.516 V across SA and VB). Bench overload
+differs at ss_cold, where 7 also differed, the other way: the peak is again AC1 to AC2, in the
+first carrier cycles of the start (default 5.030 V at 3.5 us, vac2_max 5.028 V; xtrtol 3
+4.844 V at 4.1 us, vac1_max 4.842 V). The coil ends' overshoot at switch-on is a single fast
+event, like the ones that 7 under-resolved.
+
+Figures that no row reads: in main, inrush_ma 28.91, 34.38 and 31.91 mA (tt, ss_cold, ff_hot)
+against 28.98, 34.56 and 31.90 mA with xtrtol 3, and qsub_nc 1.76, 0.119 and 6.34 nC against
+1.80, 0.148 and 6.37 nC. In overload at tt, pg_false_us went from 2.94 to 3.94 us (as with 7);
+at ss_cold and ff_hot it read 3.94 us both ways.
+
+### Bench step with xtrtol 2
+
+| row | limit | default (1) | xtrtol 2 | xtrtol 3 | xtrtol 7 | quarter | verdict, 2 |
+|---|---|---|---|---|---|---|---|
+| step_settle | at most 20 us | 19.62 | 19.37 | 19.10 | 18.60 | 0.0954 | **differs** (-0.249) |
+| step_overshoot | at most 30 % | 167.3 | 159.1 | 148.1 | 129.8 | 34.3 | agrees (a miss both ways) |
+| step_ring | at most 1 | 1 | 1 | 1 | 1 | 0 | agrees |
+| stress_step | at most 5.5 V | 5.323 | 5.322 | 5.309 | 5.278 | 0.0442 | agrees |
+| time points | | 236,396 | 160,688 | 127,153 | 93,954 | | |
+| CPU s | | | 400 | 335 | 261 | | |
+
+Row step_settle shortens steadily as trtol grows (19.62, 19.37, 19.10, 18.60 us for 1, 2, 3, 7),
+and step_overshoot falls with it: the coarser steps likely damp the ringing after the 100 ns load
+edge. Even 2 moves step_settle by 2.6 quarters of the default's 0.38 us margin, so bench step keeps
+the default. That the row moves at every trtol tried also says that the default's own figure is not
+settled against the time step; a run with a trtol below 1 would show how far, and was not made.
+
+### Time points and CPU seconds, xtrtol 3
+
+CPU seconds as above: user plus system time of the whole `signoff sim` command under
+`/usr/bin/time -v`, one thread, on the 8-core machine while other runs shared it. CPU with the
+default was measured at tt for main, overload, dc, pdn and start (the reruns above); elsewhere
+only the time points are known.
+
+| bench | corner | points, default | points, xtrtol 3 | ratio | CPU s, default | CPU s, xtrtol 3 | ratio |
+|---|---|---|---|---|---|---|---|
+| main | tt | 234,747 | 133,206 | 0.57 | 610 | 325 | 0.53 |
+| main | ss_cold | 222,063 | 123,225 | 0.55 | | 333 | |
+| main | ff_hot | 225,512 | 129,168 | 0.57 | | 339 | |
+| overload | tt | 208,071 | 117,400 | 0.56 | 546 | 301 | 0.55 |
+| overload | ss_cold | 197,464 | 107,647 | 0.55 | | 277 | |
+| overload | ff_hot | 195,390 | 111,344 | 0.57 | | 285 | |
+| dc | tt | 198,186 | 109,036 | 0.55 | 585 | 295 | 0.50 |
+| step | tt | 236,396 | 127,153 | 0.54 | | 335 | |
+| start | tt | 146,638 | 80,302 | 0.55 | 389 | 197 | 0.51 |
+| pdn | tt | 191,046 | 100,612 | 0.53 | 567 | 284 | 0.50 |
+| iq | tt | 120,359 | 65,264 | 0.54 | | 163 | |
+| pdnhi | tt | 236,198 | 123,366 | 0.52 | | 308 | |
+| stab | tt | 320,980 | 177,854 | 0.55 | | 451 | |
+| pdnlong | tt | 157,948 | 86,873 | 0.55 | | 217 | |
+| startlate | tt | 157,920 | 86,888 | 0.55 | | 220 | |
+
+xtrtol 3 takes every carrier bench to 0.52 to 0.57 of its time points and about half its CPU
+time (7: about 0.4), at 2.4 to 2.8 ms of CPU a point.
+
+### Adopted, xtrtol 3
+
+A bench takes a value only where every row that reads it agrees at every corner it runs in a
+whole run (the rule above). Overload is the second bench, after main with 7, whose rows agreed
+at tt and moved at ss_cold, so agreement at tt alone adopts nothing.
+
+| bench | xtrtol | reason |
+|---|---|---|
+| main | 3, taken | every row agrees at tt, ss_cold and ff_hot |
+| iq | 3, taken | its rows run at tt alone, and agree there |
+| ipd, ipdhot | 7, as before | |
+| overload | default | stress_overload differs at ss_cold (5.030 to 4.844 V) |
+| step | default | step_settle differs at tt with 3 (19.62 to 19.10 us); with 2 it still differs (19.37 us) |
+| pdnlong, startlate, pdn, start, pdnhi | default | every row agrees at tt with 3; not run at ss_cold or ff_hot |
+| dc | default | every row agrees at tt with 3; not run at ss_cold or ff_hot, nor row regulation_mismatch's 10 samples |
+| stab | default | no row value either way; its post stops at another place with 3 |
+| biasup | not applicable | no XSPICE device; trtol stays 7 |
+
+Benches main and iq carry `set xtrtol=3` in their own decks, in the place where ipd has its
+line; the runs above used those lines (the committed decks add only the comment beside them).
+
+What it saves: main's three runs take about 997 CPU seconds against about 1,770 with the default
+(610 measured at tt; 577 and 586 at ss_cold and ff_hot from their points at tt's 2.60 ms a
+point), and iq 163 against about 300 to 360 by its points, together some 900 CPU seconds of the
+about 24,000 in a whole run, near 4 %. The whole `.ci/run` was not rerun, so its length with
+this change is not measured. Were every carrier bench to agree at every corner with 3, the whole
+run's CPU would come to about half.
+
+### Not run
+
+- xtrtol 3 at ss_cold and ff_hot for pdnlong, startlate, pdn, step, dc, start, pdnhi and stab
+  (16 runs), which any of them needs before it can take the value; and dc's mismatch samples.
+- xtrtol 2 for any bench but step at tt: not for overload at its three corners, nor for the five
+  other benches of the first set (pdnlong, startlate, main at ss_cold, pdn, dc), which already
+  agree with 3.
+- biasup: it has no XSPICE device, so the line cannot change its run.
+- ipd and ipdhot were not rerun; they keep 7.
 
 ## Running it again
 

@@ -113,6 +113,16 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     5.16 V (commit 5b184b2). Likely cause: the larger steps leave single fast events
     under-resolved. Fix: the line only in ipd and ipdhot, whose rows agree at every corner (few
     points saved); doc/ci_time.md has the rows and times.
+65. **Tried, kept for two benches only: `set xtrtol=3` in the carrier benches, 2 in bench step**
+    (commit e3e68ea with the line in each bench's own deck, against the CI run of commit 3c31d37).
+    With 3 every carrier bench took 0.52 to 0.57 of its time points and about half its CPU time, and
+    35 of the 36 rows read at tt agreed (stress within 0.07 V, the worst pair AC1 to AC2 as with the
+    default; pdnlong 5.310 to 5.305 V, where 7 gave 6.51 V). Row step_settle moved 19.62 to 19.10 us
+    (a quarter of its 0.38 us margin is 0.095 us), and 19.37 us with 2; overload agreed at tt and
+    ff_hot but stress_overload went 5.030 to 4.844 V at ss_cold, the coil ends' peak in the first
+    carrier cycles. Cause: the same as item 64, smaller; step_settle shortens at every trtol tried
+    (1, 2, 3, 7). Fix: 3 in main (agrees at tt, ss_cold and ff_hot) and iq (tt only); the other
+    benches keep the default until their rows are run at ss_cold and ff_hot (doc/ci_time.md).
 
 ## Open after the first run at every corner
 
