@@ -25,6 +25,9 @@ set projroot = "$ROOT"
 .include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
+* trtol 3 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows run at
+* tt alone and agree there with the default's; 7 moved its stress row (doc/ci_time.md)
+set xtrtol=3
 source run.ctl
 let vac1 = v(ac1)
 let vac2 = v(ac2)

@@ -25,6 +25,9 @@ set projroot = "$ROOT"
 .include benches/prerun.inc
 set wr_singlescale
 set wr_vecnames
+* trtol 3 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows agree
+* with the default's at tt, ss_cold and ff_hot; 7 moved its stress row (doc/ci_time.md)
+set xtrtol=3
 source run.ctl
 meas tran vhi1 max v(vout) from=65u to=80u
 meas tran vlo1 min v(vout) from=65u to=80u
