@@ -158,11 +158,12 @@ XMXS XL SUGX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XMHOLD VG HOLDVB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 *** unload comparator and shunt (VSNS) ***
-* U1 takes the FB section's current; UC compares the VREF section's current with 1.06 x it. The
-* current balance sits at nVt ln 1.06 (2 mV at FB) and the gain stages add about 1.5 mV: the
-* shunt trips between +3 and +4 mV at FB, +0.3 % of the output (open-loop DC sweep)
+* U1 takes the FB section's current; UC compares the VREF section's current with 1.09 x it. The
+* current balance sits at nVt ln 1.09 (3 mV at FB at 27 C, 2.2 mV at -40 C) and the gain stages
+* add about 1.5 mV. With 1.06 the open-loop DC sweep put the trip at +3 to +4 mV at FB (+0.3 %),
+* and at ss_cold the shunt fired in steady state; 1.09 adds about 1 mV (not swept again)
 XMU1 U1 U1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMU2 UC U1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.12 l=16 ad=0.6148 as=0.6148 pd=4.82 ps=4.82
+XMU2 UC U1 GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2.18 l=16 ad=0.6322 as=0.6322 pd=4.94 ps=4.94
 * two inverting gain stages on VSNS: UD falls, then SG rises to VSNS when tripped (1 uA standing
 * in MUL2 while SG is low)
 XMUI UD UC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
