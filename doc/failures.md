@@ -469,15 +469,16 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     pass devices have less overdrive at every corner. Not mended.
 
 66. **The unload shunt fired in steady state at ss_cold** (row unload_idle 0.10 in the CI run of
-    commit 3c31d37: the shunt on for a tenth of one steady level of bench dc; limit 0). The
-    trip's designed offset (UC against 1.06 times U1's current, nVt ln 1.06) shrinks with
-    temperature to about 1.6 mV at FB at -40 C (the level at which it fired was not read). Fix: MU2 at w 2.18 (1.09 times MU1). `signoff sim` of commit 0e1cdc8 with the change,
-    extracted core: bench dc at ss_cold unload_idle 0, regulation 0.587 % (0.684 % before), line
-    0.124 % (0.118 %); at ff_hot unload_idle 0, regulation 0.880 % (0.934 %), line 0.099 %
-    (0.104 %), reverse 16.8 uA (unchanged). Bench step: overshoot 86.9 % at tt (167 %), 85.3 % at
-    ss_cold (125 %) and 0 at ff_hot (73.6 %), settling unchanged (19.6, 22.4 and 14.5 us), later
-    lobes 1 at tt and 2 at ss_cold as before, 0 at ff_hot (1). Benches main and start at tt
-    read the same to three digits. Not run: the mismatch samples and the other benches; the trip was not swept again.
+    commit 3c31d37: the shunt on for a tenth of one steady level of bench dc; limit 0). The trip's
+    designed offset (UC against 1.06 times U1's current, nVt ln 1.06) shrinks with temperature to
+    about 1.6 mV at FB at -40 C (the level at which it fired was not read). Fix: MU2 at w 2.18
+    (1.09 times MU1). `signoff sim` of commit 0e1cdc8 with the change, extracted core: bench dc at
+    ss_cold unload_idle 0, regulation 0.587 % (0.684 % before), line 0.124 % (0.118 %); at ff_hot
+    unload_idle 0, regulation 0.880 % (0.934 %), line 0.099 % (0.104 %), reverse 16.8 uA
+    (unchanged). Bench step: overshoot 86.9 % at tt (167 %), 85.3 % at ss_cold (125 %) and 0 at
+    ff_hot (73.6 %), settling unchanged (19.6, 22.4 and 14.5 us), later lobes 1 at tt and 2 at
+    ss_cold as before, 0 at ff_hot (1). Benches main and start at tt read the same to three digits.
+    Not run: the mismatch samples and the other benches; the trip was not swept again.
 
 ## Crossings
 
