@@ -453,10 +453,26 @@ about 24,000 in a whole run, near 4 %. The whole `.ci/run` was not rerun, so its
 this change is not measured. Were every carrier bench to agree at every corner with 3, the whole
 run's CPU would come to about half.
 
+### Bench dc at ss_cold and ff_hot, xtrtol 3
+
+Bench dc was then run at ss_cold and ff_hot with and without `set xtrtol=3`, on commit 0e1cdc8
+with the unload trip of doc/failures.md item 66 (MU2 at 1.09 times MU1), so both sides carry the
+same circuit. Two rows differ, so dc keeps the default:
+
+| row | corner | limit | default | xtrtol 3 | verdict |
+|---|---|---|---|---|---|
+| stress_dc | ss_cold | at most 5.5 V | 5.551 | 5.498 | **differs** (a miss turned into a pass) |
+| line | ff_hot | at most 0.2 % | 0.0995 | 0.0563 | **differs** (0.043 against 0.025 allowed) |
+| line | ss_cold | at most 0.2 % | 0.1240 | 0.1198 | agrees |
+| regulation | ss_cold | at most 2 % | 0.587 | 0.582 | agrees |
+| regulation | ff_hot | at most 2 % | 0.880 | 0.886 | agrees |
+| reverse | ff_hot | at most 10 uA | 16.78 | 16.82 | agrees (a miss both ways) |
+| unload_idle | both | 0 | 0 | 0 | agrees |
+
 ### Not run
 
-- xtrtol 3 at ss_cold and ff_hot for pdnlong, startlate, pdn, step, dc, start, pdnhi and stab
-  (16 runs), which any of them needs before it can take the value; and dc's mismatch samples.
+- xtrtol 3 at ss_cold and ff_hot for pdnlong, startlate, pdn, step, start, pdnhi and stab
+  (14 runs), which any of them needs before it can take the value; and dc's mismatch samples.
 - xtrtol 2 for any bench but step at tt: not for overload at its three corners, nor for the five
   other benches of the first set (pdnlong, startlate, main at ss_cold, pdn, dc), which already
   agree with 3.
