@@ -518,3 +518,8 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     trips about 1.9 V under VB, reached through the first stage's finite gain) grows when hot
     and holds the ff_hot knee up, so a new stage needs a temperature term of its own and a new
     centring of the divider, and its loop a second look at the slow VB and VG it now meets.
+    Knee of the proportional variant over the corners (row knee, core alone, schematic, same
+    runs): 5.223 V tt, 5.122 V ss_cold, 5.105 V ff_hot. With one finger in each peak follower
+    instead of three (W_F/W_R 0.5 against 1.5): 5.480, 5.391 and 5.385 V. Both extreme corners
+    sit about 0.1 V under tt whichever the ratio, so the followers' ratio, the knob that set the
+    spread of the present comparator, leaves 95 mV of spread here against the 100 mV window.
