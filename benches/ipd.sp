@@ -24,7 +24,7 @@ set projroot = "$ROOT"
 .include benches/prerun.inc
 save i(vhold)
 * trtol back to 7 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows
-* agree with the default's at tt (doc/ci_time.md)
+* agree with the default's at tt, ss_cold and ff_hot (doc/ci_time.md)
 set xtrtol=7
 source run.ctl
 meas tran ihold avg i(vhold) from=280u to=300u
