@@ -355,8 +355,9 @@ def signed_drain_current(id_abs, v_drain, v_source):
 
 def current_into(id_abs, v_other, v_node):
     """Current that a MOS carries into `node` from its other channel terminal (at v_other): @m[id]
-    is a magnitude (tests/test_pullup.py), so the direction is that of the terminal voltages."""
-    return id_abs * np.sign(v_other - v_node)
+    is a magnitude (tests/test_pullup.py), so the direction is that of the terminal voltages:
+    the current out of the device at `node`, taken as its drain."""
+    return -signed_drain_current(id_abs, v_node, v_other)
 
 
 def whole_periods(t, t0, t1, period=1.0 / F_CARRIER):
