@@ -467,6 +467,48 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     0.97 % (limit 0.2 %; 0.10 % before) and regulation 1.05 %; bench start at ss_cold: cold start
     55.9 us (37.6 us before), coil floor and inrush unchanged. The floor now sits higher, so the
     pass devices have less overdrive at every corner. Not mended.
+    Tried later, not kept (scratch copies of ip/erramp.spice on commit eabff87, `signoff sim
+    --samples 0`, extracted core; the CI run of commit 3749c4e in parentheses). Its wave record
+    of bench dc at ff_hot (5.0 V, 2 mA, 30 to 35 us) shows where the reverse current comes from.
+    VG swings 2.57 to 2.92 V each half period: highest (2.90 V) while a coil end sits on its flat
+    top (4.0 V), lowest (2.58 V) where the ends cross, both under 1.5 V, and VB dips from 3.65 to
+    3.39 V; VG follows VB through CVG and the pass devices' gate-well capacitance. There each pass
+    device carries 130 to 155 uA backwards: the 7 % of the period in which its end passes 0.5 to
+    2.5 V carries 39 % of the reverse charge, the half period near 0 V nearly all the rest; at
+    VG's top with its end at 0 V a pass device carries 0.37 uA. The floor clamp carries nothing
+    in that level (DET stays under VG). DET and MPD's current were not written.
+    - DET reference halved (MDR w 0.5 l 20, 0.05 uA; at l 40 the kit's models have no bin and the
+      run stopped at the model lookup). Bench dc at ff_hot: reverse 18.2 uA, line 0.236 %
+      (0.099 %; limit 0.2 %), regulation 0.795 % (0.880 %). The floor clamp now carries 0.12 uA
+      and the output sits at 3.291 V at 5.0 V, 2 mA (3.298 V). Likely cause: with DET lifted to
+      where the clamp conducts, MPD sees only a few tenths of a volt and carries less for the
+      same gate.
+    - CVG from VG to VOUT instead of VB (the same 4 pF). Bench dc at ff_hot: VG swings 2.77 to
+      2.91 V, reverse 2.20 uA, regulation 0.492 %, line 0.092 %, efficiency 79.91 % (79.90 %);
+      but unload_idle 0.071 (0): one shunt pulse at 75 us, at 5.4 V and 0.05 mA, where the output
+      creeps up after the input step (to 3.316 V; 3.315 V before) while VG, no longer riding on
+      VB's peaks, has further to climb. Substrate 0.843 % (0.190 %). At ss_cold: regulation
+      0.606 % (0.587 %), line 0.116 % (0.124 %), stress_dc 5.08 V (5.55 V), reverse 0.003 uA,
+      which signoff reports as not measured (too small for uA by its unit check). At tt:
+      regulation 0.663 % (0.660 %), line 0.158 % (0.169 %), reverse 0.109 uA (2.74 uA). Bench
+      start at ss_cold: cold start 36.1 us (37.6 us), coil floor -0.199 V (-0.325 V), but inrush
+      38.7 mA (34.4 mA), at 1.86 us while the carrier rises before EN (3.48 us before): VG no
+      longer follows VB up, and the hold's 1 uA is all that lifts it (item 15).
+    - CVG split: 2 pF (31 x 31 um) to VB and 2 pF to VOUT. Bench dc at ff_hot: VG swings 2.68 to
+      2.91 V, reverse 6.31 uA, regulation 0.412 %, line 0.065 %, line_stretch 30.7 mV/V
+      (61.1 mV/V), efficiency 79.73 %, unload_idle 0 (the same creep tops at 3.314 V), substrate
+      0.864 %. At ss_cold: regulation 0.595 %, line 0.119 %, stress_dc 5.13 V, reverse 0.024 uA
+      (0.229 uA). At tt: regulation 0.660 %, line 0.156 %, reverse 0.50 uA. Bench start at
+      ss_cold: cold start 38.6 us, coil floor -0.234 V and inrush 25.1 mA (both met, both missed
+      before; the cause was not read). Bench step at tt: settle 20.08 us (19.62 us; limit 20 us),
+      overshoot 91.5 % (86.9 %), later lobes 1 (1). Bench pdn at tt: pd_output 26.3 us (27.1 us),
+      stress_pdn 5.87 V (5.97 V).
+    Neither CVG change is kept. The substrate row at ff_hot moves from 0.19 % to 0.84 and 0.86 %
+    (limit 1 %), and with the split the settling at tt crosses 20 us. The substrate share follows
+    from releasing the cut: at 5.0 V and 2 mA the driver's pull-up MPU draws its 6.5 uA from VB
+    again (none in the CI run, where MPK held it off), and the parasitic PNPs then carry 17 uA
+    (3.8 uA), as they do in the CI run itself at the levels where MPU is on (5.4 V, 2 mA:
+    22.2 uA). So the row's 0.19 % at ff_hot rests on the same cut that makes the reverse current.
 
 66. **The unload shunt fired in steady state at ss_cold** (row unload_idle 0.10 in the CI run of
     commit 3c31d37: the shunt on for a tenth of one steady level of bench dc; limit 0). The trip's
