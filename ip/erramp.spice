@@ -78,9 +78,12 @@ XMPU3 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XMPU4 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * pull-up off while DET cuts the sink: VG then rests on the floor clamp, not 4 uA over it
 XMPK DBP CUTD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VG rides on VB: 4 pF from VG to VB makes VG follow the well as the carrier comes up, before
-* any bias exists. The pass devices' gate-body capacitance does the same already.
-XCVG VG VB sky130_fd_pr__cap_mim_m3_1 w=44 l=44
+* VG's capacitor, split: 2 pF to VB makes VG follow the well as the carrier comes up, before any
+* bias exists (the pass devices' gate-body capacitance does the same); 2 pF to VOUT holds VG
+* against VB's dips where the coil ends cross, which made the pass devices conduct backwards
+* (doc/failures.md item 62)
+XCVG VG VB sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+XCVO VG VOUT sky130_fd_pr__cap_mim_m3_1 w=31 l=31
 * well filter: 20 pF from VB to GND. The coil ends drag VB through the pass devices' junctions
 * at each edge (0.45 V p-p at 13.56 MHz without it); VG follows VB, and its dips toward VOUT
 * make a pass device conduct backwards while its coil end is low.

@@ -449,7 +449,7 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     was not run apart. Fix: the divider's top MIM units at 8.38 um instead of 8.34 (about 0.7 %
     more of the coil end on X). Same row, extracted: 5.277 V tt, 5.259 V ss_cold, 5.266 V ff_hot
     (met); DRC, LVS and pex pass.
-62. **Open: at ff_hot, 5.0 V and 2 mA the overdrive cut holds through the whole level** (bench dc,
+62. **At ff_hot, 5.0 V and 2 mA the overdrive cut held through the whole level** (bench dc,
     `signoff sim` of commit 0971433's deck at ff_hot, extracted core; and a copy of the deck that
     also writes DET, CUTD, DBP and XH, same run otherwise). DET sits at 1.76 to 1.96 V from 5 to
     35 us, so CUTD is low, MPK holds DBP at VB and the driver PMOS carries 0.9 pA; VG (2.57 to
@@ -503,8 +503,10 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
       before; the cause was not read). Bench step at tt: settle 20.08 us (19.62 us; limit 20 us),
       overshoot 91.5 % (86.9 %), later lobes 1 (1). Bench pdn at tt: pd_output 26.3 us (27.1 us),
       stress_pdn 5.87 V (5.97 V).
-    Neither CVG change is kept. The substrate row at ff_hot moves from 0.19 % to 0.84 and 0.86 %
-    (limit 1 %), and with the split the settling at tt crosses 20 us. The substrate share follows
+    The split is kept (ip/erramp.spice, CVG and CVO): it meets reverse at every corner run and,
+    in the same runs, stress_dc, the coil floor and the inrush, which it did not aim at. Its cost:
+    the substrate row at ff_hot moves from 0.19 % to 0.86 % (limit 1 %), and the settling at tt
+    crosses 20 us (step_settle was already missed at ss_cold). The substrate share follows
     from releasing the cut: at 5.0 V and 2 mA the driver's pull-up MPU draws its 6.5 uA from VB
     again (none in the CI run, where MPK held it off), and the parasitic PNPs then carry 17 uA
     (3.8 uA), as they do in the CI run itself at the levels where MPU is on (5.4 V, 2 mA:
