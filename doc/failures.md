@@ -328,6 +328,68 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     its final value (overshoot_pct 145). Fix: 0.4 uA sections (a fifth of the main sections'
     W/L, the same area). Bench step at tt: the output now falls 12 mV under its final value after
     the pulse (overshoot_pct 83.6); open.
+68. **Open: after a power-down the output came back 27.8 us after EN at ss_cold** (row pd_output,
+    bench pdn, limit 25 us; 27.1 us tt, 16.6 us ff_hot; whole run of commit 3749c4e, extracted
+    core). A copy of that run's ss_cold deck also wrote VG, VB, XL, ZC, XH, FB, DET, CUTN, CUTD, BLK
+    and SG, and the currents of the pass devices, MSHT, MBZ1, MPF, MNF, MND and MTD (plain ngspice,
+    one thread, the same cells; levels are 1 us means, times are read from the record itself):
+    - VG does not come down from VB at the integrator's rate. It falls from 4.55 V to the floor
+      clamp (1.75 V) within 1 us of EN, and ZC stays at 1.80 V through the power-down.
+    - The output, at 2.79 V after the power-down, recharges at the floor clamp's current: both pass
+      devices carry 7.2 mA at 76 us and 2.9 mA at 89 us. It first reaches 3.267 V at 87.1 us.
+      Through the recharge DET sits at 2.3 to 2.8 V, so the sink is cut and MPU is off, and the
+      tracking takes ZC down to 1.22 V.
+    - Past 3.3 V (88.7 us) VG can rise only through the native follower, and the output overshoots
+      to 3.341 V (91.2 us, not averaged).
+    - The output passes the unload trip near 89 us, but the blanking holds the shunt off until BLK
+      falls under 1 V at 91.0 us, 16 us after EN (the netlist gives about 6 us at tt). SG is then
+      high from 91.2 to 93.1 us: the shunt carries 2.6 to 3.6 mA and the boost lifts ZC to
+      2.39 V.
+    - DET, left at 2.8 V, falls under 1 V only at 100.3 us on MDR's 0.1 uA, and CUTN rises at
+      101.3 us. Until then VG rests near 2.85 V and the pass devices carry 0.6 to 0.8 mA against
+      the 1 mA load, so the output sags to 3.251 V. It is back within 1 % at 102.7 us.
+    So the recharge at the floor takes 12 us of the 27.8 us. The rest is the unload shunt and its
+    boost firing on the wake-up's own overshoot, then DET's slow release of the cut. Holding the
+    integrator through the power-down, or pulling VG or ZC down after EN, would act on a ZC that
+    is already held and a VG that is already at the floor; neither was tried.
+    Tried, none kept (scratch copies of ip/erramp.spice on commit eabff87, `signoff sim
+    signoff/rail.toml BENCH --corner C --samples 0`, extracted core, the other blocks schematic;
+    figures of that whole run in brackets):
+    - DET cleared while the shunt's gate SG is high (MDS, w 1 l 1). Bench pdn: pd_output 23.4 us at
+      ss_cold, 24.3 us at tt, but 27.2 us at ff_hot (16.6 us). The shunt still fires on the
+      overshoot, and with the cut released MPU lifts VG further: at ff_hot the output sagged to
+      3.266 V.
+    - BLK's discharge waits while DET cuts the sink: a switch MBG (w 1 l 1, gate CUTD) in series
+      with MBL. With MBG over MBL the node between the two floated and was kicked to 9.95 V as NB
+      rose: stress_pdn read 10.16 V at ss_cold. A scratch deck of the three devices, driven by the
+      diagnosis' CUTD, NB, VB and HOLDV, gave 0.19 V with MBG under MBL. With MBG under MBL, bench
+      pdn: pd_output 19.9 us at ss_cold (stress_pdn 5.919 V, as before) and 24.7 us at ff_hot.
+      Without the shunt the overshoot (3.343 V at ss_cold, 3.333 V at ff_hot) falls only as fast as
+      the load discharges the output, while the cut keeps MPU off.
+    - The same switch, plus DET cleared while the unload comparator's UC is high (MDU, w 1 l 1;
+      UC is taken ahead of the blanking), so that the cut releases once the output passes the
+      trip. Bench pdn: pd_output 17.9 us at ss_cold (27.8), 19.0 us at tt (27.1) and 16.6 us at
+      ff_hot (16.6). pd_pg read 22.0, 22.0 and 20.0 us (21.0, 22.0, 20.0), and stress_pdn 5.917,
+      5.969 and 5.345 V (5.920, 5.969, 5.348). Bench step at tt: settling 19.6 us (19.6),
+      overshoot 85.8 % (86.9), later lobes 1 (1), stress 5.323 V (5.324). Bench dc at tt:
+      regulation 0.674 % (0.660), line 0.168 % (0.169), efficiency 81.14 % (81.14), stress
+      5.347 V (5.338), reverse 2.75 uA (2.74), unload_idle 0 (0). Bench start at ss_cold: coil
+      floor -0.310 V (-0.325), inrush 33.2 mA (34.4), stress 4.741 V (4.929), but cold start
+      44.9 us (37.6; limit 60 us). With the shunt blanked, the cold start's own overshoot reached
+      3.348 V at 42 us and came back within 1 % at 44.9 us. Not kept: cold start moved by more
+      than a quarter of its distance to the limit. pd_pg at ss_cold also came one PG clock later,
+      just over a quarter of its distance. The previous try read pd_pg 21.0 us with MBG over MBL
+      and 22.0 us with it under, with entry times (to 2.97 V) 0.3 ns apart, and within 3 ns of the
+      whole run's. So that step is likely where WIN's rise falls against the 1 MHz clock.
+    - The unload boost held off while DET cuts the sink (MBK, w 1 l 1, gate CUTD, under MBO), with
+      the blanking as before. Bench pdn at ss_cold: pd_output 16.6 us (27.8), pd_pg 21.0 us
+      (21.0), stress_pdn 5.918 V (5.920). The shunt pulse takes the output from about 3.339 to
+      3.279 V. With ZC no longer wound up, the output stays within 1 %. It rises to 3.322 V by
+      100.5 us while the cut holds, and a second pulse comes once DET falls. Not run: tt, ff_hot,
+      step, start and dc. In bench dc at ff_hot the cut holds through the whole 2 mA level (item
+      62), so there the boost would start only once DET falls after a 2 to 0.05 mA step: step at
+      ff_hot needs a run too.
+    Not run for any of these: pdnlong, startlate, stab, mismatch samples.
 
 ## The core alone
 
