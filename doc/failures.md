@@ -470,6 +470,57 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     near 48 us, the peak at 60 us, back to 5.39 V only by 74 us): the limiter's loop takes about
     10 us to answer, so a slower rise overshoots almost as far. The stacks' inner nodes also
     float while the hold is off (vmos_max_v 28 V in both runs).
+    Tried later, not kept (`signoff sim --schematic` of commit eabff87 with scratch copies of
+    ip/core.spice, and copies of the decks that also wrote LG, OA, H, R, VB and ML1's and ML2's
+    currents; core schematic throughout). The unchanged core in the same runs: pdn at tt 5.828 V
+    (H passes R at 29.8 us; OA, which sat on VB, is 1.1 V under it only at 32.5 us, when LG
+    lifts, and LG reaches 0.53 V at 36.5 us; the peak at 33 us; settled at 5.266 V with the
+    limiter at 55 uA on average and LG at 0.66 V); pdnhi at ss_cold 6.611 V, settled 5.217 V
+    (figures from the run's log: the copy's extra write named a node of another variant, so
+    signoff took no value); knee (row knee, core alone) 5.168 V at ff_hot. Bench dc at ss_cold
+    read 6.007 V, all of it in the deck's first 2.5 us: the deck starts in power-down with the
+    output charged and the carrier at 5.0 V, the coil climbs from 4.6 V to 6.0 V while VB goes
+    from 3.7 V to 5.1 V, H passes R at 1.4 us and stands 141 mV over it at 2.5 us, but LG has
+    reached only 0.32 V when EN rises and loads the coil (5.16 V at most after 5 us). So
+    stress_dc is this item's late answer too.
+    - A slew boost on OA: a flag N2 (MBC, a PMOS of w 5, l 4 on OB, carries 1.25 times MLB's
+      current against one VREF-biased unit MBR under a CD enable MBRE), which falls once H stands
+      n kT/q ln 1.5 over R (about 15 mV at 27 C), and MBP (PMOS, w 0.42, l 8, gate N2) from OA
+      to GND. Bench pdn at tt: 5.631 V (N2 falls over 30.25 to 31.25 us, peak at 31.5 us). But
+      the kick leaves OA low: LG overshoots to 0.9 to 1.0 V, the limiter draws 1.7 mA on
+      average, the coil falls to 4.5 V and VB with it (4.76 to 3.97 V); the coil climbs back
+      with VB at about 0.3 V/us, the loop winds up again meanwhile and the boost fires again: a
+      relaxation cycle of about 7 us (coil 4.58 to 5.55 V) to the end of the power-down.
+    - The same with 2 pF from OA to VB (item 63): 5.672 V, the same cycle (4.54 to 5.54 V, about
+      8 us), pd_pg 22.0 us (20.0 us before).
+    - The flag driving a PMOS (w 1, l 1) from VB into LG against MLS, with 1 pF from OA to VB and
+      CLC at 16 x 16 um: 7.362 V. LG went to 2 to 3 V, the limiter drew 10 to 25 mA on average
+      (55 mA peak), the coil ends went to -0.42 V and the differential peak rose to 7.1 V, with R
+      and CD dragged by the coil (48 nC into the substrate over the run).
+    - No wind-up: a PMOS diode MOD (w 8, l 1) from VB to a node VS that carries the mirror
+      MLM, MLO, so OA rests at VS, where MLP (a quarter of MOD's W/L) carries a quarter of the
+      tail and LG stays within a few mV of GND, instead of on VB; four tail units (MLT3, MLT4
+      added); CLC at 12 x 12 um (about 0.29 pF); 17 x 17 um (0.58 pF) from OA to VB (item 63).
+      Bench pdn at tt: 5.570 V (H passes R at 30.2 us, LG climbs at about 0.23 V/us from 0.08 V
+      to 0.65 V by 32.75 us, peak at 32 us), then no ringing: 5.262 V by 36 us (limiter 55 uA,
+      LG 0.65 V), 4 mV under the unchanged core; pd_pg 20.0 us and pd_output 27.0 us as before.
+      Bench pdnhi at ss_cold: 6.349 V, but the loop no longer settles: a cycle of about 6 us
+      through the whole power-down (coil peaks 4.9 to 6.2 V, vmos_pd_v 6.121 V against 5.217 V).
+      Bench dc at ss_cold: 5.983 V (the same first 2.5 us; LG 0.41 V at EN); regulation 0.621 %,
+      line 0.122 %, efficiency 81.78 %, reverse 0.220 uA, as before. Knee (row knee, core
+      alone): 5.191 V tt, 5.142 V ff_hot (26 mV under the unchanged core's 5.168 V). In pdn at
+      tt, settled, OA stands 0.94 V over OB (1.97 V), against 0.41 V under it before, and the
+      first stage's finite gain turns that into offset, most when hot.
+    Not run: bench start with the first (the second and third: item 63); the knee, pdnhi and dc
+    with the first three; the knee at ss_cold with any; bench main; any extracted run. What the
+    runs show: a kick that outruns the loop goes on integrating while the tank and VB answer
+    (about 0.5 us), and any dip drains VB, which the coil must then recharge, so a boost much
+    stronger than the tail makes a relaxation oscillator. The last variant changed three things
+    at once (no wind-up, four units with a smaller CLC, the capacitor to VB), so these runs do
+    not say which moved the peak; its faster loop, stable at tt and 5.2 V, cycles at ss_cold
+    and 5.4 V, and what it leaves at tt is the LG ramp through the Miller capacitor, about
+    2 us. Next: the wind-up out alone, at the present tail and CLC, and a smaller LG travel
+    (LG held near the limiter NMOS's threshold, set by a replica of them) in place of loop gain.
 59. **The extracted knee was 5.325 to 5.344 V** (row knee of `signoff run signoff/core.toml` on
     the drawing of commit 994ab4f, the peak detector of item 57: 5.325 V ss_cold, 5.344 V tt,
     5.333 V ff_hot; schematic 5.229, 5.264, 5.229 V), 80 to 104 mV (1.5 to 2.0 %) over the
@@ -629,3 +680,27 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     instead of three (W_F/W_R 0.5 against 1.5): 5.480, 5.391 and 5.385 V. Both extreme corners
     sit about 0.1 V under tt whichever the ratio, so the followers' ratio, the knob that set the
     spread of the present comparator, leaves 95 mV of spread here against the 100 mV window.
+    Tried later (`signoff sim --schematic` of commit eabff87, scratch copies of ip/core.spice
+    and a copy of the deck that also wrote LG, OA, H, R, VB and the limiter's currents; bench
+    start at ss_cold, core schematic). The unchanged core: coil floor -0.327 V, inrush 34.6 mA,
+    cold start 37.4 us, vmos 4.995 V. OA lags VB by 1.1 to 1.6 V from 0.5 us, LG stands at 1.3
+    to 2.2 V and the limiter carries 18.9 mA on average (24.8 mA peak) at 2.25 us with H 74 mV
+    under R. Once VB stops rising LG falls at only about 0.25 V/us, the tail's current into
+    CLC with the driver in its active region, and is under 1 V only at 6.5 us; OA stays 1.4 to
+    1.5 V under VB all that time. A capacitor from OA to VB of about twice CLC lets OA ride VB:
+    - 2 pF (31 x 31 um) beside CLC's 1 pF, with the slew boost of item 58: coil floor -0.188 V,
+      inrush 25.9 mA, cold start 36.3 us, vmos 4.78 V (all met). LG reaches 1.1 V at 0.5 to
+      0.75 us (1.35 mA in the limiter), while VB is under about 2.2 V and the mirror cannot
+      conduct yet, then stays under 0.1 V with OA 1.2 V under VB.
+    - 1 pF beside CLC at 16 x 16 um, with the LG kick of item 58: -0.210 V, 26.4 mA, 35.9 us,
+      5.313 V (met). The kick's flag sits low until the mirror conducts, so LG reaches 1.45 V at
+      0.9 us (6.3 mA in the limiter).
+    - 0.58 pF beside CLC at 12 x 12 um, with the diode under the mirror and four tail units of
+      item 58: -0.188 V, 25.8 mA, 36.3 us, 4.638 V (met); LG at most 0.72 V (at 0.5 us, 2 uA in
+      the limiter), then OA rests 1.16 V under VB with LG under 0.05 V.
+    Without the false start the coil reached 4.64 to 5.31 V before EN (2.5 us), with H still
+    under R, so the limiter was not needed there. Not kept: none of the three met bench pdn at tt (item
+    58), and the third cycles in bench pdnhi at ss_cold and lowers the ff_hot knee by 26 mV. A
+    capacitor from OA to VB also takes away what opened OA against VB on entry to power-down
+    (OA held by CLC while VB rises), so the wind-up has to go with it. Not run: bench main and
+    the crossings with any of them.
