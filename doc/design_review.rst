@@ -19,7 +19,7 @@ that covers it. The figures of each row are in the README's results table and in
      - The series tank adds an envelope pole that the loop budget left out; at a 1 MHz crossover the margin falls to about 30 degrees at 2 mA.
      - major
      - Crossover at most 200 kHz at 2 mA; the envelope pole counted in the phase budget.
-     - Bench stab (fitted mode at 0.05, 0.3, 1 and 2 mA), row stability; ``make loopgain``.
+     - Bench stab (the mode fitted after a small step at 0.05 mA and at 2 mA), row stability; ``make loopgain``.
    * - R2
      - A native follower cannot lift the shared gate to where the pass devices block at light load.
      - major

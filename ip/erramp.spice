@@ -178,7 +178,10 @@ XMUL2 SG PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * shunt pulse lasts about 1.3 us after a 2 to 0.05 mA step and ZC must rise 1.2 V; at 2 uA the
 * shunt fired twice, 20 us apart (scratch deck, tt, 5.0 V).
 * Injected at XL it stepped VG by RZ x I at once and the start-up ended in a relaxation cycle.
-XMBO BO NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBO BO NB BOS GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost held off while DET cuts the sink (CUTD low): after a power-down the shunt fired on the
+* recharge's own overshoot, and the boost wound ZC up while the cut still held VG (item 68)
+XMBK BOS CUTD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBS BD SG BO GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBD BD BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ1 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -193,6 +196,10 @@ XMBC BLK HOLDVB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.
 XMBL BLK NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCBL BLK GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XMSG SG BLK GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bleeder from VOUT: 60 NB units (60 uA) while the bias runs, none in power-down. A minimum load
+* for the light-load loop: at 0.05 mA alone its step response was no single mode (38 to 51 deg
+* fitted over windows of 120 to 250 us at ss_cold); with it one mode of about 100 us (49 to 52 deg)
+XMBLD VOUT NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=120 l=4 nf=10 ad=17.4 as=20.88 pd=122.9 ps=147.48
 * shunt from VOUT: 3.1 mA with its gate at VSNS (3.3 V)
 XMSHT VOUT SG GND GND sky130_fd_pr__nfet_g5v0d10v5 w=15 l=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 

@@ -328,7 +328,7 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     its final value (overshoot_pct 145). Fix: 0.4 uA sections (a fifth of the main sections'
     W/L, the same area). Bench step at tt: the output now falls 12 mV under its final value after
     the pulse (overshoot_pct 83.6); open.
-68. **Open: after a power-down the output came back 27.8 us after EN at ss_cold** (row pd_output,
+68. **After a power-down the output came back 27.8 us after EN at ss_cold** (row pd_output,
     bench pdn, limit 25 us; 27.1 us tt, 16.6 us ff_hot; whole run of commit 3749c4e, extracted
     core). A copy of that run's ss_cold deck also wrote VG, VB, XL, ZC, XH, FB, DET, CUTN, CUTD, BLK
     and SG, and the currents of the pass devices, MSHT, MBZ1, MPF, MNF, MND and MTD (plain ngspice,
@@ -390,6 +390,33 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
       62), so there the boost would start only once DET falls after a 2 to 0.05 mA step: step at
       ff_hot needs a run too.
     Not run for any of these: pdnlong, startlate, stab, mismatch samples.
+    Kept later: the last of these (MBK), with VG's capacitor split (item 62), on commit 579ab31
+    (`signoff sim`, extracted core): bench pdn pd_output 16.6 us at ss_cold and 12.4 us at tt
+    (stress_pdn 5.89 and 5.87 V, still missed, item 58); bench step at ff_hot settle 15.0 us,
+    overshoot 0, later lobes 0. The other corners and benches are in the whole run.
+
+69. **The light-load phase margin hung on the window** (row stability, bench stab). With 20 us
+    windows after steps at 0.05, 0.3, 1 and 2 mA the post found no value at any corner (whole run
+    of commit 3749c4e): at 0.05 mA the mode is 60 to 130 us long, and each step began while the
+    ramp before it still settled. A scratch copy of the bench with one 0.05 to 0.07 mA step at
+    30 us and a 280 us record (`signoff sim` of commit eabff87 at ss_cold, extracted core), fitted
+    over windows of 120 to 250 us after the step, read 38.0 to 51.4 deg (44.4 deg over 250 us,
+    limit 45), the period 80 to 123 us: the record held no single mode. With two steps, at 0.05 mA
+    (window 90 and 120 us) and 2 mA, the same commit read 41.5 and 47.6 deg at tt and none and
+    54.2 deg at ff_hot (the mode longer than 90 us). Tried on the 280 us bench at ss_cold:
+    - CC 6.3 pF (56 x 56 um) for 4.2 pF: 32.8 to 53.2 deg over the same windows (48.6 deg over
+      250 us), period 89 to 127 us: still no single mode. Not kept (a larger CC slows the 2 mA
+      step's tail, item 50).
+    - A 60 uA bleeder from VOUT (MBLD, 60 NB units, on only while the bias runs): 49.4 to 51.5 deg
+      over every window, period 101 to 103 us, one clean mode. Kept.
+    Fix: the bleeder, and bench stab with a small step at each load of the row, 0.05 mA at 30 us
+    (window 120 us) and 2 mA at 195 us (55 us), 250 us in all (180 us before). With the bleeder,
+    VG's split capacitor (item 62) and the boost hold of item 68 (`signoff sim` of the combined
+    netlist on commit bbda248, extracted core): 48.5 deg at tt, 50.2 deg at ss_cold, 66.1 deg at
+    ff_hot, each within 3 deg over windows of 100 to 120 us; bench iq at tt 87.8 uA (limit
+    120 uA); bench dc at ff_hot efficiency 76.1 % (limit 70 %), reverse 8.85 uA, substrate
+    0.83 %; bench step at ss_cold settle 19.8 us, overshoot 145 % (still missed), later lobes 1;
+    bench start at ss_cold cold start 38.7 us, coil floor -0.235 V, inrush 25.0 mA.
 
 ## The core alone
 
