@@ -479,6 +479,10 @@ same circuit. Two rows differ, so dc keeps the default:
 - biasup: it has no XSPICE device, so the line cannot change its run.
 - ipd and ipdhot were not rerun; they keep 7.
 
+Bench stab has changed since these comparisons (doc/failures.md item 69): one small step at
+0.05 mA and one at 2 mA in 250 us instead of four in 180 us. The figures above are of the earlier
+bench; the new one was not compared with any xtrtol.
+
 ## Running it again
 
 You compare a bench the same way: run it at each corner with and without the line, and read the

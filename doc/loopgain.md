@@ -37,7 +37,8 @@ the loop crosses over at 150 to 200 kHz with 58 to 60 degrees. The 0.05 mA rows 
 trusted: |T| is not monotonic over the tones (ff_hot: 1.81 at 5 kHz, 5.37 at 10 kHz; tt: a phase
 of -253 degrees at 5 kHz), so something other than the small-signal loop (the unload comparator
 near its trip, or the loop's slow tail still settling in the 400 us record) moves the output at
-those tones; an earlier run with tones of 2.5 to 20 kHz read 8.5 kHz and 38.5 degrees at tt. Bench
-stab, which fits a second-order response to small load steps, finds no value at any corner: its
-main mode is slower than its 20 us windows, the PI tail that the crossover figures above do not
-show.
+those tones; an earlier run with tones of 2.5 to 20 kHz read 8.5 kHz and 38.5 degrees at tt. These
+runs predate the 60 uA bleeder on VOUT (doc/failures.md item 69) and were not repeated with it.
+At light load the phase margin is read instead from bench stab, which fits the mode after a small
+step at 0.05 mA over a 120 us window (the mode is 60 to 100 us long) and at 2 mA; its figures are
+in the README's results table.
