@@ -133,10 +133,10 @@ that covers it. The figures of each row are in the README's results table and in
    * - S2
      - At the plan's loop limits a full load step cannot settle in 20 us.
      - major
-     - None yet: the second cut's PI integrator still travels 1.35 V too slowly (doc/failures.md).
-     - Rows step_settle, step_overshoot, step_ring.
+     - The third cut of the error amplifier: a 2.5 times larger input pair with the PI zero near 16 kHz, fold sinks that let the integrator swing 2 uA either way, the unload comparator's sections at 0.4 uA and its trip at 1.09 (doc/failures.md items 48 to 53, 66). Settling and later lobes met at every corner; overshoot after the 2 to 0.05 mA step still missed at ss_cold (signoff/pending).
+     - Rows step_settle, step_overshoot, step_ring; ``make step-mismatch``.
    * - S3
      - The extracted core would count the pass junctions twice.
      - major
      - The simulated copy of the extraction carries zero area on MP1 and MP2, checked in the build (layout/zero_pass_junctions.py).
-     - ``make extracted``; not in CI until the layout matches the core (pending core:lvs).
+     - ``make extracted``, run by CI's build: it fails if a replaced junction keeps any area; every whole-macro bench simulates that copy (signoff/rail.toml, key extracted).
