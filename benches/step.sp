@@ -1,8 +1,11 @@
 adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corner input)
 * .ic VOUT 3.3 V; EN at 2.5 us; 60 us step up (the loop has settled from its wake-up);
-* 100 us step down; 140 us end.
-* Post: settle_us (to within 0.2 %), overshoot_pct (largest opposite lobe over the first
-* deviation), overshoots (opposite lobes outside 0.2 %), the worse of the two steps.
+* 130 us step down; 260 us end. Each load is held until the output has settled, so that the
+* final value is the settled level: 70 us at 2 mA, 130 us at 0.05 mA, where the light-load loop's
+* mode is about 100 us long. Held 40 us, the final value still moved by a few mV at ss_cold.
+* Post: settle_us (to within 0.2 % of the mean of the last 8 us before the next step),
+* overshoot_pct (largest opposite lobe over the first deviation), overshoots (opposite lobes
+* outside 0.2 %), the worse of the two steps.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
 .include ip/erramp.spice
@@ -17,9 +20,9 @@ adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corn
 .model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 venv env 0 pwl(0 0 1.25u {vin})
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
-viset iset 0 pwl(0 0.05 60u 0.05 60.1u 2 100u 2 100.1u 0.05)
+viset iset 0 pwl(0 0.05 60u 0.05 60.1u 2 130u 2 130.1u 0.05)
 .ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
-.tran 2n 140u
+.tran 2n 260u
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc

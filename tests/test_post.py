@@ -203,6 +203,29 @@ def test_step_bench_ring_count_and_ratio_in_either_order(tmp_path, capsys):
         assert out["overshoots"] == 2  # +19.5 mV and then -7.6 mV, both outside 6.6 mV
 
 
+def test_step_final_value_from_the_last_span_and_a_moving_tail_is_a_bound(tmp_path, capsys):
+    # slow tails of 20 mV (tau 15 us) and 20 mV (tau 8 us): inside 6.6 mV after tau ln(20/6.6);
+    # each load held 130 us, so the final value is the settled level in either order
+    tail = lambda t0, sign, tau: (lambda t: sign * 0.020 * np.exp(-np.clip(t - t0, 0, None) / tau) * (t >= t0))
+    for up, down in ((tail(20e-6, -1, 15e-6), tail(150e-6, 1, 8e-6)), (tail(20e-6, -1, 8e-6), tail(150e-6, 1, 15e-6))):
+        path = step_record(tmp_path, up, down, t_down=150e-6, t_end=280e-6)
+        assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "150e-6"]) == 0
+        out = figures(capsys)
+        assert out["settle_us"] == pytest.approx(15 * math.log(20 / 6.6), rel=0.02)
+    # held 40 us, the 15 us tail still moves 1.3 mV between the last two 8 us spans: no final value,
+    # so the settling is the window's length as a lower bound, whichever step is slower
+    for up, down in ((tail(20e-6, -1, 15e-6), tail(60e-6, 1, 4e-6)), (tail(20e-6, -1, 4e-6), tail(60e-6, 1, 15e-6))):
+        path = step_record(tmp_path, up, down, t_down=60e-6, t_end=100e-6)
+        assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "60e-6"]) == 0
+        lines = capsys.readouterr().out.splitlines()
+        settle = next(float(line.split(" = ")[1]) for line in lines if line.startswith("settle_us = "))
+        assert settle == pytest.approx(40, abs=0.1)
+        assert any(line.startswith("note: settle_us is a lower bound") for line in lines)
+    # a window shorter than three final spans cannot give a final value
+    path = step_record(tmp_path, tail(20e-6, -1, 4e-6), tail(40e-6, 1, 4e-6), t_down=40e-6, t_end=60e-6)
+    assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "40e-6"]) == 2
+
+
 def test_step_bench_without_a_load_step_fails(tmp_path):
     t = np.arange(0, 60e-6, 1 / rp.F_CARRIER / 8)
     v = 3.3 + response(t, 20e-6, 0.5, 60e3, -0.05)

@@ -139,23 +139,31 @@ def load_edge(t, iset, t0, delay=0.5e-6):
     return before, after
 
 
-def step_figures(t, v, t0, t_end, band, sign):
+def step_figures(t, v, t0, t_end, band, sign, span=8e-6):
     """settle (s), overshoot (the largest later lobe over the first deviation), overshoots (the
     count of later lobes outside the band) and the final value, for one load step at t0.
 
     sign is the side the output first moves to (-1 when the load rises). The final value is the
-    mean of the last fifth of [t0, t_end]. The first deviation is the first lobe outside the band
-    on that side; a lobe before it on the other side is the level held before the step, not a
-    response. Every lobe after the first deviation counts, on either side."""
+    mean of the last `span` before t_end. Where that mean differs from the mean of the span before
+    it by more than a tenth of the band, the output is still moving at t_end: the final value is
+    not known, and the settling is a Bound of the window's length. The first deviation is the
+    first lobe outside the band on that side; a lobe before it on the other side is the level
+    held before the step, not a response. Every lobe after the first deviation counts, on either
+    side."""
+    if t_end - t0 < 3 * span:
+        raise PostError(f"window {t0:g} to {t_end:g} s is shorter than three final spans of {span:g} s")
     tw, vw = window(t, v, t0, t_end)
-    tail = tw >= t_end - (t_end - t0) / 5
-    final = float(np.mean(vw[tail]))
+    final = time_mean(*window(tw, vw, t_end - span, t_end))
+    before = time_mean(*window(tw, vw, t_end - 2 * span, t_end - span))
     ls = lobes(tw, vw, t0, band, final)
     first = next((k for k, (s, _) in enumerate(ls) if s == sign), None)
     if first is None:
         raise PostError(f"no deviation beyond {band:g} V on the expected side after the step at {t0:g} s")
     later = [p for _, p in ls[first + 1:]]
-    settle = settle_time(tw, vw, t0, band, final)
+    if abs(final - before) > band / 10:
+        settle = Bound(t_end - t0)
+    else:
+        settle = settle_time(tw, vw, t0, band, final)
     over = max(later) / ls[first][1] if later else 0.0
     return settle, over, len(later), final
 
@@ -280,8 +288,9 @@ def run_step(wave, args):
     worst = None
     for t0, t1 in zip(edges[:-1], edges[1:]):
         before, after = load_edge(t, iset, t0)
-        cur = step_figures(tu, va, t0, t1, band, -1 if after > before else 1)[:3]
-        print(f"step at {t0 * 1e6:g} us ({before:g} -> {after:g}): settle {float(cur[0]) * 1e6:.3g} us, "
+        *cur, final = step_figures(tu, va, t0, t1, band, -1 if after > before else 1)
+        print(f"step at {t0 * 1e6:g} us ({before:g} -> {after:g}): final {final:.5f} V, "
+              f"settle {float(cur[0]) * 1e6:.3g} us{' (still moving at the window end)' if isinstance(cur[0], Bound) else ''}, "
               f"overshoot {cur[1] * 100:.3g} %, {cur[2]} later lobes")
         worst = cur if worst is None else tuple(max(a, b, key=float) for a, b in zip(worst, cur))
     emit("settle_us", scaled(worst[0], 1e6))

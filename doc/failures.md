@@ -418,6 +418,27 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     0.83 %; bench step at ss_cold settle 19.8 us, overshoot 145 % (still missed), later lobes 1;
     bench start at ss_cold cold start 38.7 us, coil floor -0.235 V, inrush 25.0 mA.
 
+70. **Bench step hid the slow tail at ss_cold** (rows step_settle, step_ring). It held each load
+    40 us and took the final value from the window's last 8 us, where the output was still
+    2.1 mV under its settled level after the 0.05 to 2 mA step and 8 mV over it after the way
+    back, on a lobe of the light-load loop's mode of about 100 us. The band was centred on a
+    level that was still moving, and the bench ran ss_cold at 5.0 V only. Fix (bench and post,
+    not the circuit): each load is held until the output has settled (70 us at 2 mA,
+    130 us at 0.05 mA, 260 us in all), the final value is the mean of the last 8 us before the
+    next step, and a final value that differs from the 8 us before it by more than a tenth of
+    the band makes the settling a lower bound of the window. Own rows run bench step at 5.4 V
+    at ss_cold. `signoff sim` of the unchanged circuit with that bench (extracted core):
+    settle 18.2 us tt, 40.8 us ss_cold (the 0.05 to 2 mA step 22.7 us), 11.8 us ff_hot; at
+    ss_cold and 5.4 V the output still moves at the end of the 130 us window (up-step 24.3 us);
+    overshoot 53.5 and 52.0 % at ss_cold, later lobes 2 at both inputs; stress 5.57 V at 5.4 V
+    (limit 5.5 V, across AC1 to AC2; 5.44 V at 5.0 V). The time points grow from 235,438 to
+    434,580 at tt.
+    Bench dc holds each level 15 us and has the same tail. A scratch copy holding each level
+    45 us (270 us, `signoff sim` at ss_cold, same circuit) read regulation 0.212 % (0.482 % in the
+    bench), line 0.124 % (0.138 %), line_mv_per_v 11.3 (44.4), efficiency 79.9 %, unload_idle 0.
+    The bench's figures are the larger ones, so it keeps its 15 us levels, which its 13 runs in CI
+    (three corners and ten mismatch samples) can afford.
+
 ## The core alone
 
 54. **A ramp of a few us a step read the limiter's knee 0.2 to 0.45 V high** (first cut of
