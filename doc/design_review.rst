@@ -133,8 +133,8 @@ that covers it. The figures of each row are in the README's results table and in
    * - S2
      - At the plan's loop limits a full load step cannot settle in 20 us.
      - major
-     - The third cut of the error amplifier: a 2.5 times larger input pair with the PI zero near 16 kHz, fold sinks that let the integrator swing 2 uA either way, the unload comparator's sections at 0.4 uA and its trip at 1.09 (doc/failures.md items 48 to 53, 66). Settling and later lobes met at every corner; overshoot after the 2 to 0.05 mA step still missed at ss_cold (signoff/pending).
-     - Rows step_settle, step_overshoot, step_ring; ``make step-mismatch``.
+     - The third cut of the error amplifier: a 2.5 times larger input pair with the PI zero near 16 kHz, fold sinks that let the integrator swing 2 uA either way, the unload comparator's sections at 0.4 uA and its trip at 1.09 (doc/failures.md items 48 to 53, 66). Bench step, holding each load until the output has settled, then found 40.8 us at ss_cold (item 70). The fourth cut: the pair at 2.5 uA a side, CC 3.4 pF and the unload boost at 5 uA (item 71). Settling and later lobes met at every corner and at 5.4 V at ss_cold; overshoot after the 2 to 0.05 mA step still missed at ss_cold (signoff/pending).
+     - Rows step_settle, step_overshoot, step_ring and their 5.4 V rows at ss_cold; ``make step-mismatch``.
    * - S3
      - The extracted core would count the pass junctions twice.
      - major

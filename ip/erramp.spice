@@ -12,29 +12,33 @@
 .subckt erramp VSNS VOUT VB VG DET FB VREF NB PB HOLDV HOLDVB AC1 AC2 GND
 
 *** input stage (VSNS) ***
-* tail: 4.8 uA from PB (four units and a 0.8 unit): 4 uA to the main sections, 0.8 uA to the
-* unload sections
+* tail: 6 uA from PB (five units, a 0.8 and a 0.2 unit): 5 uA to the main sections, 1 uA to
+* the unload sections
 XMT1 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT2 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT3 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT4 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT5 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* main sections of the input pair, 2 uA each in subthreshold: two and a half times the first
-* cut's gm, so the proportional gain with RZ is near 75 and a full load step needs a third of the
-* error to move VG; w 40 keeps the first cut's current density; well on TAIL (no body effect)
+XMT6 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMT7 TAIL PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* main sections of the input pair, 2.5 uA each in subthreshold: a quarter more gm than at 2 uA,
+* with CC a quarter smaller, so the integrator's remaining error after a full load step is held
+* by more proportional gain and taken back sooner (doc/failures.md item 71); well on TAIL (no body
+* effect)
 XM1A F1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XM2A F2 VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* unload sections of the same pair: a fifth of the main sections' W/L, 0.4 uA each. At 0.1 uA
+* unload sections of the same pair: a fifth of the main sections' W/L, 0.5 uA each. At 0.1 uA
 * the comparator needed 3 us to trip or release at the output's slew after a 2 to 0.05 mA step,
 * and the late release took the output 22 mV under its final value; w 16 l 4 keeps the area
 * (offset) of the earlier w 8 l 8
 XM1B U1 FB TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM2B UC VREF TAIL TAIL sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* fold sinks: 3 uA each (three units), leaving 1 uA in each cascode. The output can then swing
-* 2 uA either way before a cascode cuts off; at 1 uA each (0.2 uA left) it stopped at 0.4 uA, and
-* the integrator slewed at 15 mV/us after every large step
-XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMF2 F2 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* fold sinks: 3.5 uA each, leaving 1 uA in each cascode. The output can then swing 2 uA either
+* way before a cascode cuts off; at 1 uA each (0.2 uA left) it stopped at 0.4 uA, and the
+* integrator slewed at 15 mV/us after every large step. At 4 uA (1.5 uA left) the mirror's balance
+* moved with XL's level and the output stood 6 mV higher at 0.05 mA at ff_hot
+XMF1 F1 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
+XMF2 F2 NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 ad=2.03 as=2.03 pd=14.58 ps=14.58
 * cascode bias: 0.2 uA from PB into a weak diode (1.06 V), leaving 0.23 V across the fold sinks
 XMCB VCN PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMCN VCN VCN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -52,14 +56,14 @@ XML2 XH OL VB VB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps
 XMBP XL XL XH XH sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * PI compensation at XL. RZ 2.35 Mohm (5 x 475 um of w 0.35); the proportional gain is raised
 * through the pair's gm, not RZ: RZ's own substrate capacitance and the node's lag grow as its
-* square (at 4.7 Mohm they cost 26 degrees at 105 kHz). CC 4.2 pF puts the zero near 16 kHz
-* (tau 10 us): with 17 pF (4 kHz, tau 40 us) every load change left a tail of tens of us.
+* square (at 4.7 Mohm they cost 26 degrees at 105 kHz). CC 3.4 pF puts the zero near 20 kHz
+* (tau 8 us): with 17 pF (4 kHz, tau 40 us) every load change left a tail of tens of us.
 XRZ1 XL Z1 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ2 Z1 Z2 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ3 Z2 Z3 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ4 Z3 Z4 GND sky130_fd_pr__res_high_po w=0.35 l=475
 XRZ5 Z4 ZC GND sky130_fd_pr__res_high_po w=0.35 l=475
-XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 
 *** gate driver (VB) ***
 * PMOS follower: pulls VG down to XL + Vsg, class AB; well on VG. w 6: still in weak inversion
@@ -173,10 +177,11 @@ XMUI UD UC GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 
 XMUL1 UD PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMUJ SG UD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMUL2 SG PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* unload boost: while the shunt conducts, 4 uA from VB charges the integrating capacitor (ZC)
-* directly, 0.95 V/us. It hangs on the shunt's own gate, so it ends as the shunt releases. A
-* shunt pulse lasts about 1.3 us after a 2 to 0.05 mA step and ZC must rise 1.2 V; at 2 uA the
-* shunt fired twice, 20 us apart (scratch deck, tt, 5.0 V).
+* unload boost: while the shunt conducts, 5 uA from VB charges the integrating capacitor (ZC)
+* directly. It hangs on the shunt's own gate, so it ends as the shunt releases. A shunt pulse
+* lasts about 1.3 us after a 2 to 0.05 mA step and ZC must rise about 1 V; at 2 uA the shunt
+* fired twice, 20 us apart (scratch deck, tt, 5.0 V). At 4 uA the light-load loop carried the
+* rest at ss_cold and 5.4 V in a lobe that took 31 us; at 6 uA ZC overshot 0.75 V at ff_hot.
 * Injected at XL it stepped VG by RZ x I at once and the start-up ended in a relaxation cycle.
 XMBO BO NB BOS GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * boost held off while DET cuts the sink (CUTD low): after a power-down the shunt fired on the
@@ -188,6 +193,7 @@ XMBZ1 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 p
 XMBZ2 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ3 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ4 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBZ5 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * wake-up blanking: HOLD charges BLK to VB, and 0.1 uA from NB discharges its 0.2 pF in about
 * 6 us after EN; meanwhile MSG holds the shunt's gate low. In power-down the divider's taps float
 * to VSNS, so FB comes down from 3.3 V after EN: the comparator tripped, stayed tripped 2 us, and

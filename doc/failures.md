@@ -439,6 +439,48 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     The bench's figures are the larger ones, so it keeps its 15 us levels, which its 13 runs in CI
     (three corners and ten mismatch samples) can afford.
 
+71. **The load steps settle too slowly at ss_cold** (row step_settle: 22.7 us after 0.05 to 2 mA
+    and 40.8 us after the way back, item 70). After the up-step ZC has to fall 0.84 V, and the
+    proportional path holds the output low by ZC's remaining error over its gain while the
+    integrator takes it there, at RZ CC. After the down-step the unload boost lifts ZC 0.6 V of
+    the 0.95 V it needs, and the light-load loop, with its crossover near its PI zero, carries
+    the rest in a lobe of about 100 us that reaches 9 mV over the final value. Tried (scratch
+    copies of ip/erramp.spice on commit 51a12f5, `signoff sim signoff/rail.toml BENCH --corner C
+    --samples 0`, extracted core; "up" and "down" are the settling of the two steps):
+    - A load comparator on two more sections of the pair, mirrored the other way at 1.09 (trip
+      about 0.25 % low), with 1 uA from ZC to GND while it trips, held off while DET cuts the
+      sink. Bench step at ss_cold: up 9.4 us (overshoot 16 %, one lobe), down 39.7 us; at 5.4 V
+      up 7.1 us, the down-step still moving at the window's end. The boost also acts in the
+      wake-up at 0.05 mA. Not kept: the down-step is unchanged.
+    - The same with the unload boost at 6 uA (six MBZ units). Bench step at ss_cold: up 10.1 us,
+      down 9.5 us (overshoot 54 %, one lobe). In the wake-up before the first step the load
+      boost took the output from 3.285 V up to 3.311 V, near the unload trip. Not run at the other
+      corners or in the other benches; not kept, since the load boost acts in every wake-up and
+      start, where the benches pdn, start and main have no margin to spare for a new overshoot.
+    - The pair at 2.5 uA a side (a fifth more tail, XMT6 and XMT7), fold sinks of 4 uA (w 8) and
+      CC of 41 x 41 um (about 3.4 pF): the proportional gain and the PI zero each about a
+      quarter higher. Bench step at ss_cold: up 17.2 us, down 4.3 us (overshoot 49 %, one lobe).
+    - The same with the unload boost at 6 uA. Bench step: up 14.0, 17.1, 18.4 and 8.8 us, down
+      2.4, 8.7, 8.4 and 18.1 us (tt, ss_cold, ss_cold at 5.4 V, ff_hot); overshoot 0, 49.7, 51.5
+      and 80.7 % (0 % at ff_hot before); stability 46.8, 49.9 and 62.6 deg (48.5, 50.2, 66.1);
+      bench pdn at ss_cold pd_output 16.5 us, pd_pg 20.0 us. At ff_hot the output at 0.05 mA
+      stands at 3.309 V (3.303 V before), FB 3.8 mV over VREF: the fold sinks' extra 1 uA flows
+      through the cascodes and the mirror, 1.5 uA standing instead of 1 uA, and the amplifier's
+      balance now moves with XL's level. The 6 uA boost takes ZC to 3.65 V at ff_hot, 0.75 V over
+      its final value. Not kept.
+    - The pair at 2.5 uA a side with fold sinks of 3.5 uA (w 7), so that the cascodes and the
+      mirror keep 1 uA standing, and CC 3.4 pF; the unload boost at 4 uA. Bench step at ff_hot:
+      up 8.5 us, down 3.7 us, no lobe, the output at 0.05 mA at 3.3024 V; at ss_cold and 5.4 V up
+      18.3 us, but down 30.8 us (two later lobes): the light-load lobe again. Not kept.
+    Fix: the same with the unload boost at 5 uA (MBZ5). Bench step: up 13.9, 17.0, 18.3 and
+    8.5 us, down 2.4, 5.8, 5.9 and 3.7 us (tt, ss_cold, ss_cold at 5.4 V, ff_hot), so settle_us
+    17.0 us against 20 us at 5.0 V and 18.3 us at 5.4 V; later lobes at most 1; overshoot 46.0 %
+    at ss_cold and 48.2 % at 5.4 V, still missed (0 at tt and ff_hot); stress 5.44 V at ss_cold,
+    5.60 V at 5.4 V (5.57 V before). Bench stab at tt 46.3 deg (48.5 before; limit 45). Bench dc
+    at ff_hot: regulation 0.278 %, line 0.070 %, efficiency 75.96 % (76.07 % in the last whole
+    run), substrate 0.843 %, reverse 8.78 uA, unload_idle 0. The other benches and corners are in
+    the whole run.
+
 ## The core alone
 
 54. **A ramp of a few us a step read the limiter's knee 0.2 to 0.45 V high** (first cut of
