@@ -1,5 +1,5 @@
 adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corner input)
-* .ic VOUT 3.3 V; EN at 2.5 us; 60 us step up (the loop has settled from its wake-up);
+* .ic VOUT 3.3 V; EN at 2.5 us; 60 us step up, after the wake-up at 0.05 mA;
 * 130 us step down; 260 us end. Each load is held until the output has settled, so that the
 * final value is the settled level: 70 us at 2 mA, 130 us at 0.05 mA, where the light-load loop's
 * mode is about 100 us long. Held 40 us, the final value still moved by a few mV at ss_cold.

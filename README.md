@@ -42,39 +42,37 @@ simulated from its schematic.
 
 ## Results
 
-The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit 3b0e389
+The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit b1ec0c7
 (2026-12-23), `signoff run signoff/rail.toml` over the corners tt (5.2 V, 27 C), ss_cold (5.0 V,
 -40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples (row regulation_mismatch),
 ngspice 45 with the kit's models. In every whole-macro bench **the core is its capacitance
 extraction** (build/extracted/core_sim.spice, from the drawn layout/core.tcl) and every other block
 is its schematic with estimated wire loads; signoff's status column says "on the schematic"
 because not every block is extracted. The same run's `signoff run signoff/core.toml` passed (DRC,
-LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). In that run ten rows
-listed as open before were met (step settling and ring, pd_output, stability, the stress of
-benches dc and stab, both coil-floor rows, inrush and reverse) and the run ended SIGNOFF FAIL only
-because their pending rows still stood; `signoff/pending` was then rewritten from its report, and
-every failure left in it has its row. Still missed: step overshoot at ss_cold, the stress in
-power-down (benches pdn and pdnhi), and the rows of the model, the sequencer's benches and the
-flow, which are not built yet.
+LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). Bench step holds each
+load until the output has settled (doc/failures.md item 70) and also runs at 5.4 V at ss_cold (the
+rows ending in "5.4 V"). Still missed: step overshoot at ss_cold, the stress in power-down (benches
+pdn and pdnhi) and in bench step at 5.4 V at ss_cold, and the rows of the model, the sequencer's
+benches and the flow, which are not built yet. Each stands in `signoff/pending` with its cause.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.20867 | % | tt | 0.20867 | 0.20867 | met on the schematic |
-| whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.83836 | % | ss_cold | 0.068939 | 0.83836 | met on the schematic |
-| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.48239 | % | ss_cold | 0.36978 | 0.48239 | met on the schematic |
-| the same over fixed-seed mismatch samples | at most 2 | 1.0956 | % | tt sample 8 | 0.44716 | 1.0956 | met on the schematic |
-| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.13818 | % | ss_cold | 0.1057 | 0.13818 | met on the schematic |
-| line regulation over 5.0 to 5.4 V | at most 2 | 44.373 | mV/V | ss_cold | 20.146 | 44.373 | missed on the schematic (stretch) |
-| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 76.065 | % | ff_hot | 76.065 | 79.939 | met on the schematic |
-| load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 19.84 | us | ss_cold | 11.46 | 19.84 | met on the schematic |
-| overshoot as a share of the first deviation | at most 30 | 145.15 | % | ss_cold | 0 | 145.15 | missed on the schematic |
+| whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.12651 | % | tt | 0.12651 | 0.12651 | met on the schematic |
+| whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.85609 | % | ss_cold | 0.12651 | 0.85609 | met on the schematic |
+| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.49241 | % | ss_cold | 0.27804 | 0.49241 | met on the schematic |
+| the same over fixed-seed mismatch samples | at most 2 | 0.68289 | % | tt sample 4 | 0.20278 | 0.68289 | met on the schematic |
+| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.10319 | % | ss_cold | 0.07037 | 0.10319 | met on the schematic |
+| line regulation over 5.0 to 5.4 V | at most 2 | 45.267 | mV/V | ss_cold | 13.165 | 45.267 | missed on the schematic (stretch) |
+| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 75.962 | % | ff_hot | 75.962 | 79.905 | met on the schematic |
+| load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 17.028 | us | ss_cold | 8.5103 | 17.028 | met on the schematic |
+| overshoot as a share of the first deviation | at most 30 | 46.014 | % | ss_cold | 0 | 46.014 | missed on the schematic |
 | overshoots after each load step | at most 1 | 1 |  | ss_cold | 0 | 1 | met on the schematic |
-| cold start from 0 V to within 1%, 5.0 V, 1 mA, no stuck state | at most 60 | 47.032 | us | ff_hot | 38.717 | 47.032 | met on the schematic |
-| output back within 1% after EN rises, 1 mA held through 50 us of power-down, 5.0 V | at most 25 | 16.685 | us | ss_cold | 12.694 | 16.685 | met on the schematic |
-| power-good high after EN rises, same run | at most 25 | 21.006 | us | ss_cold | 20.006 | 21.006 | met on the schematic |
-| current drawn from the output beyond the load, typical | at most 120 | 87.83 | uA | tt | 87.83 | 87.83 | met on the schematic |
-| power-down current drawn from the output at 125 C, divider and bias included | at most 2 | 0.60923 | uA | ff_hot temp=125 | 0.47257 | 0.60923 | met on the schematic |
-| regulation loop phase margin at 0.05 mA and 2 mA | at least 45 | 48.538 | deg | tt | 48.538 | 66.056 | met on the schematic |
+| cold start from 0 V to within 1%, 5.0 V, 1 mA, no stuck state | at most 60 | 46.847 | us | ff_hot | 35.573 | 46.847 | met on the schematic |
+| output back within 1% after EN rises, 1 mA held through 50 us of power-down, 5.0 V | at most 25 | 16.464 | us | ss_cold | 12.62 | 16.464 | met on the schematic |
+| power-good high after EN rises, same run | at most 25 | 22.006 | us | tt | 21.006 | 22.006 | met on the schematic |
+| current drawn from the output beyond the load, typical | at most 120 | 88.966 | uA | tt | 88.966 | 88.966 | met on the schematic |
+| power-down current drawn from the output at 125 C, divider and bias included | at most 2 | 0.60917 | uA | ff_hot temp=125 | 0.47254 | 0.60917 | met on the schematic |
+| regulation loop phase margin at 0.05 mA and 2 mA | at least 45 | 46.258 | deg | tt | 46.258 | 59.896 | met on the schematic |
 | self-biased current reference starts | at most 2 | 1.1975 | us | ss_cold | 0.8525 | 1.1975 | met on the schematic |
 | model efficiency against the transistors at 5.0 V and 2 mA | at most 3 |  | points |  |  |  | not measured |
 | model replay of a 2 ms AM, duty-cycled carrier record: output error while the carrier is on | at most 2 |  | % |  |  |  | not measured |
@@ -83,34 +81,38 @@ flow, which are not built yet.
 | routing violations of the sequencer in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.7491 | V | ff_hot | 4.1721 | 4.7491 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.1138 | V | tt | 4.7943 | 5.1138 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.4352 | V | ss_cold | 4.8335 | 5.4352 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.4136 | V | tt | 4.1928 | 4.4136 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 5.886 | V | ss_cold | 5.2808 | 5.886 | missed on the schematic |
-| largest voltage between any two terminals of any MOS, bench iq | at most 5.5 | 5.2521 | V | tt | 5.2521 | 5.2521 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench ipd | at most 5.5 | 3.389 | V | ff_hot temp=125 | 3.377 | 3.389 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench stab | at most 5.5 | 5.4352 | V | ss_cold | 4.7774 | 5.4352 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.7595 | V | ff_hot | 4.4439 | 4.7595 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.1199 | V | tt | 4.7819 | 5.1199 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.4405 | V | ss_cold | 4.9064 | 5.4405 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.4472 | V | ss_cold | 4.2076 | 4.4472 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 5.8868 | V | ss_cold | 5.2807 | 5.8868 | missed on the schematic |
+| largest voltage between any two terminals of any MOS, bench iq | at most 5.5 | 5.2499 | V | tt | 5.2499 | 5.2499 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench ipd | at most 5.5 | 3.3905 | V | ss_cold temp=125 | 3.3776 | 3.3905 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench stab | at most 5.5 | 5.4405 | V | ss_cold | 4.7829 | 5.4405 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench biasup | at most 5.5 | 3.8547 | V | ff_hot | 3.6672 | 3.8547 | met on the schematic |
-| wake-up after a long power-down (output near 0 V, carrier on): back within 1%, no stuck state | at most 60 | 39.937 | us | ff_hot | 33.669 | 39.937 | met on the schematic |
-| EN 20 us after the carrier: output within 1%, no stuck state | at most 60 | 40.343 | us | ff_hot | 34.213 | 40.343 | met on the schematic |
-| output pulled to 1 V and released: back within 1%, no stuck state | at most 60 | 29.063 | us | ss_cold | 26.049 | 29.063 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench pdnlong | at most 5.5 | 5.1529 | V | ss_cold | 4.3934 | 5.1529 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench startlate | at most 5.5 | 5.1482 | V | ss_cold | 4.3883 | 5.1482 | met on the schematic |
-| largest voltage between any two terminals of any MOS, power-down at 5.4 V (bench pdnhi, R12, R22) | at most 5.5 | 6.2255 | V | ss_cold | 5.4484 | 6.2255 | missed on the schematic |
-| power-down current at 125 C with one coil end starting at 3.3 V: no DC path through a well switch and a pre-clamp native (R19) | at most 2 | 0.60951 | uA | ff_hot temp=125 | 0.47301 | 0.60951 | met on the schematic |
+| wake-up after a long power-down (output near 0 V, carrier on): back within 1%, no stuck state | at most 60 | 39.873 | us | ff_hot | 30.876 | 39.873 | met on the schematic |
+| EN 20 us after the carrier: output within 1%, no stuck state | at most 60 | 40.306 | us | ff_hot | 31.318 | 40.306 | met on the schematic |
+| output pulled to 1 V and released: back within 1%, no stuck state | at most 60 | 25.846 | us | ss_cold | 24.915 | 25.846 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench pdnlong | at most 5.5 | 5.2111 | V | ss_cold | 4.4416 | 5.2111 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench startlate | at most 5.5 | 5.2036 | V | ss_cold | 4.436 | 5.2036 | met on the schematic |
+| largest voltage between any two terminals of any MOS, power-down at 5.4 V (bench pdnhi, R12, R22) | at most 5.5 | 6.2233 | V | ss_cold | 5.4486 | 6.2233 | missed on the schematic |
+| power-down current at 125 C with one coil end starting at 3.3 V: no DC path through a well switch and a pre-clamp native (R19) | at most 2 | 0.60936 | uA | ff_hot temp=125 | 0.47285 | 0.60936 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench ipdhot | at most 5.5 | 3.3087 | V | ff_hot temp=125 | 3.307 | 3.3087 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench overload | at most 5.5 | 4.9784 | V | ss_cold | 4.731 | 4.9784 | met on the schematic |
-| lowest coil end during a cold start (R8: no substrate injection) | at least -0.3 | -0.23466 | V | ss_cold | -0.23466 | -0.20342 | met on the schematic |
-| lowest coil end, bench main | at least -0.3 | -0.23108 | V | ss_cold | -0.23108 | -0.22873 | met on the schematic |
-| lowest coil end, bench overload | at least -0.3 | -0.22038 | V | ff_hot | -0.22038 | -0.14883 | met on the schematic |
-| peak coil current at cold start (R8) | at most 30 | 26.362 | mA | ff_hot | 25.03 | 26.362 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench overload | at most 5.5 | 4.964 | V | ss_cold | 4.7348 | 4.964 | met on the schematic |
+| lowest coil end during a cold start (R8: no substrate injection) | at least -0.3 | -0.23441 | V | ss_cold | -0.23441 | -0.2026 | met on the schematic |
+| lowest coil end, bench main | at least -0.3 | -0.23161 | V | ss_cold | -0.23161 | -0.23047 | met on the schematic |
+| lowest coil end, bench overload | at least -0.3 | -0.22102 | V | ff_hot | -0.22102 | -0.14882 | met on the schematic |
+| peak coil current at cold start (R8) | at most 30 | 26.362 | mA | ff_hot | 25.054 | 26.362 | met on the schematic |
 | time PG is high while VOUT is outside the window 2.97 to 3.465 V, bench main | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench start | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench pdn | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
-| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00064226 | % | tt | 0.00064226 | 0.83424 | met on the schematic |
-| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 8.848 | uA | ff_hot | 0.030755 | 8.848 | met on the schematic |
+| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00056629 | % | tt | 0.00056629 | 0.84259 | met on the schematic |
+| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 8.7841 | uA | ff_hot | 0.030786 | 8.7841 | met on the schematic |
 | share of steady-state time the unload shunt is on (R5) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| load steps 0.05 to 2 mA and back settle within 0.2%, 5.4 V | at most 20 | 18.263 | us | ss_cold vin=5.4 | 18.263 | 18.263 | met on the schematic |
+| overshoot as a share of the first deviation, 5.4 V | at most 30 | 48.16 | % | ss_cold vin=5.4 | 48.16 | 48.16 | missed on the schematic |
+| overshoots after each load step, 5.4 V | at most 1 | 1 |  | ss_cold vin=5.4 | 1 | 1 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench step, 5.4 V | at most 5.5 | 5.5978 | V | ss_cold vin=5.4 | 5.5978 | 5.5978 | missed on the schematic |
 
 ![bench main at typical](doc/main_tt.png)
 
@@ -120,21 +122,23 @@ How long each bench simulates at tt in the same run (`make test` prints every ru
 | bench | simulated us | time points (tt) |
 |---|---|---|
 | biasup | 30 | 6,038 |
-| dc | 110 | 198,462 |
-| iq | 70 | 66,024 |
-| main | 130 | 132,447 |
-| overload | 110 | 207,587 |
-| pdn | 105 | 188,704 |
-| pdnhi | 135 | 236,508 |
-| pdnlong | 90 | 159,640 |
-| stab | 250 | 426,534 |
-| start | 80 | 145,633 |
-| startlate | 90 | 159,506 |
-| step | 140 | 235,438 |
+| dc | 110 | 198,234 |
+| iq | 70 | 65,826 |
+| main | 130 | 133,325 |
+| overload | 110 | 208,287 |
+| pdn | 105 | 188,776 |
+| pdnhi | 135 | 236,519 |
+| pdnlong | 90 | 159,957 |
+| stab | 250 | 426,290 |
+| start | 80 | 146,374 |
+| startlate | 90 | 159,827 |
+| step | 260 | 432,963 |
 
-The whole `.ci/run` took 54 minutes on 8 cores with the machine to itself (wall clock; its CPU
-time was not measured; the run of commit ea468cd, with bench stab at 180 us, took 55 minutes and
-369 CPU-minutes), under the 60 allowed here but over the 30 aimed at. Each whole-macro run takes 3 to 10 CPU-minutes, about twice
+The whole `.ci/run` took 84 minutes and 496 CPU-minutes on 8 cores (wall clock, `time bash .ci/run`
+with an empty HOME, the machine to itself), against the 120 minutes that CI allows here and the 30
+aimed at; bench step, which now holds each load until the output has settled and runs a fourth
+time at 5.4 V at ss_cold, takes about 24 CPU-minutes a run, and the last of its runs alone held
+the end of the run by about 14 minutes. Each whole-macro run takes 3 to 10 CPU-minutes, about twice
 the time points that the same circuit takes without XSPICE bridges (doc/failures.md, item 29;
 signoff/pending, ci-time). `set xtrtol=7` would take every carrier bench to about 0.4 of these
 points, but it moves the stress rows of most benches by more than they can bear (up to 1.2 V at

@@ -6,7 +6,7 @@ cross-coupled 5 V NMOS pair clamps the other end; the sequencer (1.8 V logic) se
 power-down and power-good.
 
 **Where the figures come from.** Every figure in the table below is from one run, `bash .ci/run`
-on a clean clone of commit 3b0e389 (2026-12-23): ngspice 45 with the kit's models, the corners
+on a clean clone of commit b1ec0c7 (2026-12-23): ngspice 45 with the kit's models, the corners
 tt (5.2 V, 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C). The core (pass devices,
 clamps, well rectifier, field limiter) is simulated from its **extraction** (capacitance, the drawn
 layout/core.tcl); every other block from its **schematic** with estimated wire loads. No figure
@@ -34,47 +34,48 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 
 | figure | limit | value | status |
 |---|---|---|---|
-| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.21 % tt, 0.84 % worst (ss_cold) | met |
-| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.48 % (ss_cold) | met |
-| the same over 10 mismatch samples at tt | at most 2 % | 1.10 % | met |
-| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.14 % (ss_cold) | met |
-| line regulation (stretch) | at most 2 mV/V | 44 mV/V (ss_cold) | missed |
-| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 76.1 % (ff_hot; 79.9 % best) | met |
-| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 19.8 us ss_cold (16.9 us tt) | met |
-| overshoot as a share of the first deviation | at most 30 % | 145 % ss_cold | missed |
-| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 47.0 us ff_hot | met |
-| output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.7 us ss_cold (12.7 us tt) | met |
-| PG high after EN rises | at most 25 us | 21.0 us ss_cold | met |
+| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.13 % tt, 0.86 % worst (ss_cold) | met |
+| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.49 % (ss_cold) | met |
+| the same over 10 mismatch samples at tt | at most 2 % | 0.68 % | met |
+| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.10 % (ss_cold) | met |
+| line regulation (stretch) | at most 2 mV/V | 45 mV/V (ss_cold) | missed |
+| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 76.0 % (ff_hot; 79.9 % best) | met |
+| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.9 us tt; 18.3 us at 5.4 V, ss_cold) | met |
+| overshoot as a share of the first deviation | at most 30 % | 46.0 % ss_cold (48.2 % at 5.4 V) | missed |
+| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 46.8 us ff_hot | met |
+| output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.5 us ss_cold (12.6 us tt) | met |
+| PG high after EN rises | at most 25 us | 22.0 us tt | met |
 | wake-up after a long power-down; EN 20 us after the carrier | at most 60 us | 39.9 us (ff_hot); 40.3 us (ff_hot) | met |
-| output pulled to 1 V and released | at most 60 us | 29.1 us (ss_cold) | met |
-| current from the output beyond the load, tt | at most 120 uA | 87.8 uA | met |
+| output pulled to 1 V and released | at most 60 us | 25.8 us (ss_cold) | met |
+| current from the output beyond the load, tt | at most 120 uA | 89.0 uA | met |
 | power-down current at 125 C | at most 2 uA | 0.61 uA | met |
 | the same with one coil end preset to 3.3 V | at most 2 uA | 0.61 uA | met |
-| loop phase margin (bench stab) | at least 45 deg | 48.5 deg | met |
+| loop phase margin (bench stab) | at least 45 deg | 46.3 deg (tt) | met |
 | bias start-up | at most 2 us | 1.20 us (ss_cold) | met |
-| largest voltage across any MOS, bench main | at most 5.5 V | 4.75 V (ff_hot) | met |
-| largest voltage across any MOS, bench start | at most 5.5 V | 4.41 V (tt) | met |
+| largest voltage across any MOS, bench main | at most 5.5 V | 4.76 V (ff_hot) | met |
+| largest voltage across any MOS, bench start | at most 5.5 V | 4.45 V (ss_cold) | met |
 | largest voltage across any MOS, bench iq | at most 5.5 V | 5.25 V (tt) | met |
 | largest voltage across any MOS, bench ipd | at most 5.5 V | 3.39 V (ff_hot temp=125) | met |
 | largest voltage across any MOS, bench ipdhot | at most 5.5 V | 3.31 V (ff_hot temp=125) | met |
 | largest voltage across any MOS, bench biasup | at most 5.5 V | 3.85 V (ff_hot) | met |
-| largest voltage across any MOS, bench overload | at most 5.5 V | 4.98 V (ss_cold) | met |
-| largest voltage across any MOS, bench pdnlong | at most 5.5 V | 5.15 V (ss_cold) | met |
-| largest voltage across any MOS, bench startlate | at most 5.5 V | 5.15 V (ss_cold) | met |
-| largest voltage across any MOS, bench dc | at most 5.5 V | 5.11 V (tt) | met |
+| largest voltage across any MOS, bench overload | at most 5.5 V | 4.96 V (ss_cold) | met |
+| largest voltage across any MOS, bench pdnlong | at most 5.5 V | 5.21 V (ss_cold) | met |
+| largest voltage across any MOS, bench startlate | at most 5.5 V | 5.20 V (ss_cold) | met |
+| largest voltage across any MOS, bench dc | at most 5.5 V | 5.12 V (tt) | met |
 | largest voltage across any MOS, bench step | at most 5.5 V | 5.44 V (ss_cold) | met |
+| the same at 5.4 V, ss_cold | at most 5.5 V | 5.60 V | missed |
 | largest voltage across any MOS, bench pdn | at most 5.5 V | 5.89 V (ss_cold) | missed |
-| largest voltage across any MOS, bench pdnhi (power-down at 5.4 V) | at most 5.5 V | 6.23 V (ss_cold) | missed |
-| lowest coil end at cold start | at least -0.3 V | -0.235 V (ss_cold) | met |
+| largest voltage across any MOS, bench pdnhi (power-down at 5.4 V) | at most 5.5 V | 6.22 V (ss_cold) | missed |
+| lowest coil end at cold start | at least -0.3 V | -0.234 V (ss_cold) | met |
 | peak coil current at cold start | at most 30 mA | 26.4 mA (ff_hot; 25.5 mA tt) | met |
-| substrate current, share of the 2 mA load | at most 1 % | 0.83 % (ff_hot) | met |
-| mean reverse current of a pass device | at most 10 uA | 8.8 uA (ff_hot; 0.7 uA tt) | met |
+| substrate current, share of the 2 mA load | at most 1 % | 0.84 % (ff_hot) | met |
+| mean reverse current of a pass device | at most 10 uA | 8.8 uA (ff_hot) | met |
 | unload shunt on in steady state | 0 | 0.00 of a level (tt) | met |
 | PG high while the output is outside its window | 0 us | 0 us | met |
 
 ![bench main at typical](main_tt.png)
 
-The main curve: bench main at tt (5.2 V, 1 mA), extracted core, from the same run; drawn by
+The main curve: bench main at tt (5.2 V, 1 mA), extracted core, from the CI run of commit 3b0e389, before the fourth cut of the error amplifier (not redrawn); drawn by
 doc/plot_main.py (`make plots RUN="..."`).
 
 You should know of one fault that these figures carry: the field limiter answers about 2 us
@@ -86,8 +87,13 @@ rise (item 63); with VG's capacitor split between the well and the output (item 
 coil end and the peak coil current now meet their limits at every corner, but that lag was not
 traced again.
 
+Bench dc reads regulation and line 10 to 15 us after each change of load or input, before the
+output has quite settled at ss_cold. A scratch copy holding each level 45 us, with the third cut of
+the amplifier, read 0.21 % and 0.12 % there against the bench's 0.48 % and 0.14 % (doc/failures.md
+item 70), so the table's figures are the larger ones.
+
 The output draws 60 uA beyond your load while the bias runs (a minimum load for the loop at light
-load, item 69): it is part of the 87.8 uA in the table, and none of it flows in power-down.
+load, item 69): it is part of the 89.0 uA in the table, and none of it flows in power-down.
 
 ## Layout
 
