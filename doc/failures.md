@@ -419,9 +419,9 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     bench start at ss_cold cold start 38.7 us, coil floor -0.235 V, inrush 25.0 mA.
 
 70. **Bench step hid the slow tail at ss_cold** (rows step_settle, step_ring). It held each load
-    40 us and took the final value from the window's last 8 us, where the output was still
-    2.1 mV under its settled level after the 0.05 to 2 mA step and 8 mV over it after the way
-    back, on a lobe of the light-load loop's mode of about 100 us. The band was centred on a
+    40 us and took the final value from the window's last 8 us, where after the way back the
+    output was still on a lobe of the light-load loop's mode of about 100 us, some mV off its
+    settled level (the 260 us records below, read at 40 us after each step). The band was centred on a
     level that was still moving, and the bench ran ss_cold at 5.0 V only. Fix (bench and post,
     not the circuit): each load is held until the output has settled (70 us at 2 mA,
     130 us at 0.05 mA, 260 us in all), the final value is the mean of the last 8 us before the
