@@ -37,7 +37,7 @@ simulated from its schematic.
 | VDD18 | the 1.8 V logic supply |
 | CLK | a 1 MHz clock for the sequencer |
 | EN | low = power-down and sequencer reset; hold it low for 2 clocks after VDD18 rises |
-| PG | power-good (1.8 V logic): high after 16 clocks in a row with the output in 2.97 to 3.465 V, low after 2 clocks out of it |
+| PG | power-good (1.8 V logic): high after 16 clocks in a row with the output in 2.97 to 3.465 V, low after 2 clocks out of it, so PG stays high for a few clock periods after the output leaves the window |
 | GND | ground and substrate |
 
 ## Results
