@@ -87,10 +87,11 @@ rise (item 63); with VG's capacitor split between the well and the output (item 
 coil end and the peak coil current now meet their limits at every corner, but that lag was not
 traced again.
 
-Bench dc reads regulation and line 10 to 15 us after each change of load or input, before the
-output has quite settled at ss_cold. A scratch copy holding each level 45 us, with the third cut of
-the amplifier, read 0.21 % and 0.12 % there against the bench's 0.48 % and 0.14 % (doc/failures.md
-item 70), so the table's figures are the larger ones.
+Bench dc reads regulation and line 10 to 15 us after each change of load or input. With the third
+cut of the amplifier the output had not quite settled by then at ss_cold: a scratch copy holding
+each level 45 us read 0.21 % and 0.12 % there, against the bench's 0.48 % and 0.14 % on the same
+circuit (doc/failures.md item 70). That comparison was not repeated with the fourth cut, whose
+figures the table gives.
 
 The output draws 60 uA beyond your load while the bias runs (a minimum load for the loop at light
 load, item 69): it is part of the 89.0 uA in the table, and none of it flows in power-down.
