@@ -51,7 +51,10 @@ is its schematic with estimated wire loads; signoff's status column says "on the
 because not every block is extracted. The same run's `signoff run signoff/core.toml` passed (DRC,
 LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). Bench step holds each
 load until the output has settled (doc/failures.md item 70) and also runs at 5.4 V at ss_cold (the
-rows ending in "5.4 V"). Still missed: step overshoot at ss_cold, the stress in power-down (benches
+rows ending in "5.4 V"). Two rows came later and are not in the table: bench step at ff_hot and
+5.0 V, whose overshoot reads 66.7 % (missed), and bench steprep, a second up-step 60 us after the
+way back at ss_cold and 5.4 V, which settles in 20.05 us (missed); both figures are `signoff sim`
+runs of the same circuit, in signoff/pending. Still missed: step overshoot at ss_cold, the stress in power-down (benches
 pdn and pdnhi) and in bench step at 5.4 V at ss_cold, and the rows of the model, the sequencer's
 benches and the flow, which are not built yet. Each stands in `signoff/pending` with its cause.
 

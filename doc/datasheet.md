@@ -42,6 +42,8 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 76.0 % (ff_hot; 79.9 % best) | met |
 | load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.9 us tt; 18.3 us at 5.4 V, ss_cold) | met |
 | overshoot as a share of the first deviation | at most 30 % | 46.0 % ss_cold (48.2 % at 5.4 V) | missed |
+| the same at ff_hot and 5.0 V (`signoff sim`, same circuit) | at most 30 % | 66.7 % | missed |
+| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep, `signoff sim`, same circuit) | at most 20 us | 20.05 us | missed |
 | cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 46.8 us ff_hot | met |
 | output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.5 us ss_cold (12.6 us tt) | met |
 | PG high after EN rises | at most 25 us | 22.0 us tt | met |
