@@ -135,6 +135,16 @@ that covers it. The figures of each row are in the README's results table and in
      - major
      - The third cut of the error amplifier: a 2.5 times larger input pair with the PI zero near 16 kHz, fold sinks that let the integrator swing 2 uA either way, the unload comparator's sections at 0.4 uA and its trip at 1.09 (doc/failures.md items 48 to 53, 66). Bench step, holding each load until the output has settled, then found 40.8 us at ss_cold (item 70). The fourth cut: the pair at 2.5 uA a side, CC 3.4 pF and the unload boost at 5 uA (item 71). Settling and later lobes met at every corner and at 5.4 V at ss_cold; overshoot after the 2 to 0.05 mA step still missed at ss_cold (signoff/pending).
      - Rows step_settle, step_overshoot, step_ring and their 5.4 V rows at ss_cold; ``make step-mismatch``.
+   * - S4
+     - At ff_hot and 5.0 V the overdrive cut froze VG at its dip and stepped it on release.
+     - major
+     - The detector lifts XL through a native follower instead of cutting the sink and pull-up (doc/failures.md item 72).
+     - Rows step_overshoot_fflo, step_ring_fflo, step_settle_fflo.
+   * - S5
+     - An up-step from the top of the light-load swing settles slower.
+     - major
+     - Open: a load boost on ZC settled it but tripped the unload shunt at ss_cold (item 73).
+     - Rows steprep_settle, steprep_overshoot, steprep_ring.
    * - S3
      - The extracted core would count the pass junctions twice.
      - major

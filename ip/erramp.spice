@@ -1,8 +1,8 @@
 * erramp: error amplifier and gate driver of adamant-rail.
 * PMOS-input folded cascode (input stage on VSNS, output branch on VB) with PI compensation at
 * its output node XL; an unload comparator on sections of the same input pair that drives a
-* shunt from VOUT; a gate driver from VB with its own bias mirror; the overdrive cut, floor clamp
-* and integrator tracking from DET; the start-up sink against replicas of the pass devices on the
+* shunt from VOUT; a gate driver from VB with its own bias mirror; the overdrive limit on XL and
+* the floor clamp from DET; the start-up sink against replicas of the pass devices on the
 * coil ends (AC1, AC2); the hold pull-up.
 * Bias lines: NB drives NMOS mirrors of the unit w 2 / l 4 (1 uA), PB drives PMOS mirrors of the
 * unit w 4 / l 4 on VSNS (1 uA). Junction areas follow the kit's schematic convention
@@ -69,7 +69,7 @@ XCC ZC GND sky130_fd_pr__cap_mim_m3_1 w=41 l=41
 * PMOS follower: pulls VG down to XL + Vsg, class AB; well on VG. w 6: still in weak inversion
 * at the 4 uA standing current, about 100 uS against some 6 pF on VG
 XMPF PD XL VG VG sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* sink cut: opened by DET (overdrive), HOLDV or the start-up state
+* sink cut: opened by HOLDV or the start-up state
 XMCUT PD CUTN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * driver bias: an NMOS unit from NB into a PMOS diode on VB
 XMDN DBP NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -80,8 +80,6 @@ XMPU1 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 
 XMPU2 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU3 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU4 VG DBP VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pull-up off while DET cuts the sink: VG then rests on the floor clamp, not 4 uA over it
-XMPK DBP CUTD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * VG's capacitor, split: 2 pF to VB makes VG follow the well as the carrier comes up, before any
 * bias exists (the pass devices' gate-body capacitance does the same); 2 pF to VOUT holds VG
 * against VB's dips where the coil ends cross, which made the pass devices conduct backwards
@@ -95,17 +93,18 @@ XCVB VB GND sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 * native follower from VB: pulls VG up when VG lags XH by its Vgs (about 0.6 V with body
 * effect); in regulation XH sits near VG and it is off (no headroom under VB)
 XMNF VB XH VG GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* integrator tracking: while DET cuts the sink, a copy of MPF, diode-connected from VG through
-* a switch, holds XL at VG - Vsg and takes the amplifier's pull-down current, so the integrator
-* follows VG instead of winding down, and VG does not drop when the cut releases
-XMTS TS CUTD VG VG sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMTD XL XL TS VG sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-*** overdrive cut and floor clamp ***
-* floor clamp: a native follower from VB driven by DET. When MPD trips, DET rises toward VOUT and
-* this device lifts VG to the level where MPD's mean current meets the reference, whatever the
-* amplifier asks. Without it the windup diode pulled VG 1 V under the floor in a cold start and
-* the output locked at 2.6 V with the pass devices conducting backwards.
+*** overdrive limit and floor clamp ***
+* overdrive limit: a native follower from VB that lifts XL once DET stands a threshold over it,
+* so MPF sinks less and the pull-up holds VG at the level where MPD's mean current meets
+* the reference. The amplifier keeps its own control of VG throughout, and XL holds the
+* integrator through RZ. It replaced a switch that cut the sink and the pull-up at once: VG then
+* stood still at the bottom of its dip, and at ff_hot and 5.0 V a 0.05 to 2 mA step overshot and
+* rang as the cut released (doc/failures.md item 72)
+XMXF VB DET XL GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* floor clamp: a native follower from VB driven by DET. Should the limit on XL not hold VG, DET
+* rises on to a threshold over VG and this device lifts VG itself. Without a clamp the windup
+* diode of an earlier cut pulled VG 1 V under the floor in a cold start and the output locked at
+* 2.6 V with the pass devices conducting backwards.
 XMND VB DET VG GND sky130_fd_pr__nfet_05v0_nvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * DET reference: 0.1 uA from NB (a tenth of the unit's W/L). A two-device stack left its middle
 * node floating while NB was absent and it charged to 8 V in a cold start.
@@ -117,19 +116,14 @@ XMDH DET HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2
 * DET averaging: 0.2 pF makes DET follow MPD's mean current against the reference, not the
 * ripple coupled through MPD's gate-drain capacitance
 XCDET DET GND sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-* CUTN: pulled up by a fixed 0.1 uA (NB into a PMOS mirror on VB), pulled down by DET, HOLDV or
+* CUTN: pulled up by a fixed 0.1 uA (NB into a PMOS mirror on VB), pulled down by HOLDV or
 * start-up. Taken from the signal mirror (OL) it vanished whenever the amplifier pulled down,
 * and after a hold the sink stayed cut for 20 us.
 XMCR CB NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCD CB CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMCP CUTN CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDT CUTN DET GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMHD CUTN HOLDV GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSC CUTN SUGX GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CUTD: the same cut from DET alone, for the tracking switch. Start-up and hold keep their own
-* hold on XL.
-XMCQ CUTD CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMDQ CUTD DET GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 *** start-up (VB) ***
 * SUG high while VSNS is more than |Vtp| under VB and NB is absent; HOLDV overrides. l 10 keeps
@@ -183,10 +177,7 @@ XMUL2 SG PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * fired twice, 20 us apart (scratch deck, tt, 5.0 V). At 4 uA the light-load loop carried the
 * rest at ss_cold and 5.4 V in a lobe that took 31 us; at 6 uA ZC overshot 0.75 V at ff_hot.
 * Injected at XL it stepped VG by RZ x I at once and the start-up ended in a relaxation cycle.
-XMBO BO NB BOS GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* boost held off while DET cuts the sink (CUTD low): after a power-down the shunt fired on the
-* recharge's own overshoot, and the boost wound ZC up while the cut still held VG (item 68)
-XMBK BOS CUTD GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBO BO NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBS BD SG BO GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBD BD BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ1 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

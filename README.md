@@ -15,7 +15,7 @@ gate from falling to where a pass device would conduct backwards.
  (floating)      │       ├─ VOUT ── 100 nF     │
             AC2 ─┼─ MP2 ─┘   │                 bias ─ erramp: folded cascode (PI comp) ─ unload branch ─ shunt VOUT→GND
                  │  clamp    MPD senses VG<VOUT-|Vtp| ─┘   └─ class-AB gate driver: native follower + PMOS from VB (pull-up, hold),
-                 │  MN1/MN2                                    NMOS sink (cut by MPD), start-up sink from VB ─── VG (shared gate)
+                 │  MN1/MN2                                    NMOS sink (limited by MPD), start-up sink from VB ─── VG (shared gate)
                  │  native pre-clamp pair (cold start)
                  │  field limiter: NMOS per coil end to GND, knee from VREF
                  └─ well rectifier: natives + active PMOS well switches ─ VB: n-wells, gate-driver top, lshift
@@ -51,11 +51,12 @@ is its schematic with estimated wire loads; signoff's status column says "on the
 because not every block is extracted. The same run's `signoff run signoff/core.toml` passed (DRC,
 LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). Bench step holds each
 load until the output has settled (doc/failures.md item 70) and also runs at 5.4 V at ss_cold (the
-rows ending in "5.4 V"). Two rows came later and are not in the table: bench step at ff_hot and
-5.0 V, whose overshoot reads 66.7 % (missed), and bench steprep, a second up-step 60 us after the
-way back at ss_cold and 5.4 V, which settles in 20.05 us (missed); both figures are `signoff sim`
-runs of the same circuit, in signoff/pending. Still missed: step overshoot at ss_cold, the stress in power-down (benches
-pdn and pdnhi) and in bench step at 5.4 V at ss_cold, and the rows of the model, the sequencer's
+rows ending in "5.4 V"). Two benches came later and are not in the table. Bench step at ff_hot and
+5.0 V read an overshoot of 66.7 % with that run's circuit; with the overdrive limit on XL
+(doc/failures.md item 72) its up-step settles in 8.3 us with no later lobe (a 100 us scratch copy
+of the bench, `signoff sim`). Bench steprep, a second up-step 60 us after the way back at ss_cold
+and 5.4 V, settles in 20.05 us with both circuits, which misses the 20 us limit (item 73). Still missed: step overshoot at ss_cold, the stress in power-down (benches
+pdn and pdnhi), the repeated up-step of bench steprep, and the rows of the model, the sequencer's
 benches and the flow, which are not built yet. Each stands in `signoff/pending` with its cause.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |

@@ -481,6 +481,65 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     run), substrate 0.843 %, reverse 8.78 uA, unload_idle 0. The other benches and corners are in
     the whole run.
 
+## Load steps at the ends of the range
+
+72. **At ff_hot and 5.0 V the overdrive cut made the up-step overshoot and ring** (row
+    step_overshoot_fflo: 66.7 %, limit 30 %; bench step at ff_hot and 5.0 V, `signoff sim` of the
+    circuit of commit f961554, extracted core). At that corner the pass devices need nearly all
+    the gate drive that MPD allows for 2 mA: in steady state DET sits at 0.2 to 0.6 V, just under
+    the cut's trip. A scratch copy of the bench that writes the inner nodes (100 us, same circuit)
+    shows the sequence. After the step VG dips to 2.75 V, DET passes 0.6 V at 63 us, and the cut
+    takes away both the sink and the pull-up, so VG stands at 2.72 V, the bottom of its dip,
+    while the amplifier already asks for more. The native follower lifts it only once XH is about
+    0.35 V over VG, at 66 us. The output rises 6.4 mV over its final value (inside the band), DET
+    falls back through its 0.1 uA, and at 72.5 us the cut releases with XL 0.4 V too high: VG
+    jumps from 2.88 to 3.07 V and the output falls 13.4 mV under its final value. The
+    cut's two modes map XL to VG through different devices (the follower, about 0.5 V over XL;
+    MPF against the pull-up, about 1.0 V), so every release steps VG.
+    Tried (scratch copies of ip/erramp.spice, the 100 us copy of bench step, ff_hot, 5.0 V):
+    - With the load boost of item 73 and the cut kept: a relaxation cycle of about 12 us, the cut
+      tripping at each dip, 6 later lobes. Not kept.
+    - The cut removed (the sink and the pull-up stay on) and a native follower from DET onto XL
+      added, CDET 0.2 pF: settling 8.3 us, no later lobe. DET peaks at 0.89 V and the new
+      follower does not conduct; the loop itself brings VG back from 2.77 V. The same with CDET
+      0.5 pF reads the same, so the 0.2 pF is kept.
+    Fix: the second. The native follower MXF from VB, gate DET, source XL, is the overdrive
+    limit: when VG is driven under the floor, DET rises to a threshold over XL and lifts it, so
+    MPF sinks less and the amplifier keeps its own control of VG. The floor clamp MND stays behind
+    it. The cut's switches from DET, the pull-up hold, the integrator tracking and the boost hold
+    (MDT, MDQ, MCQ, MPK, MTS, MTD, MBK) had no other use and are removed; the sink is still cut by
+    HOLDV and the start-up state. Runs of the first cut of this change (`signoff sim`, extracted
+    core; the CI run of commit b1ec0c7 in parentheses): bench start at ss_cold 36.2 us, coil floor
+    -0.234 V, inrush 25.1 mA; at ff_hot 48.6 us (46.8 us), 26.3 mA; bench pdn at ss_cold
+    pd_output 13.1 us (16.5 us), pd_pg 22.0 us (21.0 us), stress_pdn 5.885 V (5.887 V); at tt
+    14.5 us, 23.0 us (22.0 us), 5.873 V; bench dc at ff_hot regulation 0.280 %, line 0.049 %,
+    efficiency 75.9 %, substrate 0.855 %, reverse 8.32 uA; bench steprep at ss_cold and 5.4 V as
+    before (up-steps 18.5 and 20.05 us, the down-step's overshoot 47.1 %, stress 5.474 V against
+    5.598 V). The other benches are in the whole run.
+
+73. **Open: an up-step 60 us after the way back settles in 20.05 us at ss_cold and 5.4 V** (row
+    steprep_settle, limit 20 us; bench steprep, `signoff sim`, extracted core, the circuit of
+    commit f961554 and that of item 72 alike). After the 2 to 0.05 mA step the light-load loop
+    carries ZC on a swing of about 100 us, near its top 60 us later. After a 0.05 to 2 mA step ZC
+    has to fall about 1 V, at about 9 us a volt driven by the proportional path's error current,
+    so the settling grows with the level ZC starts from: 18.5 us from the level at 60 us, 20.05 us
+    from the top of the swing.
+    Tried, with a load comparator on two more sections of the input pair (the unload comparator
+    turned round, trip about 0.3 % low) that sinks 1 uA from ZC while it trips, blanked after EN
+    as the shunt is (scratch copies of ip/erramp.spice):
+    - With the overdrive cut of item 72 kept: bench steprep 6.08 us, stress 5.48 V; but at ff_hot
+      and 5.0 V the cut and the boost together ran a relaxation cycle (item 72).
+    - With the overdrive limit of item 72: bench steprep 6.08 us (up-step at 60 us 5.61 us),
+      stress 5.327 V, the down-step's overshoot 46.6 % (47.1 %); the 100 us copy of bench step at
+      ff_hot and 5.0 V 5.87 us, no lobe. But bench dc at ff_hot read line 0.208 % (limit 0.2 %): the
+      boost wound ZC down while VG stood at the overdrive limit after the wake-up at 2 mA, and
+      the output overshot 10 mV.
+    - The same with the boost's comparator held off by DET (an NMOS from LG to GND, gate DET):
+      bench dc at ff_hot line 0.047 %, regulation 0.248 %, reverse 8.34 uA; at tt line 0.045 %;
+      bench main at ss_cold 0.029 %. But bench dc at ss_cold read unload_idle 0.057 (limit 0):
+      the unload shunt was on for a share of one steady level. Not traced, and not kept.
+    Not mended: the row stays in signoff/pending with its figure.
+
 ## The core alone
 
 54. **A ramp of a few us a step read the limiter's knee 0.2 to 0.45 V high** (first cut of
