@@ -28,7 +28,7 @@ that covers it. The figures of each row are in the README's results table and in
    * - R3
      - One detector finger cannot both clamp the floor and let the gate slew: 0.15 to 0.6 mA backwards or a slow gate.
      - major
-     - MPD trips a 0.1 uA reference and cuts the sink instead of carrying it.
+     - MPD trips a 0.1 uA reference and, through a follower onto the amplifier's output, cuts back the sink instead of carrying it (item 72).
      - Row reverse (dc.irev_ua, direction from the terminals, tests/test_sign.py, tests/test_post.py).
    * - R4
      - Power-good cannot rise 22 us after EN with a -5 % window.
@@ -93,7 +93,7 @@ that covers it. The figures of each row are in the README's results table and in
    * - R16
      - The integrator winds down while the detector cuts the sink, and the unload boost over-corrects.
      - critical
-     - The integrator tracks VG while the sink is cut; the boost ends with the shunt.
+     - The detector's limit holds the amplifier's output, and through RZ the integrator, at the floor (item 72); the boost ends with the shunt.
      - Rows cold_start, pdnlong_start, startlate_start, pd_output, pd_pg, unload_idle and the step rows.
    * - R17
      - Several figures were read wrongly (reverse current, step lobes, stab, regulation and line windows, iq, missing events).

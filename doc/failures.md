@@ -537,7 +537,10 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     - The same with the boost's comparator held off by DET (an NMOS from LG to GND, gate DET):
       bench dc at ff_hot line 0.047 %, regulation 0.248 %, reverse 8.34 uA; at tt line 0.045 %;
       bench main at ss_cold 0.029 %. But bench dc at ss_cold read unload_idle 0.057 (limit 0):
-      the unload shunt was on for a share of one steady level. Not traced, and not kept.
+      the unload shunt was on for a share of one steady level. Its wave record shows one shunt
+      pulse, 74.9 to 75.3 us, at 5.4 V and 0.05 mA, where the output creeps up after the input
+      step at 65 us and reaches 3.312 V. Why the boost makes that creep larger was not traced.
+      Not kept.
     Not mended: the row stays in signoff/pending with its figure.
 
 ## The core alone
