@@ -18,7 +18,7 @@ CORNER   ?= tt
 JOBS     ?= 2
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build deps layout layout-plot extracted main sim test signoff step-mismatch plots loopgain crossings clean
+.PHONY: all build deps layout layout-plot extracted main sim test test-pytest signoff step-mismatch plots loopgain crossings clean
 
 MAGICRC  ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 PDK_ROOT ?= /opt/pdk
@@ -62,10 +62,21 @@ main: build deps
 sim: build deps
 	$(SIGNOFF) sim signoff/rail.toml $(BENCH) --corner $(CORNER) --samples 0
 
+# The unit tests and the sign-off run of each configuration start together (one make job each,
+# lines kept whole by -Oline): the rail run is the longest, and the unit tests and the core's run
+# use the cores that its first minutes leave idle. Any part that fails fails the target.
+TEST_PARTS := test-pytest $(patsubst signoff/%.toml,test-signoff-%,$(CONFIGS))
+
 test: build deps
-	$(PYTHON) -m pytest -q tests
-	@for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c || exit 1; done
+	@$(MAKE) --no-print-directory -Oline -j$(words $(TEST_PARTS)) $(TEST_PARTS)
 	@$(PYTHON) benches/post/runtable.py build/signoff/rail/report.json
+
+test-pytest:
+	$(PYTHON) -m pytest -q tests
+
+test-signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	$(SIGNOFF) run signoff/$*.toml
 
 signoff: build deps
 	@for c in $(CONFIGS); do $(SIGNOFF) run $$c || exit 1; done

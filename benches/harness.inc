@@ -23,3 +23,6 @@ vclk  clk 0 pulse(0 {vdd} 0 5n 5n 495n 1u)
 rclk  clk clk_p 50
 ren   en en_p 50
 xpgl  pg pg_b pg_y vdd18 0 logic_buf
+* solver: KLU, ngspice's sparse LU for circuits; the same run in about 0.89 of Sparse 1.3's CPU
+*         time (doc/ci_time.md, section "KLU")
+.options klu

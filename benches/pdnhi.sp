@@ -24,6 +24,9 @@ viset iset 0 1
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc
+* trtol 3 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows agree
+* with the default's at tt, ss_cold and ff_hot (doc/ci_time.md)
+set xtrtol=3
 source run.ctl
 .include benches/control.inc
 * largest stress over the settled power-down, and in the first 2 us after EN rises

@@ -26,6 +26,9 @@ viset iset 0 pwl(0 0.05 60u 0.05 60.1u 2 130u 2 130.1u 0.05)
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc
+* trtol 3 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows keep the
+* verdicts and figures of the last whole run at the default, every corner and input (doc/ci_time.md)
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 source run.ctl

@@ -123,6 +123,19 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     carrier cycles. Cause: the same as item 64, smaller; step_settle shortens at every trtol tried
     (1, 2, 3, 7). Fix: 3 in main (agrees at tt, ss_cold and ff_hot) and iq (tt only); the other
     benches keep the default until their rows are run at ss_cold and ff_hot (doc/ci_time.md).
+74. **CI ran past its 120 minutes** (the whole `.ci/run` of commit fb6e076: 158 minutes and 1,000
+    CPU-minutes on 8 cores; CI stopped the run of commit 1fb9bd3 at 120 minutes). Bench overload
+    took 1,103 and 1,117 CPU seconds at tt for 208,290 and 209,584 time points on commits f961554
+    and fb6e076 (`signoff sim`, one run alone), against 546 seconds for 208,071 points when
+    doc/ci_time.md was first written: the machine now takes about twice the CPU time a point, and
+    the circuit change did not add to it. In that run overload and pdnhi hit their 20-minute
+    time-outs at every corner, and the three longest runs (steprep, and step at ss_cold and 5.4 V
+    and at ff_hot and 5.0 V) started last: signoff was seen to start the runs in the order of the
+    rows that first need them. Fix: KLU instead of Sparse 1.3 in every whole-macro deck (about 0.89
+    of the CPU time), `set xtrtol=3` in the benches whose rows agree with the default at every
+    corner (doc/ci_time.md, section "The second comparison"), the longest runs' rows first in
+    signoff/rail.toml, time-outs of about twice each run's time with all cores busy, and `make test`
+    running pytest and the two configurations side by side.
 
 ## Open after the first run at every corner
 
