@@ -42,41 +42,41 @@ simulated from its schematic.
 
 ## Results
 
-The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit b1ec0c7
-(2026-12-23), `signoff run signoff/rail.toml` over the corners tt (5.2 V, 27 C), ss_cold (5.0 V,
+The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit 2e0403e
+(2026-12-24), `signoff run signoff/rail.toml` over the corners tt (5.2 V, 27 C), ss_cold (5.0 V,
 -40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples (row regulation_mismatch),
-ngspice 45 with the kit's models. In every whole-macro bench **the core is its capacitance
-extraction** (build/extracted/core_sim.spice, from the drawn layout/core.tcl) and every other block
-is its schematic with estimated wire loads; signoff's status column says "on the schematic"
-because not every block is extracted. The same run's `signoff run signoff/core.toml` passed (DRC,
-LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). Bench step holds each
-load until the output has settled (doc/failures.md item 70) and also runs at 5.4 V at ss_cold (the
-rows ending in "5.4 V"). Two benches came later and are not in the table. Bench step at ff_hot and
-5.0 V read an overshoot of 66.7 % with that run's circuit; with the overdrive limit on XL
-(doc/failures.md item 72) its up-step settles in 8.3 us with no later lobe (a 100 us scratch copy
-of the bench, `signoff sim`). Bench steprep, a second up-step 60 us after the way back at ss_cold
-and 5.4 V, settles in 20.05 us with both circuits, which misses the 20 us limit (item 73). Still missed: step overshoot at ss_cold, the stress in power-down (benches
-pdn and pdnhi), the repeated up-step of bench steprep, and the rows of the model, the sequencer's
-benches and the flow, which are not built yet. Each stands in `signoff/pending` with its cause.
+ngspice 45 with the kit's models and its KLU solver. In every whole-macro bench **the core is its
+capacitance extraction** (build/extracted/core_sim.spice, from the drawn layout/core.tcl) and every
+other block is its schematic with estimated wire loads; signoff's status column says "on the
+schematic" because not every block is extracted. The same run's `signoff run signoff/core.toml`
+passed (DRC, LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every corner). Bench
+step holds each load until the output has settled (doc/failures.md item 70) and also runs at 5.4 V
+at ss_cold and at 5.0 V at ff_hot (the rows ending in "5.4 V" and "ff_hot at 5.0 V"); bench steprep
+repeats the up-step 60 us after the way back at ss_cold and 5.4 V. Benches start, overload,
+pdnlong, startlate, pdnhi and step run with `set xtrtol=3`, main and iq as before (doc/ci_time.md,
+section "The second comparison"). Still missed: step overshoot at ss_cold, the stress in
+power-down (benches pdn and pdnhi), the repeated up-step of bench steprep, and the rows of the
+model, the sequencer's benches and the flow, which are not built yet. Each stands in
+`signoff/pending` with its cause.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.12651 | % | tt | 0.12651 | 0.12651 | met on the schematic |
-| whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.85609 | % | ss_cold | 0.12651 | 0.85609 | met on the schematic |
-| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.49241 | % | ss_cold | 0.27804 | 0.49241 | met on the schematic |
-| the same over fixed-seed mismatch samples | at most 2 | 0.68289 | % | tt sample 4 | 0.20278 | 0.68289 | met on the schematic |
-| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.10319 | % | ss_cold | 0.07037 | 0.10319 | met on the schematic |
-| line regulation over 5.0 to 5.4 V | at most 2 | 45.267 | mV/V | ss_cold | 13.165 | 45.267 | missed on the schematic (stretch) |
-| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 75.962 | % | ff_hot | 75.962 | 79.905 | met on the schematic |
-| load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 17.028 | us | ss_cold | 8.5103 | 17.028 | met on the schematic |
-| overshoot as a share of the first deviation | at most 30 | 46.014 | % | ss_cold | 0 | 46.014 | missed on the schematic |
+| whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.11833 | % | tt | 0.11833 | 0.11833 | met on the schematic |
+| whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.11833 | % | tt | 0.082727 | 0.11833 | met on the schematic |
+| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.50504 | % | ss_cold | 0.28482 | 0.50504 | met on the schematic |
+| the same over fixed-seed mismatch samples | at most 2 | 0.75711 | % | tt sample 4 | 0.19952 | 0.75711 | met on the schematic |
+| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.11299 | % | ss_cold | 0.049859 | 0.11299 | met on the schematic |
+| line regulation over 5.0 to 5.4 V | at most 2 | 46.524 | mV/V | ss_cold | 13.799 | 46.524 | missed on the schematic (stretch) |
+| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 75.864 | % | ff_hot | 75.864 | 79.905 | met on the schematic |
+| load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 16.973 | us | ss_cold | 8.5103 | 16.973 | met on the schematic |
+| overshoot as a share of the first deviation | at most 30 | 45.594 | % | ss_cold | 0 | 45.594 | missed on the schematic |
 | overshoots after each load step | at most 1 | 1 |  | ss_cold | 0 | 1 | met on the schematic |
-| cold start from 0 V to within 1%, 5.0 V, 1 mA, no stuck state | at most 60 | 46.847 | us | ff_hot | 35.573 | 46.847 | met on the schematic |
-| output back within 1% after EN rises, 1 mA held through 50 us of power-down, 5.0 V | at most 25 | 16.464 | us | ss_cold | 12.62 | 16.464 | met on the schematic |
-| power-good high after EN rises, same run | at most 25 | 22.006 | us | tt | 21.006 | 22.006 | met on the schematic |
-| current drawn from the output beyond the load, typical | at most 120 | 88.966 | uA | tt | 88.966 | 88.966 | met on the schematic |
-| power-down current drawn from the output at 125 C, divider and bias included | at most 2 | 0.60917 | uA | ff_hot temp=125 | 0.47254 | 0.60917 | met on the schematic |
-| regulation loop phase margin at 0.05 mA and 2 mA | at least 45 | 46.258 | deg | tt | 46.258 | 59.896 | met on the schematic |
+| cold start from 0 V to within 1%, 5.0 V, 1 mA, no stuck state | at most 60 | 48.562 | us | ff_hot | 36.219 | 48.562 | met on the schematic |
+| output back within 1% after EN rises, 1 mA held through 50 us of power-down, 5.0 V | at most 25 | 16.943 | us | ff_hot | 12.712 | 16.943 | met on the schematic |
+| power-good high after EN rises, same run | at most 25 | 23.006 | us | ss_cold | 22.006 | 23.006 | met on the schematic |
+| current drawn from the output beyond the load, typical | at most 120 | 88.965 | uA | tt | 88.965 | 88.965 | met on the schematic |
+| power-down current drawn from the output at 125 C, divider and bias included | at most 2 | 0.60917 | uA | ff_hot temp=125 | 0.47253 | 0.60917 | met on the schematic |
+| regulation loop phase margin at 0.05 mA and 2 mA | at least 45 | 46.216 | deg | tt | 46.216 | 59.441 | met on the schematic |
 | self-biased current reference starts | at most 2 | 1.1975 | us | ss_cold | 0.8525 | 1.1975 | met on the schematic |
 | model efficiency against the transistors at 5.0 V and 2 mA | at most 3 |  | points |  |  |  | not measured |
 | model replay of a 2 ms AM, duty-cycled carrier record: output error while the carrier is on | at most 2 |  | % |  |  |  | not measured |
@@ -85,38 +85,44 @@ benches and the flow, which are not built yet. Each stands in `signoff/pending` 
 | routing violations of the sequencer in the stock flow | at most 0 |  |  |  |  |  | not measured |
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.7595 | V | ff_hot | 4.4439 | 4.7595 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.1199 | V | tt | 4.7819 | 5.1199 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.4405 | V | ss_cold | 4.9064 | 5.4405 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.4472 | V | ss_cold | 4.2076 | 4.4472 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 5.8868 | V | ss_cold | 5.2807 | 5.8868 | missed on the schematic |
-| largest voltage between any two terminals of any MOS, bench iq | at most 5.5 | 5.2499 | V | tt | 5.2499 | 5.2499 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench ipd | at most 5.5 | 3.3905 | V | ss_cold temp=125 | 3.3776 | 3.3905 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench stab | at most 5.5 | 5.4405 | V | ss_cold | 4.7829 | 5.4405 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.8008 | V | ff_hot | 4.2301 | 4.8008 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.2301 | V | ss_cold | 4.7804 | 5.2301 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.2414 | V | ss_cold | 4.9078 | 5.2414 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.4183 | V | tt | 4.1612 | 4.4183 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 5.8828 | V | ss_cold | 5.2917 | 5.8828 | missed on the schematic |
+| largest voltage between any two terminals of any MOS, bench iq | at most 5.5 | 5.1963 | V | tt | 5.1963 | 5.1963 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench ipd | at most 5.5 | 3.3318 | V | ff_hot temp=125 | 3.3215 | 3.3318 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench stab | at most 5.5 | 5.3371 | V | ss_cold | 4.8657 | 5.3371 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench biasup | at most 5.5 | 3.8547 | V | ff_hot | 3.6672 | 3.8547 | met on the schematic |
-| wake-up after a long power-down (output near 0 V, carrier on): back within 1%, no stuck state | at most 60 | 39.873 | us | ff_hot | 30.876 | 39.873 | met on the schematic |
-| EN 20 us after the carrier: output within 1%, no stuck state | at most 60 | 40.306 | us | ff_hot | 31.318 | 40.306 | met on the schematic |
-| output pulled to 1 V and released: back within 1%, no stuck state | at most 60 | 25.846 | us | ss_cold | 24.915 | 25.846 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench pdnlong | at most 5.5 | 5.2111 | V | ss_cold | 4.4416 | 5.2111 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench startlate | at most 5.5 | 5.2036 | V | ss_cold | 4.436 | 5.2036 | met on the schematic |
-| largest voltage between any two terminals of any MOS, power-down at 5.4 V (bench pdnhi, R12, R22) | at most 5.5 | 6.2233 | V | ss_cold | 5.4486 | 6.2233 | missed on the schematic |
-| power-down current at 125 C with one coil end starting at 3.3 V: no DC path through a well switch and a pre-clamp native (R19) | at most 2 | 0.60936 | uA | ff_hot temp=125 | 0.47285 | 0.60936 | met on the schematic |
+| a 0.05 to 2 mA step 60 us after the way back settles within 0.2%, ss_cold at 5.4 V | at most 20 | 20.011 | us | ss_cold vin=5.4 | 20.011 | 20.011 | missed on the schematic |
+| overshoot of that step as a share of its first deviation, ss_cold at 5.4 V | at most 30 | 0 | % | ss_cold vin=5.4 | 0 | 0 | met on the schematic |
+| overshoots after that step, ss_cold at 5.4 V | at most 1 | 0 |  | ss_cold vin=5.4 | 0 | 0 | met on the schematic |
+| load steps 0.05 to 2 mA and back settle within 0.2%, 5.4 V | at most 20 | 18.319 | us | ss_cold vin=5.4 | 18.319 | 18.319 | met on the schematic |
+| overshoot as a share of the first deviation, 5.4 V | at most 30 | 46.62 | % | ss_cold vin=5.4 | 46.62 | 46.62 | missed on the schematic |
+| overshoots after each load step, 5.4 V | at most 1 | 1 |  | ss_cold vin=5.4 | 1 | 1 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench step, 5.4 V | at most 5.5 | 5.4918 | V | ss_cold vin=5.4 | 5.4918 | 5.4918 | met on the schematic |
+| load steps 0.05 to 2 mA and back settle within 0.2%, ff_hot at 5.0 V | at most 20 | 8.3997 | us | ff_hot vin=5.0 | 8.3997 | 8.3997 | met on the schematic |
+| overshoot as a share of the first deviation, ff_hot at 5.0 V | at most 30 | 0 | % | ff_hot vin=5.0 | 0 | 0 | met on the schematic |
+| overshoots after each load step, ff_hot at 5.0 V | at most 1 | 0 |  | ff_hot vin=5.0 | 0 | 0 | met on the schematic |
+| wake-up after a long power-down (output near 0 V, carrier on): back within 1%, no stuck state | at most 60 | 42.371 | us | ff_hot | 31.696 | 42.371 | met on the schematic |
+| EN 20 us after the carrier: output within 1%, no stuck state | at most 60 | 42.703 | us | ff_hot | 32.129 | 42.703 | met on the schematic |
+| output pulled to 1 V and released: back within 1%, no stuck state | at most 60 | 31.184 | us | tt | 26.445 | 31.184 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench pdnlong | at most 5.5 | 5.465 | V | tt | 4.9718 | 5.465 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench startlate | at most 5.5 | 5.4746 | V | tt | 4.9699 | 5.4746 | met on the schematic |
+| largest voltage between any two terminals of any MOS, power-down at 5.4 V (bench pdnhi, R12, R22) | at most 5.5 | 6.1209 | V | ss_cold | 5.4447 | 6.1209 | missed on the schematic |
+| power-down current at 125 C with one coil end starting at 3.3 V: no DC path through a well switch and a pre-clamp native (R19) | at most 2 | 0.60903 | uA | ff_hot temp=125 | 0.47245 | 0.60903 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench ipdhot | at most 5.5 | 3.3087 | V | ff_hot temp=125 | 3.307 | 3.3087 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench overload | at most 5.5 | 4.964 | V | ss_cold | 4.7348 | 4.964 | met on the schematic |
-| lowest coil end during a cold start (R8: no substrate injection) | at least -0.3 | -0.23441 | V | ss_cold | -0.23441 | -0.2026 | met on the schematic |
-| lowest coil end, bench main | at least -0.3 | -0.23161 | V | ss_cold | -0.23161 | -0.23047 | met on the schematic |
-| lowest coil end, bench overload | at least -0.3 | -0.22102 | V | ff_hot | -0.22102 | -0.14882 | met on the schematic |
-| peak coil current at cold start (R8) | at most 30 | 26.362 | mA | ff_hot | 25.054 | 26.362 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench overload | at most 5.5 | 4.9533 | V | ss_cold | 4.7686 | 4.9533 | met on the schematic |
+| lowest coil end during a cold start (R8: no substrate injection) | at least -0.3 | -0.23219 | V | ss_cold | -0.23219 | -0.20459 | met on the schematic |
+| lowest coil end, bench main | at least -0.3 | -0.23278 | V | ff_hot | -0.23278 | -0.22783 | met on the schematic |
+| lowest coil end, bench overload | at least -0.3 | -0.21976 | V | ff_hot | -0.21976 | -0.14883 | met on the schematic |
+| peak coil current at cold start (R8) | at most 30 | 26.253 | mA | ff_hot | 25.089 | 26.253 | met on the schematic |
 | time PG is high while VOUT is outside the window 2.97 to 3.465 V, bench main | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench start | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench pdn | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
-| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00056629 | % | tt | 0.00056629 | 0.84259 | met on the schematic |
-| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 8.7841 | uA | ff_hot | 0.030786 | 8.7841 | met on the schematic |
+| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00056307 | % | tt | 0.00056307 | 0.85526 | met on the schematic |
+| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 8.2898 | uA | ff_hot | 0.030518 | 8.2898 | met on the schematic |
 | share of steady-state time the unload shunt is on (R5) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| load steps 0.05 to 2 mA and back settle within 0.2%, 5.4 V | at most 20 | 18.263 | us | ss_cold vin=5.4 | 18.263 | 18.263 | met on the schematic |
-| overshoot as a share of the first deviation, 5.4 V | at most 30 | 48.16 | % | ss_cold vin=5.4 | 48.16 | 48.16 | missed on the schematic |
-| overshoots after each load step, 5.4 V | at most 1 | 1 |  | ss_cold vin=5.4 | 1 | 1 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench step, 5.4 V | at most 5.5 | 5.5978 | V | ss_cold vin=5.4 | 5.5978 | 5.5978 | missed on the schematic |
 
 ![bench main at typical](doc/main_tt.png)
 
@@ -126,31 +132,31 @@ How long each bench simulates at tt in the same run (`make test` prints every ru
 | bench | simulated us | time points (tt) |
 |---|---|---|
 | biasup | 30 | 6,038 |
-| dc | 110 | 198,234 |
-| iq | 70 | 65,826 |
-| main | 130 | 133,325 |
-| overload | 110 | 208,287 |
-| pdn | 105 | 188,776 |
-| pdnhi | 135 | 236,519 |
-| pdnlong | 90 | 159,957 |
-| stab | 250 | 426,290 |
-| start | 80 | 146,374 |
-| startlate | 90 | 159,827 |
-| step | 260 | 432,963 |
+| dc | 110 | 198,508 |
+| iq | 70 | 65,948 |
+| main | 130 | 133,810 |
+| overload | 110 | 118,181 |
+| pdn | 105 | 190,300 |
+| pdnhi | 135 | 123,855 |
+| pdnlong | 90 | 87,779 |
+| stab | 250 | 426,156 |
+| start | 80 | 80,353 |
+| startlate | 90 | 87,663 |
+| step | 260 | 237,787 |
+| steprep (ss_cold, 5.4 V) | 260 | 473,798 |
 
-The whole `.ci/run` took 84 minutes and 496 CPU-minutes on 8 cores (wall clock, `time bash .ci/run`
-with an empty HOME, the machine to itself), against the 120 minutes that CI allows here and the 30
-aimed at; bench step, which now holds each load until the output has settled and runs a fourth
-time at 5.4 V at ss_cold, takes about 24 CPU-minutes a run, and the last of its runs alone held
-the end of the run by about 14 minutes. Each whole-macro run takes 3 to 10 CPU-minutes, about twice
-the time points that the same circuit takes without XSPICE bridges (doc/failures.md, item 29;
-signoff/pending, ci-time). `set xtrtol=7` would take every carrier bench to about 0.4 of these
-points, but it moves the stress rows of most benches by more than they can bear (up to 1.2 V at
-tt; bench main's 4.93 to 5.52 V at ss_cold): only ipd and ipdhot take it, which saves little
-(doc/ci_time.md, row by row). `set xtrtol=3` takes them to about 0.55 of their points and keeps
-the rows of main at every corner and of iq: those two take it. Bench dc with 3 moved stress_dc
-at ss_cold and line at ff_hot past what they need, so it keeps the default, as do the benches not
-yet compared at ss_cold and ff_hot.
+The whole `.ci/run` took 130 minutes and 972 CPU-minutes on 8 cores (wall clock, `time bash
+.ci/run` on a clean clone of commit 2e0403e with an empty HOME; for its first 22 minutes four
+comparison runs of doc/ci_time.md shared the machine), against the 120 minutes that CI allows
+here and the 30 aimed at. The machine now takes about twice the CPU time a time point that it
+took when these benches were sized (doc/failures.md, item 74), so every whole-macro deck takes
+ngspice's KLU solver (about 0.89 of Sparse's time) and the benches whose rows agree with the
+default at every corner take `set xtrtol=3`, about 0.55 of the time points (doc/ci_time.md,
+section "The second comparison"). Benches dc, pdn, stab and steprep keep the default, because a
+row of each moves past what it may with 3. `make test` starts pytest and both configurations
+together, and the rows of the longest runs come first in signoff/rail.toml so that those runs
+start early. Each whole-macro run still takes about 6 to 45 minutes with the cores busy, far over the 3 CPU-minutes that design
+review R11 allows (signoff/pending, ci-time).
 
 ## Set-up on a fresh machine
 

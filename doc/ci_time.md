@@ -8,13 +8,13 @@ seven times what trtol 1 allows, so a run takes fewer time points. This page com
 that reads a figure of the benches with and without it, at tt, then the benches that agreed there
 at ss_cold and ff_hot, and says which benches take it.
 
-You keep the default wherever a single row needs it. The whole `.ci/run` takes 62 to 69 minutes on
-8 cores against the 60 allowed and the 30 aimed at. In short: xtrtol 7 cuts every carrier bench to
-about 0.4 of its time points and CPU, but it moves the stress rows of most benches by more than
-they can bear, so only ipd and ipdhot take it, and the run is not measurably shorter for it.
-`set xtrtol=3` (section "An intermediate value: xtrtol 3") cuts them to about 0.55 of their
-points and half their CPU, and moves one row of 36 at tt (step_settle, which 2 moves too) and
-stress_overload at ss_cold; main and iq take it, about 4 % of a whole run's CPU.
+You keep the default wherever a single row needs it. Since the machine has come to take about
+twice the CPU time a point, every whole-macro deck takes KLU, and start, overload, pdnlong,
+startlate, pdnhi and step take `set xtrtol=3` besides main and iq (section "The second
+comparison", on the present circuit, with the criterion it states); dc, pdn, stab and steprep
+keep the default, and ipd and ipdhot keep 7. The sections before it record the first comparisons,
+made on earlier circuits: xtrtol 7 cut every carrier bench to about 0.4 of its time points but
+moved the stress rows of most benches by more than they could bear, and 3 cut them to about 0.55.
 
 ## The runs
 
@@ -482,6 +482,183 @@ same circuit. Two rows differ, so dc keeps the default:
 Bench stab has changed since these comparisons (doc/failures.md item 69): one small step at
 0.05 mA and one at 2 mA in 250 us instead of four in 180 us. The figures above are of the earlier
 bench; the new one was not compared with any xtrtol.
+
+## The second comparison: the present circuit with KLU
+
+The machine now takes about twice the CPU time a time point that the tables above record (bench
+overload at tt: 1,103 CPU seconds for 208,290 points on commit f961554, 1,117 for 209,584 on
+commit fb6e076, against 546 for 208,071 points above), and the whole `.ci/run` of commit fb6e076
+took 158 minutes against the 120 that CI allows (doc/failures.md, item 74). This section compares
+the benches again on the present circuit (commit 1fb9bd3), first the linear solver, then
+xtrtol 3.
+
+### KLU
+
+ngspice here is built with KLU and uses Sparse 1.3 unless a deck asks for KLU (`.options klu`).
+The first 12 us of bench overload at tt (the run's own deck with .tran cut to 12 us, one thread,
+the machine otherwise idle) took 119.3 CPU seconds and 21,679 points with Sparse 1.3, and 106.0
+seconds and 21,649 points with KLU; vmos_max_v read 4.7591 and 4.7587 V. Every whole-macro deck
+now takes KLU (benches/harness.inc). Whole runs with KLU and the default trtol (column "default"
+below) agree with what was read of the last whole run with Sparse 1.3 (commit fb6e076): regulation
+at most 0.51 % there and 0.505 % here, line at most 0.113 % and 0.113 %, reverse 8.28 and 8.29 uA.
+Row pd_pg moved by one clock of the
+sequencer: at most 22.0 us there, 23.0 us at ss_cold here. That run's other figures were not kept,
+so the rest of the rows were not compared between the two solvers.
+
+### The runs and the criterion
+
+Both columns come from `signoff sim signoff/rail.toml BENCH --samples 0` at tt, ss_cold and ff_hot
+on commit 1fb9bd3 with `.options klu` in benches/harness.inc, one thread a run, five runs of the
+default and three of xtrtol 3 at once, up to fourteen at once while bench step ran; "xtrtol 3" adds
+`set xtrtol=3` before the analysis. Bench step was run with xtrtol 3 only, at its five
+corner and input pairs, and is compared with the last whole run at the default (below).
+
+The first criterion (a quarter of the default's margin) turns down any move of a row that sits a
+few millivolts under its limit: stress_pdnlong reads 5.488 V at tt, 12 mV under 5.5 V, and the
+solver alone moves pd_pg by a clock. Here a row agrees when it moves by at most a quarter of the
+default's margin or 1 % of its limit, whichever is larger, and no row of the bench turns from met
+to missed or back at any corner; a row whose limit is 0 agrees only with the same figure. This is
+the project's choice for the time CI allows, not a limit of the specification; the column
+"allowed" gives the bound each row was held to.
+
+### Rows, default against xtrtol 3
+
+| row | corner | limit | default | xtrtol 3 | difference | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| regulation | tt | at most 2 % | 0.3079 | 0.2962 | -0.0117 | 0.423 | agrees |
+| line | tt | at most 0.2 % | 0.07966 | 0.07941 | -0.000249 | 0.03008 | agrees |
+| efficiency | tt | at least 70 % | 78.75 | 78.45 | -0.294 | 2.187 | agrees |
+| stress_dc | tt | at most 5.5 V | 5.114 | 5.095 | -0.0186 | 0.09661 | agrees |
+| substrate | tt | -0.05 to 1 % | 0.000563 | 0.000479 | -8.41e-05 | 0.01264 | agrees |
+| reverse | tt | at most 10 uA | 0.6485 | 0.5944 | -0.0541 | 2.338 | agrees |
+| unload_idle | tt | at most 0  | 0 | 0 | +0 | 0 | agrees |
+| regulation | ss_cold | at most 2 % | 0.505 | 0.5076 | +0.00252 | 0.3737 | agrees |
+| line | ss_cold | at most 0.2 % | 0.113 | 0.1162 | +0.00322 | 0.02175 | agrees |
+| efficiency | ss_cold | at least 70 % | 79.91 | 79.57 | -0.334 | 2.476 | agrees |
+| stress_dc | ss_cold | at most 5.5 V | 5.23 | 5.195 | -0.0347 | 0.06747 | agrees |
+| substrate | ss_cold | -0.05 to 1 % | 0.000661 | 0.000679 | +1.87e-05 | 0.01267 | agrees |
+| reverse | ss_cold | at most 10 uA | 0.03052 | 0.02659 | -0.00392 | 2.492 | agrees |
+| unload_idle | ss_cold | at most 0  | 0 | 0.07394 | +0.0739 | 0 | **differs** (a pass turned into a miss) |
+| regulation | ff_hot | at most 2 % | 0.2848 | 0.2845 | -0.000281 | 0.4288 | agrees |
+| line | ff_hot | at most 0.2 % | 0.04986 | 0.0501 | +0.000243 | 0.03754 | agrees |
+| efficiency | ff_hot | at least 70 % | 75.86 | 75.61 | -0.253 | 1.466 | agrees |
+| stress_dc | ff_hot | at most 5.5 V | 4.78 | 4.782 | +0.00163 | 0.1799 | agrees |
+| substrate | ff_hot | -0.05 to 1 % | 0.8553 | 0.8552 | -2.2e-05 | 0.03618 | agrees |
+| reverse | ff_hot | at most 10 uA | 8.29 | 7.89 | -0.4 | 0.4276 | agrees |
+| unload_idle | ff_hot | at most 0  | 0 | 0 | +0 | 0 | agrees |
+| cold_start | tt | at most 60 us | 40.36 | 40.28 | -0.0738 | 4.911 | agrees |
+| stress_start | tt | at most 5.5 V | 4.411 | 4.418 | +0.00745 | 0.2723 | agrees |
+| coil_floor_start | tt | at least -0.3 V | -0.2109 | -0.2141 | -0.00323 | 0.02228 | agrees |
+| inrush | tt | at most 30 mA | 25.45 | 25.51 | +0.0564 | 1.136 | agrees |
+| pg_false_start | tt | at most 0 us | 0 | 0 | +0 | 0 | agrees |
+| cold_start | ss_cold | at most 60 us | 36.29 | 36.22 | -0.0737 | 5.927 | agrees |
+| stress_start | ss_cold | at most 5.5 V | 4.199 | 4.204 | +0.00432 | 0.3252 | agrees |
+| coil_floor_start | ss_cold | at least -0.3 V | -0.2348 | -0.2322 | +0.00258 | 0.01631 | agrees |
+| inrush | ss_cold | at most 30 mA | 25.08 | 25.09 | +0.0114 | 1.231 | agrees |
+| pg_false_start | ss_cold | at most 0 us | 0 | 0 | +0 | 0 | agrees |
+| cold_start | ff_hot | at most 60 us | 48.69 | 48.56 | -0.129 | 2.827 | agrees |
+| stress_start | ff_hot | at most 5.5 V | 4.157 | 4.161 | +0.00422 | 0.3357 | agrees |
+| coil_floor_start | ff_hot | at least -0.3 V | -0.203 | -0.2046 | -0.00159 | 0.02425 | agrees |
+| inrush | ff_hot | at most 30 mA | 26.26 | 26.25 | -0.0082 | 0.9348 | agrees |
+| pg_false_start | ff_hot | at most 0 us | 0 | 0 | +0 | 0 | agrees |
+| pd_output | tt | at most 25 us | 14.55 | 14.52 | -0.0277 | 2.613 | agrees |
+| pd_pg | tt | at most 25 us | 22.01 | 23.01 | +1 | 0.7485 | **differs** |
+| stress_pdn | tt | at most 5.5 V | 5.874 | 5.824 | -0.0505 | 0.09358 | agrees (a miss both ways) |
+| pg_false_pdn | tt | at most 0 us | 0 | 0 | +0 | 0 | agrees |
+| pd_output | ss_cold | at most 25 us | 12.71 | 12.61 | -0.101 | 3.072 | agrees |
+| pd_pg | ss_cold | at most 25 us | 23.01 | 21.01 | -2 | 0.4985 | **differs** |
+| stress_pdn | ss_cold | at most 5.5 V | 5.883 | 5.779 | -0.104 | 0.0957 | **differs** |
+| pg_false_pdn | ss_cold | at most 0 us | 0 | 0 | +0 | 0 | agrees |
+| pd_output | ff_hot | at most 25 us | 16.94 | 16.86 | -0.0829 | 2.014 | agrees |
+| pd_pg | ff_hot | at most 25 us | 22.01 | 22.01 | +0.0009 | 0.7485 | agrees |
+| stress_pdn | ff_hot | at most 5.5 V | 5.292 | 5.259 | -0.0326 | 0.055 | agrees |
+| pg_false_pdn | ff_hot | at most 0 us | 0 | 0 | +0 | 0 | agrees |
+| pdnlong_start | tt | at most 60 us | 34.73 | 34.66 | -0.0738 | 6.318 | agrees |
+| stress_pdnlong | tt | at most 5.5 V | 5.488 | 5.465 | -0.0227 | 0.055 | agrees |
+| pdnlong_start | ss_cold | at most 60 us | 31.77 | 31.7 | -0.0737 | 7.058 | agrees |
+| stress_pdnlong | ss_cold | at most 5.5 V | 5.255 | 5.27 | +0.0144 | 0.06119 | agrees |
+| pdnlong_start | ff_hot | at most 60 us | 42.46 | 42.37 | -0.0922 | 4.384 | agrees |
+| stress_pdnlong | ff_hot | at most 5.5 V | 4.982 | 4.972 | -0.0106 | 0.1294 | agrees |
+| startlate_start | tt | at most 60 us | 35.24 | 35.15 | -0.083 | 6.191 | agrees |
+| stress_startlate | tt | at most 5.5 V | 5.485 | 5.475 | -0.01 | 0.055 | agrees |
+| startlate_start | ss_cold | at most 60 us | 32.19 | 32.13 | -0.0646 | 6.951 | agrees |
+| stress_startlate | ss_cold | at most 5.5 V | 5.256 | 5.269 | +0.0132 | 0.06096 | agrees |
+| startlate_start | ff_hot | at most 60 us | 42.79 | 42.7 | -0.083 | 4.304 | agrees |
+| stress_startlate | ff_hot | at most 5.5 V | 4.967 | 4.97 | +0.00271 | 0.1332 | agrees |
+| overload_recover | tt | at most 60 us | 31.16 | 31.18 | +0.0276 | 7.211 | agrees |
+| stress_overload | tt | at most 5.5 V | 4.759 | 4.769 | +0.00983 | 0.1853 | agrees |
+| coil_floor_overload | tt | at least -0.3 V | -0.1613 | -0.1622 | -0.000906 | 0.03468 | agrees |
+| overload_recover | ss_cold | at most 60 us | 26.51 | 26.45 | -0.0646 | 8.372 | agrees |
+| stress_overload | ss_cold | at most 5.5 V | 4.928 | 4.953 | +0.0255 | 0.143 | agrees |
+| coil_floor_overload | ss_cold | at least -0.3 V | -0.1482 | -0.1488 | -0.000576 | 0.03794 | agrees |
+| overload_recover | ff_hot | at most 60 us | 29.82 | 29.8 | -0.0184 | 7.545 | agrees |
+| stress_overload | ff_hot | at most 5.5 V | 4.796 | 4.801 | +0.00521 | 0.176 | agrees |
+| coil_floor_overload | ff_hot | at least -0.3 V | -0.2197 | -0.2198 | -2.3e-05 | 0.02007 | agrees |
+| stress_pdnhi | tt | at most 5.5 V | 5.952 | 5.93 | -0.022 | 0.113 | agrees (a miss both ways) |
+| stress_pdnhi | ss_cold | at most 5.5 V | 6.223 | 6.121 | -0.103 | 0.1809 | agrees (a miss both ways) |
+| stress_pdnhi | ff_hot | at most 5.5 V | 5.449 | 5.445 | -0.00384 | 0.055 | agrees |
+
+### Bench step, xtrtol 3 against the last whole run
+
+No run of bench step at the default was made for this comparison (each takes about 40 minutes
+with the cores busy). The xtrtol 3 runs are held instead to what was read of the last whole run
+at the default (commit fb6e076, Sparse 1.3): the settling at the three corners, the overshoot at
+ss_cold, and each row's verdict; steprep to its own `signoff sim` run at the default on the same
+circuit.
+
+| row | corner, input | limit | last whole run | xtrtol 3 | allowed | verdict |
+|---|---|---|---|---|---|---|
+| step_settle | tt | at most 20 us | 13.9 | 13.85 | 1.53 | agrees |
+| step_settle | ss_cold | at most 20 us | 17.3 | 16.97 | 0.68 | agrees |
+| step_settle | ff_hot | at most 20 us | 8.5 | 8.51 | 2.88 | agrees |
+| step_overshoot | ss_cold | at most 30 % | 46.19 | 45.59 | 4.05 | agrees (a miss both ways) |
+| step_overshoot | tt, ff_hot | at most 30 % | met | 0, 0 | | same verdict |
+| step_ring | tt, ss_cold, ff_hot | at most 1 | met | 0, 1, 0 | | same verdict |
+| stress_step | tt, ss_cold, ff_hot | at most 5.5 V | met | 5.196, 5.241, 4.908 | | same verdict |
+| step_settle_hi | ss_cold, 5.4 V | at most 20 us | met | 18.32 | | same verdict |
+| step_overshoot_hi | ss_cold, 5.4 V | at most 30 % | missed | 46.62 | | same verdict |
+| step_ring_hi | ss_cold, 5.4 V | at most 1 | met | 1 | | same verdict |
+| stress_step_hi | ss_cold, 5.4 V | at most 5.5 V | met | 5.492 | | same verdict |
+| step_settle_fflo | ff_hot, 5.0 V | at most 20 us | met | 8.40 | | same verdict |
+| step_overshoot_fflo | ff_hot, 5.0 V | at most 30 % | met | 0 | | same verdict |
+| step_ring_fflo | ff_hot, 5.0 V | at most 1 | met | 0 | | same verdict |
+| steprep_settle | ss_cold, 5.4 V | at most 20 us | 20.05 | 19.50 | 0.2 | **differs** (a miss turned into a pass) |
+
+Bench step takes xtrtol 3 on this weaker footing: every verdict holds and the four figures known
+move by at most half of what they may. Its 5.4 V stress (5.492 V) sits 8 mV under the limit, and
+the default's figure there is not known. Bench steprep keeps the default: with 3 its up-step
+settles in 19.50 us against 20.05 us, which would turn its miss into a pass.
+
+### Bench stab
+
+Bench stab's default runs were stopped unfinished, to free the cores. With xtrtol 3 row stability
+reads 44.60 deg at tt (a miss; 46.48 at ss_cold, 60.60 at ff_hot), where the last whole run at the
+default met it at every corner, so stab keeps the default. The whole run of commit 2e0403e (KLU, default) then read 46.22 deg at tt.
+
+### Adopted, second comparison
+
+| bench | xtrtol | reason |
+|---|---|---|
+| main, iq | 3, as before | |
+| ipd, ipdhot | 7, as before | |
+| start | 3, taken | every row agrees at every corner, within a quarter of its margin too |
+| overload | 3, taken | every row agrees at every corner, within a quarter of its margin too |
+| pdnlong, startlate | 3, taken | every row agrees; stress at tt moves 23 and 10 mV, over a quarter of the 12 and 15 mV margins |
+| pdnhi | 3, taken | its one row misses both ways and moves by less than a quarter of its distance |
+| step | 3, taken | every verdict holds against the last whole run (above) |
+| dc | default | unload_idle reads 0.074 at ss_cold with 3, 0 with the default |
+| pdn | default | pd_pg moves 1 and 2 clocks at tt and ss_cold, stress_pdn 0.10 V at ss_cold |
+| stab | default | stability at tt turns into a miss with 3 |
+| steprep | default | its settling turns from a miss into a pass with 3 |
+| biasup | not applicable | no XSPICE device |
+
+Bench dc agreed in every other row at every corner, so the marginal trip at ss_cold decides it
+(the same creep at 5.4 V and 0.05 mA as in doc/failures.md, item 73). Regulation_mismatch's ten
+samples at tt run bench dc too and were not compared.
+
+With xtrtol 3 each bench took about 0.55 of its time points at the default (start 80,353 against
+146,638 at tt, pdnhi 123,855 against 236,840; step 237,787 against 432,963 in the run of commit
+b1ec0c7).
 
 ## Running it again
 

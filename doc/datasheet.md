@@ -6,7 +6,7 @@ cross-coupled 5 V NMOS pair clamps the other end; the sequencer (1.8 V logic) se
 power-down and power-good.
 
 **Where the figures come from.** Every figure in the table below is from one run, `bash .ci/run`
-on a clean clone of commit b1ec0c7 (2026-12-23): ngspice 45 with the kit's models, the corners
+on a clean clone of commit 2e0403e (2026-12-24): ngspice 45 with the kit's models (KLU solver), the corners
 tt (5.2 V, 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C). The core (pass devices,
 clamps, well rectifier, field limiter) is simulated from its **extraction** (capacitance, the drawn
 layout/core.tcl); every other block from its **schematic** with estimated wire loads. No figure
@@ -34,44 +34,44 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 
 | figure | limit | value | status |
 |---|---|---|---|
-| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.13 % tt, 0.86 % worst (ss_cold) | met |
-| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.49 % (ss_cold) | met |
-| the same over 10 mismatch samples at tt | at most 2 % | 0.68 % | met |
-| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.10 % (ss_cold) | met |
-| line regulation (stretch) | at most 2 mV/V | 45 mV/V (ss_cold) | missed |
-| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 76.0 % (ff_hot; 79.9 % best) | met |
-| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.9 us tt; 18.3 us at 5.4 V, ss_cold) | met |
-| overshoot as a share of the first deviation | at most 30 % | 46.0 % ss_cold (48.2 % at 5.4 V) | missed |
-| the same at ff_hot and 5.0 V, up-step (a 100 us scratch copy of bench step, `signoff sim`, this circuit) | at most 30 % | 0 % | met |
-| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep, `signoff sim`) | at most 20 us | 20.05 us | missed |
-| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 46.8 us ff_hot | met |
-| output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.5 us ss_cold (12.6 us tt) | met |
-| PG high after EN rises | at most 25 us | 22.0 us tt | met |
-| wake-up after a long power-down; EN 20 us after the carrier | at most 60 us | 39.9 us (ff_hot); 40.3 us (ff_hot) | met |
-| output pulled to 1 V and released | at most 60 us | 25.8 us (ss_cold) | met |
+| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.12 % tt, 0.12 % worst (tt) | met |
+| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.505 % (ss_cold) | met |
+| the same over 10 mismatch samples at tt | at most 2 % | 0.76 % | met |
+| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.11 % (ss_cold) | met |
+| line regulation (stretch) | at most 2 mV/V | 47 mV/V (ss_cold) | missed |
+| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 75.9 % (ff_hot; 79.9 % best) | met |
+| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.8 us tt; 18.3 us at 5.4 V, ss_cold; 8.4 us at 5.0 V, ff_hot) | met |
+| overshoot as a share of the first deviation | at most 30 % | 45.6 % ss_cold (46.6 % at 5.4 V) | missed |
+| the same at ff_hot and 5.0 V (bench step) | at most 30 % | 0 % | met |
+| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep) | at most 20 us | 20.01 us | missed |
+| cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 48.6 us ff_hot | met |
+| output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.9 us ff_hot (14.5 us tt) | met |
+| PG high after EN rises | at most 25 us | 23.0 us ss_cold | met |
+| wake-up after a long power-down; EN 20 us after the carrier | at most 60 us | 42.4 us (ff_hot); 42.7 us (ff_hot) | met |
+| output pulled to 1 V and released | at most 60 us | 31.2 us (tt) | met |
 | current from the output beyond the load, tt | at most 120 uA | 89.0 uA | met |
 | power-down current at 125 C | at most 2 uA | 0.61 uA | met |
 | the same with one coil end preset to 3.3 V | at most 2 uA | 0.61 uA | met |
-| loop phase margin (bench stab) | at least 45 deg | 46.3 deg (tt) | met |
+| loop phase margin (bench stab) | at least 45 deg | 46.2 deg (tt) | met |
 | bias start-up | at most 2 us | 1.20 us (ss_cold) | met |
-| largest voltage across any MOS, bench main | at most 5.5 V | 4.76 V (ff_hot) | met |
-| largest voltage across any MOS, bench start | at most 5.5 V | 4.45 V (ss_cold) | met |
-| largest voltage across any MOS, bench iq | at most 5.5 V | 5.25 V (tt) | met |
-| largest voltage across any MOS, bench ipd | at most 5.5 V | 3.39 V (ff_hot temp=125) | met |
+| largest voltage across any MOS, bench main | at most 5.5 V | 4.80 V (ff_hot) | met |
+| largest voltage across any MOS, bench start | at most 5.5 V | 4.42 V (tt) | met |
+| largest voltage across any MOS, bench iq | at most 5.5 V | 5.20 V (tt) | met |
+| largest voltage across any MOS, bench ipd | at most 5.5 V | 3.33 V (ff_hot temp=125) | met |
 | largest voltage across any MOS, bench ipdhot | at most 5.5 V | 3.31 V (ff_hot temp=125) | met |
 | largest voltage across any MOS, bench biasup | at most 5.5 V | 3.85 V (ff_hot) | met |
-| largest voltage across any MOS, bench overload | at most 5.5 V | 4.96 V (ss_cold) | met |
-| largest voltage across any MOS, bench pdnlong | at most 5.5 V | 5.21 V (ss_cold) | met |
-| largest voltage across any MOS, bench startlate | at most 5.5 V | 5.20 V (ss_cold) | met |
-| largest voltage across any MOS, bench dc | at most 5.5 V | 5.12 V (tt) | met |
-| largest voltage across any MOS, bench step | at most 5.5 V | 5.44 V (ss_cold) | met |
-| the same at 5.4 V, ss_cold | at most 5.5 V | 5.47 V (bench steprep's first 190 us, which are bench step's, `signoff sim`, this circuit) | met |
-| largest voltage across any MOS, bench pdn | at most 5.5 V | 5.89 V (ss_cold) | missed |
-| largest voltage across any MOS, bench pdnhi (power-down at 5.4 V) | at most 5.5 V | 6.22 V (ss_cold) | missed |
-| lowest coil end at cold start | at least -0.3 V | -0.234 V (ss_cold) | met |
-| peak coil current at cold start | at most 30 mA | 26.4 mA (ff_hot; 25.5 mA tt) | met |
-| substrate current, share of the 2 mA load | at most 1 % | 0.84 % (ff_hot) | met |
-| mean reverse current of a pass device | at most 10 uA | 8.8 uA (ff_hot) | met |
+| largest voltage across any MOS, bench overload | at most 5.5 V | 4.95 V (ss_cold) | met |
+| largest voltage across any MOS, bench pdnlong | at most 5.5 V | 5.46 V (tt) | met |
+| largest voltage across any MOS, bench startlate | at most 5.5 V | 5.47 V (tt) | met |
+| largest voltage across any MOS, bench dc | at most 5.5 V | 5.23 V (ss_cold) | met |
+| largest voltage across any MOS, bench step | at most 5.5 V | 5.24 V (ss_cold) | met |
+| the same at 5.4 V, ss_cold | at most 5.5 V | 5.49 V | met |
+| largest voltage across any MOS, bench pdn | at most 5.5 V | 5.88 V (ss_cold) | missed |
+| largest voltage across any MOS, bench pdnhi (power-down at 5.4 V) | at most 5.5 V | 6.12 V (ss_cold) | missed |
+| lowest coil end at cold start | at least -0.3 V | -0.232 V (ss_cold) | met |
+| peak coil current at cold start | at most 30 mA | 26.3 mA (ff_hot; 25.5 mA tt) | met |
+| substrate current, share of the 2 mA load | at most 1 % | 0.86 % (ff_hot) | met |
+| mean reverse current of a pass device | at most 10 uA | 8.3 uA (ff_hot) | met |
 | unload shunt on in steady state | 0 | 0.00 of a level (tt) | met |
 | PG high while the output is outside its window | 0 us | 0 us in benches main, start and pdn, in which the output stays in its window while PG is high | met |
 
