@@ -155,7 +155,7 @@ default at every corner take `set xtrtol=3`, about 0.55 of the time points (doc/
 section "The second comparison"). Benches dc, pdn, stab and steprep keep the default, because a
 row of each moves past what it may with 3. `make test` starts pytest and both configurations
 together, and the rows of the longest runs come first in signoff/rail.toml so that those runs
-start early. Each whole-macro run still takes about 6 to 45 minutes with the cores busy, far over the 3 CPU-minutes that design
+start early. Each whole-macro run still takes about 6 to 55 minutes with the cores busy, far over the 3 CPU-minutes that design
 review R11 allows (signoff/pending, ci-time).
 
 ## Set-up on a fresh machine
