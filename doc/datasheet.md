@@ -43,7 +43,7 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.8 us tt; 18.3 us at 5.4 V, ss_cold; 8.4 us at 5.0 V, ff_hot) | met |
 | overshoot as a share of the first deviation | at most 30 % | 45.6 % ss_cold (46.6 % at 5.4 V) | missed |
 | the same at ff_hot and 5.0 V (bench step) | at most 30 % | 0 % | met |
-| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep) | at most 20 us | 20.01 us | missed |
+| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep) | at most 20 us | 20.01 us (not mended after four attempts, doc/failures.md item 73) | missed |
 | cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 48.6 us ff_hot | met |
 | output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.9 us ff_hot (14.5 us tt) | met |
 | PG high after EN rises | at most 25 us | 23.0 us ss_cold | met |
@@ -72,7 +72,7 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | peak coil current at cold start | at most 30 mA | 26.3 mA (ff_hot; 25.5 mA tt) | met |
 | substrate current, share of the 2 mA load | at most 1 % | 0.86 % (ff_hot) | met |
 | mean reverse current of a pass device | at most 10 uA | 8.3 uA (ff_hot) | met |
-| unload shunt on in steady state | 0 | 0.00 of a level (tt) | met |
+| unload shunt on in steady state | 0 | 0.00 of a level at every corner; at ss_cold the pulse that ends the creep after the step to 5.4 V ends 48 ns before the level's last 5 us (`signoff sim` of bench dc, commit d6ad283) | met |
 | PG high while the output is outside its window | 0 us | 0 us in benches main, start and pdn, in which the output stays in its window while PG is high | met |
 
 ![bench main at typical](main_tt.png)

@@ -554,7 +554,33 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
       pulse, 74.9 to 75.3 us, at 5.4 V and 0.05 mA, where the output creeps up after the input
       step at 65 us and reaches 3.312 V. Why the boost makes that creep larger was not traced.
       Not kept.
-    Not mended: the row stays in signoff/pending with its figure.
+    Traced later (`signoff sim` of bench dc at ss_cold on commit d6ad283, whose circuit is that of
+    fb6e076, and on scratch copies of ip/erramp.spice; a copy of the deck that also writes ZC, XL
+    and DET). The shunt pulse is not the boost's doing: it ends the creep after the input step, and
+    the unchanged circuit has it too. Once the EMF stands at 5.4 V (66.25 us) at 0.05 mA, ZC must
+    climb from 2.07 V to about 2.6 V, but with the output 4 to 12 mV over 3.3 V the integrator
+    climbs at only about 0.03 V/us (2.25 V by 74 us). The output, averaged over a carrier period,
+    rises from 3.303 V to 3.312 V by 74 us, where the unload comparator trips; the boost's 5 uA then
+    lifts ZC to 2.59 V within the pulse, and the output stands at 3.302 V from 75 us. Shunt on, by
+    circuit:
+    - unchanged: 74.602 to 74.952 us, 48 ns before the level's window (75 to 80 us), so row
+      unload_idle reads 0 by that margin (0.074 with `set xtrtol=3`, doc/ci_time.md);
+    - with the third variant above, the same netlist run again: 74.954 to 75.283 us;
+    - the same with the load comparator's mirror at w 2.4 (1.2 times MU3, a trip estimated at
+      about 0.5 % low, not swept): 75.010 to 75.334 us;
+    - the bleeder at 80 uA (MBLD w 160) for a faster light-load loop, without the load comparator:
+      76.453 to 76.751 us, unload_idle 0.072, regulation 0.504 %, line 0.112 %; with it,
+      unload_idle 0.065.
+    The third variant's other figures, run again on the same commit: bench steprep 6.07 us,
+    overshoot 0 %; bench step at ss_cold 6.08 us and 45.3 % at 5.0 V, 6.25 us and 47.2 % at 5.4 V
+    (16.97 us, 45.6 %, 18.32 us and 46.6 % unchanged, CI run of commit 2e0403e), stress_step_hi
+    5.36 V; bench stab at tt 46.58 deg (46.22 deg). So the load boost failed on a row that the
+    unchanged circuit meets only by where its pulse falls in time. Both faults share one cause, the
+    integrator's slow travel for an error under the comparators' trips (about 0.03 V/us with the
+    output 0.13 to 0.37 % high); a faster integrator costs phase margin, and at tt the margin is
+    46.2 deg against 45 deg.
+    Not mended after these four attempts: the row stays in signoff/pending with its figure, and the
+    creep after bench dc's input step is open work there (unload-idle-line).
 
 ## The core alone
 
