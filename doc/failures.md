@@ -580,7 +580,10 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     output 0.13 to 0.37 % high); a faster integrator costs phase margin, and at tt the margin is
     46.2 deg against 45 deg.
     Not mended after these four attempts: the row stays in signoff/pending with its figure, and the
-    creep after bench dc's input step is open work there (unload-idle-line).
+    creep after bench dc's input step is open work there (unload-idle-line). Next, not run: CC
+    returned to VB instead of GND, so that the integrator's level moves with the well through a line
+    step and part of a load step; it closes a path from VG through the coil and VB back to ZC that
+    needs its own stability runs at every corner.
 
 ## The core alone
 
