@@ -1,7 +1,9 @@
 adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 * .ic VOUT 3.3 V; EN at 2.5 us. 5.0 V: 2 mA to 35 us (the wake-up settles), 1 mA to 50 us,
-* 0.05 mA to 65 us; 65-66.25 us the EMF rises to 5.4 V; 5.4 V: 0.05 mA to 80 us, 1 mA to 95 us,
-* 2 mA to 110 us.
+* 0.05 mA to 65 us; 65-66.25 us the EMF rises to 5.4 V; 5.4 V: 0.05 mA to 85 us, 1 mA to 100 us,
+* 2 mA to 115 us. The level after the input step is held 5 us longer than the others: at ss_cold
+* the output creeps up after the step until the unload shunt ends it near 75 us (doc/failures.md,
+* item 73), and its last 5 us must be steady state (row unload_idle, item 75).
 * Post (benches/post/rail_post.py dc): err_pct, line_pct and line_mv_per_v from the extremes of
 * the carrier-averaged output over the last 5 us of each level; eff_pct, isub_ua and isub_pct at
 * 5.0 V and 2 mA (the collectors of every parasitic PNP: pass devices and well switches);
@@ -27,9 +29,9 @@ adamant-rail bench dc: load staircase at 5.0 V and at 5.4 V
 .model seqsim d_cosim simulation="ivlng" sim_args=["$ROOT/build/sequencer.vvp"]
 venv env 0 pwl(0 5.0 65u 5.0 66.25u 5.4)
 ven  en 0 pwl(0 0 2.5u 0 2.505u {vdd})
-viset iset 0 pwl(0 2 35u 2 35.1u 1 50u 1 50.1u 0.05 80u 0.05 80.1u 1 95u 1 95.1u 2)
+viset iset 0 pwl(0 2 35u 2 35.1u 1 50u 1 50.1u 0.05 85u 0.05 85.1u 1 100u 1 100.1u 2)
 .ic v(vout)=3.3 v(vout_p)=3.3 v(vsns_p)=3.3
-.tran 2n 110u
+.tran 2n 115u
 .control
 set projroot = "$ROOT"
 .include benches/prerun.inc
@@ -48,15 +50,18 @@ save @m.xdut.xana.xerr.xmhold.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xana.xerr.xmra.msky130_fd_pr__pfet_g5v0d10v5[id]
 save @m.xdut.xana.xerr.xmrb.msky130_fd_pr__pfet_g5v0d10v5[id]
 save v(xdut.xana.xerr.sa) v(xdut.xana.xerr.sb)
+* trtol 3 (the XSPICE devices lower it to 1 for the whole circuit): this bench's rows agree
+* with the default's at tt, ss_cold and ff_hot and in the ten mismatch samples (doc/ci_time.md)
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 source run.ctl
-meas tran vgm avg v(xdut.xana.vg) from=76u to=80u
-meas tran vbm avg v(xdut.xana.vb) from=76u to=80u
+meas tran vgm avg v(xdut.xana.vg) from=81u to=85u
+meas tran vbm avg v(xdut.xana.vb) from=81u to=85u
 let margin = vbm - 0.1 - vgm
 echo "vg_margin_v = $&margin"
 let nrev = (v(xdut.xana.vb) gt v(ac1)) * @m.xdut.xana.xcore.xmw1.msky130_fd_pr__nfet_05v0_nvt[id] + (v(xdut.xana.vb) gt v(ac2)) * @m.xdut.xana.xcore.xmw2.msky130_fd_pr__nfet_05v0_nvt[id]
-meas tran inat_rev avg nrev from=76u to=80u
+meas tran inat_rev avg nrev from=81u to=85u
 let inat_rev_na = inat_rev * 1e9
 echo "inat_rev_na = $&inat_rev_na"
 let vac1 = v(ac1)

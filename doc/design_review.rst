@@ -143,7 +143,7 @@ that covers it. The figures of each row are in the README's results table and in
    * - S5
      - An up-step from the top of the light-load swing settles slower.
      - major
-     - Open after four attempts. A load boost on ZC settles it in 6.1 us but moves bench dc's unload-shunt pulse after the input step at ss_cold into the level's window; the present pulse ends 48 ns before it (item 73).
+     - Open after four attempts. A load boost on ZC settles it in 6.1 us but put bench dc's shunt pulse after the input step at ss_cold into the level's old window; not rerun with the longer level (items 73, 75).
      - Rows steprep_settle, steprep_overshoot, steprep_ring.
    * - S3
      - The extracted core would count the pass junctions twice.

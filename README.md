@@ -152,8 +152,10 @@ here and the 30 aimed at. The machine now takes about twice the CPU time a time 
 took when these benches were sized (doc/failures.md, item 74), so every whole-macro deck takes
 ngspice's KLU solver (about 0.89 of Sparse's time) and the benches whose rows agree with the
 default at every corner take `set xtrtol=3`, about 0.55 of the time points (doc/ci_time.md,
-section "The second comparison"). Benches dc, pdn, stab and steprep keep the default, because a
-row of each moves past what it may with 3. `make test` starts pytest and both configurations
+section "The second comparison"). The run of commit 14672cc took 7,053 s here and CI stopped it
+at 7,200 s (doc/failures.md, item 75), so bench dc, the largest share, has since taken 3 as well,
+with its 5.4 V light level held 5 us longer (section "The third comparison"). Benches pdn, stab
+and steprep keep the default, because a row of each moves past what it may with 3. `make test` starts pytest and both configurations
 together, and the rows of the longest runs come first in signoff/rail.toml so that those runs
 start early. Each whole-macro run still takes about 6 to 55 minutes with the cores busy, far over the 3 CPU-minutes that design
 review R11 allows (signoff/pending, ci-time).

@@ -11,8 +11,9 @@ at ss_cold and ff_hot, and says which benches take it.
 You keep the default wherever a single row needs it. Since the machine has come to take about
 twice the CPU time a point, every whole-macro deck takes KLU, and start, overload, pdnlong,
 startlate, pdnhi and step take `set xtrtol=3` besides main and iq (section "The second
-comparison", on the present circuit, with the criterion it states); dc, pdn, stab and steprep
-keep the default, and ipd and ipdhot keep 7. The sections before it record the first comparisons,
+comparison", on the present circuit, with the criterion it states), and dc takes it with its
+5.4 V light level held 5 us longer (section "The third comparison"); pdn, stab and steprep keep
+the default, and ipd and ipdhot keep 7. The sections before it record the first comparisons,
 made on earlier circuits: xtrtol 7 cut every carrier bench to about 0.4 of its time points but
 moved the stress rows of most benches by more than they could bear, and 3 cut them to about 0.55.
 
@@ -659,6 +660,81 @@ samples at tt run bench dc too and were not compared.
 With xtrtol 3 each bench took about 0.55 of its time points at the default (start 80,353 against
 146,638 at tt, pdnhi 123,855 against 236,840; step 237,787 against 432,963 in the run of commit
 b1ec0c7).
+
+## The third comparison: bench dc with its 5.4 V light level held longer
+
+The whole `.ci/run` of commit 14672cc took 7,053 s here against the 7,200 s that CI allows, and
+CI stopped it at 7,200 s (doc/failures.md, item 75). Bench dc is the largest share of a whole run:
+its three corners and the ten mismatch samples of row regulation_mismatch are 13 of the 45 bench
+runs and about 31 % of the time points. In the second comparison it agreed with xtrtol 3 in every
+row but unload_idle at ss_cold, where the unload shunt's pulse that ends the creep after the input
+step (doc/failures.md, item 73) fell 48 ns before the window of the 5.4 V, 0.05 mA level with the
+default and inside it with 3. That level was not in steady state at ss_cold, which the row reads.
+
+The bench now holds that level 5 us longer: 5.4 V, 0.05 mA to 85 us (window 80 to 85 us), 1 mA to
+100 us, 2 mA to 115 us (the other levels and windows as before, the deck's `meas` windows moved
+with it). At ss_cold the shunt's pulse runs 74.560 to 74.960 us with the default and 75.751 to
+76.121 us with 3, so it ends at least 3.8 us before the window; over the window the post reads the
+carrier-averaged output at 3.30229 to 3.30239 V with the default and 3.30250 to 3.30314 V with 3.
+
+The runs: the new deck on commit 14672cc, `signoff sim signoff/rail.toml dc --corner
+tt,ss_cold,ff_hot --samples 10`, once with the default and once with `set xtrtol=3` before
+`source run.ctl`, one thread a run, five and three runs at once. Only the samples at tt are
+compared, as CI runs them (`--samples` with several corners runs the samples at each corner named;
+the runs at ss_cold were stopped, and none of them is read; the posts of three default samples at
+tt, 8 to 10, were run by hand with the bench's own post line after their simulations had ended). The criterion is the
+second comparison's: at most a quarter of the default's margin or 1 % of the limit, whichever is
+larger; no verdict may change; a row whose limit is 0 agrees only with the same figure.
+
+| row | corner | limit | default | xtrtol 3 | difference | allowed | verdict |
+|---|---|---|---|---|---|---|---|
+| regulation | tt | at most 2 % | 0.3431 | 0.3311 | -0.0119 | 0.4142 | agrees |
+| line | tt | at most 0.2 % | 0.08384 | 0.08378 | -5.08e-05 | 0.02904 | agrees |
+| efficiency | tt | at least 70 % | 78.75 | 78.45 | -0.294 | 2.187 | agrees |
+| stress_dc | tt | at most 5.5 V | 5.158 | 5.143 | -0.015 | 0.08555 | agrees |
+| substrate | tt | -0.05 to 1 % | 0.000563 | 0.000479 | -8.41e-05 | 0.01264 | agrees |
+| reverse | tt | at most 10 uA | 0.6485 | 0.5944 | -0.0541 | 2.338 | agrees |
+| unload_idle | tt | at most 0  | 0 | 0 | +0 | 0 | agrees |
+| regulation | ss_cold | at most 2 % | 0.5228 | 0.5262 | +0.00331 | 0.3693 | agrees |
+| line | ss_cold | at most 0.2 % | 0.1158 | 0.1192 | +0.00337 | 0.02105 | agrees |
+| efficiency | ss_cold | at least 70 % | 79.91 | 79.57 | -0.334 | 2.476 | agrees |
+| stress_dc | ss_cold | at most 5.5 V | 5.23 | 5.195 | -0.0347 | 0.06747 | agrees |
+| substrate | ss_cold | -0.05 to 1 % | 0.000661 | 0.000679 | +1.87e-05 | 0.01267 | agrees |
+| reverse | ss_cold | at most 10 uA | 0.03052 | 0.02659 | -0.00392 | 2.492 | agrees |
+| unload_idle | ss_cold | at most 0  | 0 | 0 | +0 | 0 | agrees |
+| regulation | ff_hot | at most 2 % | 0.2848 | 0.2845 | -0.000281 | 0.4288 | agrees |
+| line | ff_hot | at most 0.2 % | 0.05059 | 0.05078 | +0.000192 | 0.03735 | agrees |
+| efficiency | ff_hot | at least 70 % | 75.86 | 75.61 | -0.253 | 1.466 | agrees |
+| stress_dc | ff_hot | at most 5.5 V | 4.785 | 4.782 | -0.00266 | 0.1788 | agrees |
+| substrate | ff_hot | -0.05 to 1 % | 0.8553 | 0.8552 | -2.2e-05 | 0.03618 | agrees |
+| reverse | ff_hot | at most 10 uA | 8.29 | 7.89 | -0.4 | 0.4276 | agrees |
+| unload_idle | ff_hot | at most 0  | 0 | 0 | +0 | 0 | agrees |
+
+Row regulation_mismatch reads err_pct in each of the ten samples at tt:
+
+| sample | default | xtrtol 3 | difference | allowed | verdict |
+|---|---|---|---|---|---|
+| 1 | 0.6586 | 0.6471 | -0.0115 | 0.3354 | agrees |
+| 2 | 0.2679 | 0.2584 | -0.00952 | 0.433 | agrees |
+| 3 | 0.5338 | 0.5173 | -0.0165 | 0.3666 | agrees |
+| 4 | 0.8083 | 0.787 | -0.0212 | 0.2979 | agrees |
+| 5 | 0.2014 | 0.1998 | -0.00163 | 0.4496 | agrees |
+| 6 | 0.3343 | 0.3071 | -0.0272 | 0.4164 | agrees |
+| 7 | 0.2616 | 0.2404 | -0.0212 | 0.4346 | agrees |
+| 8 | 0.4166 | 0.4055 | -0.0111 | 0.3958 | agrees |
+| 9 | 0.6544 | 0.6266 | -0.0278 | 0.3364 | agrees |
+| 10 | 0.3167 | 0.3085 | -0.00813 | 0.4208 | agrees |
+
+The row's figure, the worst sample, is 0.8083 % with the default and 0.7870 % with 3 (sample 4
+both ways). The samples' other figures (line, efficiency, stress, substrate, reverse current,
+unload shunt), which no row reads in a sample, agree by the same criterion too; sample 4's stress
+moves 5.394 to 5.361 V, over a quarter of its margin and within 1 % of the limit. The unload shunt
+reads 0 in every sample both ways (sample 7's pulses, at about 37.2, 52.2 and 70.9 us, follow the
+load and input steps and lie outside every window).
+
+With 3 the bench takes 0.55 of its time points (1,474,554 against 2,680,186 over the 13 runs; at
+tt 113,369 against 206,452), where the old bench took 198,508 points at tt with the default. Over
+a whole run that is about 1.1 million of some 8.4 million points. Bench dc takes xtrtol 3.
 
 ## Running it again
 

@@ -72,7 +72,7 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | peak coil current at cold start | at most 30 mA | 26.3 mA (ff_hot; 25.5 mA tt) | met |
 | substrate current, share of the 2 mA load | at most 1 % | 0.86 % (ff_hot) | met |
 | mean reverse current of a pass device | at most 10 uA | 8.3 uA (ff_hot) | met |
-| unload shunt on in steady state | 0 | 0.00 of a level at every corner; at ss_cold the pulse that ends the creep after the step to 5.4 V ends 48 ns before the level's last 5 us (`signoff sim` of bench dc, commit d6ad283) | met |
+| unload shunt on in steady state | 0 | 0.00 of a level at every corner; bench dc holds the level after the step to 5.4 V 5 us longer than the others, and at ss_cold the pulse that ends the creep after that step ends about 4 us before the level's last 5 us (doc/ci_time.md, section "The third comparison") | met |
 | PG high while the output is outside its window | 0 us | 0 us in benches main, start and pdn, in which the output stays in its window while PG is high | met |
 
 ![bench main at typical](main_tt.png)
@@ -89,7 +89,8 @@ rise (item 63); with VG's capacitor split between the well and the output (item 
 coil end and the peak coil current now meet their limits at every corner, but that lag was not
 traced again.
 
-Bench dc reads regulation and line 10 to 15 us after each change of load or input. With the third
+Bench dc reads regulation and line 10 to 15 us after each change of load or input (15 to 20 us
+after the step to 5.4 V at 0.05 mA). With the third
 cut of the amplifier the output had not quite settled by then at ss_cold: a scratch copy holding
 each level 45 us read 0.21 % and 0.12 % there, against the bench's 0.48 % and 0.14 % on the same
 circuit (doc/failures.md item 70). That comparison was not repeated with the fourth cut, whose

@@ -136,6 +136,20 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     corner (doc/ci_time.md, section "The second comparison"), the longest runs' rows first in
     signoff/rail.toml, time-outs of about twice each run's time with all cores busy, and `make test`
     running pytest and the two configurations side by side.
+75. **CI ran past its 7,200 s again** (CI stopped the whole `.ci/run` of commit 14672cc at 7,200 s;
+    the same run here took 7,053 s, and CI's run of commit 2e0403e 7,039 s: about 2 % to spare).
+    The slowdown of item 74 is the machine's: commit 3513877's own deck of bench overload at tt
+    (Sparse 1.3, default trtol), which took 546 CPU seconds when doc/ci_time.md was first written,
+    had used 1,165 CPU seconds unfinished when it was stopped, and the present deck with the
+    default trtol took 1,127 seconds for 209,564 points (`signoff sim`, two runs on the machine).
+    Bench dc, 13 of the 45 bench runs with the ten mismatch samples and about 31 % of the time
+    points, kept the default trtol only because row unload_idle read 0.074 at ss_cold with
+    xtrtol 3: the unload shunt's pulse that ends the creep after the input step (item 73) fell
+    into the window of the 5.4 V, 0.05 mA level, where with the default it ended 48 ns before it.
+    That level was not in steady state at ss_cold. Fix: bench dc holds that level 5 us longer
+    (window 80 to 85 us, 115 us in all; the pulse ends at 74.96 us with the default and 76.12 us
+    with xtrtol 3) and takes xtrtol 3, with which every row agrees at tt, ss_cold and ff_hot and
+    in the ten samples, at 0.55 of the points (doc/ci_time.md, section "The third comparison").
 
 ## Open after the first run at every corner
 
