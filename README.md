@@ -42,8 +42,8 @@ simulated from its schematic.
 
 ## Results
 
-The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit 2e0403e
-(2026-12-24), `signoff run signoff/rail.toml` over the corners tt (5.2 V, 27 C), ss_cold (5.0 V,
+The table is the CI run's `spec/table.md`: `bash .ci/run` on a clean clone of commit 39b7e37
+(2026-12-25), `signoff run signoff/rail.toml` over the corners tt (5.2 V, 27 C), ss_cold (5.0 V,
 -40 C) and ff_hot (5.4 V, 125 C) and 10 fixed-seed mismatch samples (row regulation_mismatch),
 ngspice 45 with the kit's models and its KLU solver. In every whole-macro bench **the core is its
 capacitance extraction** (build/extracted/core_sim.spice, from the drawn layout/core.tcl) and every
@@ -53,8 +53,9 @@ passed (DRC, LVS, extraction, and the core's own row knee: 5.2 to 5.3 V at every
 step holds each load until the output has settled (doc/failures.md item 70) and also runs at 5.4 V
 at ss_cold and at 5.0 V at ff_hot (the rows ending in "5.4 V" and "ff_hot at 5.0 V"); bench steprep
 repeats the up-step 60 us after the way back at ss_cold and 5.4 V. Benches start, overload,
-pdnlong, startlate, pdnhi and step run with `set xtrtol=3`, main and iq as before (doc/ci_time.md,
-section "The second comparison"). Still missed: step overshoot at ss_cold, the stress in
+pdnlong, startlate, pdnhi, step and dc run with `set xtrtol=3`, main and iq as before, and bench dc
+holds its 5.4 V, 0.05 mA level 5 us longer than its other levels (doc/ci_time.md, sections "The
+second comparison" and "The third comparison"). Still missed: step overshoot at ss_cold, the stress in
 power-down (benches pdn and pdnhi), the repeated up-step of bench steprep, and the rows of the
 model, the sequencer's benches and the flow, which are not built yet. Each stands in
 `signoff/pending` with its cause.
@@ -63,11 +64,11 @@ model, the sequencer's benches and the flow, which are not built yet. Each stand
 |---|---|---|---|---|---|---|---|
 | whole macro regulates through a cold start and a carrier burst, 1 mA, typical | at most 2 | 0.11833 | % | tt | 0.11833 | 0.11833 | met on the schematic |
 | whole macro regulates through a cold start and a carrier burst, 1 mA, every corner | at most 2 | 0.11833 | % | tt | 0.082727 | 0.11833 | met on the schematic |
-| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.50504 | % | ss_cold | 0.28482 | 0.50504 | met on the schematic |
-| the same over fixed-seed mismatch samples | at most 2 | 0.75711 | % | tt sample 4 | 0.19952 | 0.75711 | met on the schematic |
-| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.11299 | % | ss_cold | 0.049859 | 0.11299 | met on the schematic |
-| line regulation over 5.0 to 5.4 V | at most 2 | 46.524 | mV/V | ss_cold | 13.799 | 46.524 | missed on the schematic (stretch) |
-| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 75.864 | % | ff_hot | 75.864 | 79.905 | met on the schematic |
+| output within 2% of 3.3 V, 0.05 to 2 mA, 5.0 to 5.4 V, untrimmed | at most 2 | 0.52616 | % | ss_cold | 0.28454 | 0.52616 | met on the schematic |
+| the same over fixed-seed mismatch samples | at most 2 | 0.78703 | % | tt sample 4 | 0.19978 | 0.78703 | met on the schematic |
+| output at 5.0 V and 2 mA against its value at 5.4 V | at most 0.2 | 0.11915 | % | ss_cold | 0.050778 | 0.11915 | met on the schematic |
+| line regulation over 5.0 to 5.4 V | at most 2 | 48.188 | mV/V | ss_cold | 14.084 | 48.188 | missed on the schematic (stretch) |
+| load power over coil-terminal power, quiescent included, 5.0 V and 2 mA | at least 70 | 75.612 | % | ff_hot | 75.612 | 79.571 | met on the schematic |
 | load steps 0.05 to 2 mA and back in 100 ns settle within 0.2% | at most 20 | 16.973 | us | ss_cold | 8.5103 | 16.973 | met on the schematic |
 | overshoot as a share of the first deviation | at most 30 | 45.594 | % | ss_cold | 0 | 45.594 | missed on the schematic |
 | overshoots after each load step | at most 1 | 1 |  | ss_cold | 0 | 1 | met on the schematic |
@@ -86,7 +87,7 @@ model, the sequencer's benches and the flow, which are not built yet. Each stand
 | worst setup slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | worst hold slack, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | largest voltage between any two terminals of any MOS, bench main | at most 5.5 | 4.8008 | V | ff_hot | 4.2301 | 4.8008 | met on the schematic |
-| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.2301 | V | ss_cold | 4.7804 | 5.2301 | met on the schematic |
+| largest voltage between any two terminals of any MOS, bench dc | at most 5.5 | 5.1954 | V | ss_cold | 4.7823 | 5.1954 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench step | at most 5.5 | 5.2414 | V | ss_cold | 4.9078 | 5.2414 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench start | at most 5.5 | 4.4183 | V | tt | 4.1612 | 4.4183 | met on the schematic |
 | largest voltage between any two terminals of any MOS, bench pdn | at most 5.5 | 5.8828 | V | ss_cold | 5.2917 | 5.8828 | missed on the schematic |
@@ -120,8 +121,8 @@ model, the sequencer's benches and the flow, which are not built yet. Each stand
 | time PG is high while VOUT is outside the window 2.97 to 3.465 V, bench main | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench start | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
 | time PG is high while VOUT is outside the window, bench pdn | at most 0 | 0 | us | tt | 0 | 0 | met on the schematic |
-| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00056307 | % | tt | 0.00056307 | 0.85526 | met on the schematic |
-| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 8.2898 | uA | ff_hot | 0.030518 | 8.2898 | met on the schematic |
+| substrate current (the parasitic PNPs' collectors) as a share of the 2 mA load at 5.0 V (R9, R10); the lower bound allows the collector-well junction's displacement current while VB drifts | at least -0.05, at most 1 | 0.00047899 | % | tt | 0.00047899 | 0.85524 | met on the schematic |
+| mean reverse current of a pass device while its coil end is below VOUT (R3) | at most 10 | 7.8899 | uA | ff_hot | 0.026595 | 7.8899 | met on the schematic |
 | share of steady-state time the unload shunt is on (R5) | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 ![bench main at typical](doc/main_tt.png)
@@ -132,7 +133,7 @@ How long each bench simulates at tt in the same run (`make test` prints every ru
 | bench | simulated us | time points (tt) |
 |---|---|---|
 | biasup | 30 | 6,038 |
-| dc | 110 | 198,508 |
+| dc | 115 | 113,369 |
 | iq | 70 | 65,948 |
 | main | 130 | 133,810 |
 | overload | 110 | 118,181 |
@@ -145,20 +146,22 @@ How long each bench simulates at tt in the same run (`make test` prints every ru
 | step | 260 | 237,787 |
 | steprep (ss_cold, 5.4 V) | 260 | 473,798 |
 
-The whole `.ci/run` took 130 minutes and 972 CPU-minutes on 8 cores (wall clock, `time bash
-.ci/run` on a clean clone of commit 2e0403e with an empty HOME; for its first 22 minutes four
-comparison runs of doc/ci_time.md shared the machine), against the 120 minutes that CI allows
-here and the 30 aimed at. The machine now takes about twice the CPU time a time point that it
-took when these benches were sized (doc/failures.md, item 74), so every whole-macro deck takes
-ngspice's KLU solver (about 0.89 of Sparse's time) and the benches whose rows agree with the
-default at every corner take `set xtrtol=3`, about 0.55 of the time points (doc/ci_time.md,
-section "The second comparison"). The run of commit 14672cc took 7,053 s here and CI stopped it
-at 7,200 s (doc/failures.md, item 75), so bench dc, the largest share, has since taken 3 as well,
-with its 5.4 V light level held 5 us longer (section "The third comparison"). Benches pdn, stab
-and steprep keep the default, because a row of each moves past what it may with 3. `make test` starts pytest and both configurations
-together, and the rows of the longest runs come first in signoff/rail.toml so that those runs
-start early. Each whole-macro run still takes about 6 to 55 minutes with the cores busy, far over the 3 CPU-minutes that design
-review R11 allows (signoff/pending, ci-time).
+The whole `.ci/run` took 5,614 s (94 minutes, wall clock) on 8 cores: `bash .ci/run` on a clean
+clone of commit 39b7e37 with an empty HOME and nothing else on the machine, against the 7,200 s
+that CI allows here and the 30 minutes aimed at. The run of commit 14672cc had taken 7,053 s here,
+and CI stopped it at 7,200 s (doc/failures.md, item 75). The machine takes about twice the CPU
+time a time point that it took when these benches were sized (items 74 and 75), so every
+whole-macro deck takes ngspice's KLU solver (about 0.89 of Sparse's time) and the benches whose
+rows agree with the default at every corner take `set xtrtol=3`, about 0.55 of the time points
+(doc/ci_time.md, sections "The second comparison" and "The third comparison"); bench dc, the
+largest share, takes it since its 5.4 V light level is held 5 us longer. Benches pdn, stab and
+steprep keep the default, because a row of each moves past what it may with 3. `make test` starts
+pytest and both configurations together, and the rows of the longest runs come first in
+signoff/rail.toml so that those runs start early; in the run of commit 39b7e37 bench steprep, the
+longest, started about 46 minutes in, and 90 minutes in it was one of the three runs still going
+(with pdnhi at ss_cold and ff_hot).
+Each whole-macro run still takes about 6 to 55 minutes with the cores busy, far over the 3
+CPU-minutes that design review R11 allows (signoff/pending, ci-time).
 
 ## Set-up on a fresh machine
 

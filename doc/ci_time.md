@@ -734,7 +734,9 @@ load and input steps and lie outside every window).
 
 With 3 the bench takes 0.55 of its time points (1,474,554 against 2,680,186 over the 13 runs; at
 tt 113,369 against 206,452), where the old bench took 198,508 points at tt with the default. Over
-a whole run that is about 1.1 million of some 8.4 million points. Bench dc takes xtrtol 3.
+a whole run that is about 1.1 million of some 8.4 million points. Bench dc takes xtrtol 3. The
+whole `.ci/run` of commit 39b7e37, which carries it, took 5,614 s here against 7,053 s for commit
+14672cc, and its dc figures are those of the xtrtol 3 column above, to the last digit printed.
 
 ## Running it again
 

@@ -6,7 +6,7 @@ cross-coupled 5 V NMOS pair clamps the other end; the sequencer (1.8 V logic) se
 power-down and power-good.
 
 **Where the figures come from.** Every figure in the table below is from one run, `bash .ci/run`
-on a clean clone of commit 2e0403e (2026-12-24): ngspice 45 with the kit's models (KLU solver), the corners
+on a clean clone of commit 39b7e37 (2026-12-25): ngspice 45 with the kit's models (KLU solver), the corners
 tt (5.2 V, 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C). The core (pass devices,
 clamps, well rectifier, field limiter) is simulated from its **extraction** (capacitance, the drawn
 layout/core.tcl); every other block from its **schematic** with estimated wire loads. No figure
@@ -35,11 +35,11 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | figure | limit | value | status |
 |---|---|---|---|
 | regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.12 % tt, 0.12 % worst (tt) | met |
-| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.505 % (ss_cold) | met |
-| the same over 10 mismatch samples at tt | at most 2 % | 0.76 % | met |
-| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.11 % (ss_cold) | met |
-| line regulation (stretch) | at most 2 mV/V | 47 mV/V (ss_cold) | missed |
-| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 75.9 % (ff_hot; 79.9 % best) | met |
+| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.526 % (ss_cold) | met |
+| the same over 10 mismatch samples at tt | at most 2 % | 0.79 % | met |
+| line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.12 % (ss_cold) | met |
+| line regulation (stretch) | at most 2 mV/V | 48 mV/V (ss_cold) | missed |
+| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 75.6 % (ff_hot; 79.6 % best) | met |
 | load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.8 us tt; 18.3 us at 5.4 V, ss_cold; 8.4 us at 5.0 V, ff_hot) | met |
 | overshoot as a share of the first deviation | at most 30 % | 45.6 % ss_cold (46.6 % at 5.4 V) | missed |
 | the same at ff_hot and 5.0 V (bench step) | at most 30 % | 0 % | met |
@@ -63,7 +63,7 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | largest voltage across any MOS, bench overload | at most 5.5 V | 4.95 V (ss_cold) | met |
 | largest voltage across any MOS, bench pdnlong | at most 5.5 V | 5.46 V (tt) | met |
 | largest voltage across any MOS, bench startlate | at most 5.5 V | 5.47 V (tt) | met |
-| largest voltage across any MOS, bench dc | at most 5.5 V | 5.23 V (ss_cold) | met |
+| largest voltage across any MOS, bench dc | at most 5.5 V | 5.20 V (ss_cold) | met |
 | largest voltage across any MOS, bench step | at most 5.5 V | 5.24 V (ss_cold) | met |
 | the same at 5.4 V, ss_cold | at most 5.5 V | 5.49 V | met |
 | largest voltage across any MOS, bench pdn | at most 5.5 V | 5.88 V (ss_cold) | missed |
@@ -71,7 +71,7 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 | lowest coil end at cold start | at least -0.3 V | -0.232 V (ss_cold) | met |
 | peak coil current at cold start | at most 30 mA | 26.3 mA (ff_hot; 25.5 mA tt) | met |
 | substrate current, share of the 2 mA load | at most 1 % | 0.86 % (ff_hot) | met |
-| mean reverse current of a pass device | at most 10 uA | 8.3 uA (ff_hot) | met |
+| mean reverse current of a pass device | at most 10 uA | 7.9 uA (ff_hot) | met |
 | unload shunt on in steady state | 0 | 0.00 of a level at every corner; bench dc holds the level after the step to 5.4 V 5 us longer than the others, and at ss_cold the pulse that ends the creep after that step ends about 4 us before the level's last 5 us (doc/ci_time.md, section "The third comparison") | met |
 | PG high while the output is outside its window | 0 us | 0 us in benches main, start and pdn, in which the output stays in its window while PG is high | met |
 

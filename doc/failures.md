@@ -150,6 +150,8 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     (window 80 to 85 us, 115 us in all; the pulse ends at 74.96 us with the default and 76.12 us
     with xtrtol 3) and takes xtrtol 3, with which every row agrees at tt, ss_cold and ff_hot and
     in the ten samples, at 0.55 of the points (doc/ci_time.md, section "The third comparison").
+    The whole `.ci/run` of commit 39b7e37 then took 5,614 s here (nothing else on the machine),
+    with the same figures in every row but bench dc's, whose figures are those of the comparison.
 
 ## Open after the first run at every corner
 
