@@ -137,7 +137,7 @@ Each failure met while building the macro, with its cause and its fix. Figures a
     signoff/rail.toml, time-outs of about twice each run's time with all cores busy, and `make test`
     running pytest and the two configurations side by side.
 75. **CI ran past its 7,200 s again** (CI stopped the whole `.ci/run` of commit 14672cc at 7,200 s;
-    the same run here took 7,053 s, and CI's run of commit 2e0403e 7,039 s: about 2 % to spare).
+    the same run here took 7,053 s, and CI's passing run of commit d6ad283 7,039 s: about 2 % to spare).
     The slowdown of item 74 is the machine's: commit 3513877's own deck of bench overload at tt
     (Sparse 1.3, default trtol), which took 546 CPU seconds when doc/ci_time.md was first written,
     had used 1,165 CPU seconds unfinished when it was stopped, and the present deck with the
