@@ -4,8 +4,8 @@ adamant-rail bench step: load steps 0.05 -> 2 -> 0.05 mA with 100 ns edges (corn
 * final value is the settled level: 70 us at 2 mA, 130 us at 0.05 mA, where the light-load loop's
 * mode is about 100 us long. Held 40 us, the final value still moved by a few mV at ss_cold.
 * Post: settle_us (to within 0.2 % of the mean of the last 8 us before the next step),
-* overshoot_pct (largest opposite lobe over the first deviation), overshoots (opposite lobes
-* outside 0.2 %), the worse of the two steps.
+* overshoot_pct (largest swing past the final value, in the band or not, over the first
+* deviation), overshoots (later lobes outside 0.2 %), the worse of the two steps.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice
 .include ip/erramp.spice

@@ -186,7 +186,31 @@ def test_step_bench_settling_band_and_the_worse_step_in_either_order(tmp_path, c
         assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "80e-6"]) == 0
         out = figures(capsys)
         assert out["settle_us"] == pytest.approx(worst * math.log(5), rel=0.02)
-        assert out["overshoot_pct"] == 0 and out["overshoots"] == 0
+        # the tails never cross their final value: what is left is the averaging's rounding
+        assert out["overshoot_pct"] == pytest.approx(0, abs=1e-3) and out["overshoots"] == 0
+
+
+def test_step_overshoot_inside_the_band_in_either_order(tmp_path, capsys):
+    # a first deviation of 15 mV, then a swing of 4.6 mV past the final value (inside 6.6 mV):
+    # 30.7 %, where counting lobes outside the band alone would read 0; a 2.0 mV swing after the
+    # other step (13.3 %) is not the worst in either order
+    def swing(t0, sign, first, past):
+        def dev(t):
+            x = np.clip(t - t0, 0, None) * (t >= t0)
+            return sign * (first * np.exp(-((x - 3e-6) / 1.5e-6) ** 2)
+                           - past * np.exp(-((x - 20e-6) / 5e-6) ** 2)) * (t >= t0)
+        return dev
+    for up, down, pct in ((swing(20e-6, -1, 0.015, 0.002), swing(80e-6, 1, 0.015, 0.0046), 30.67),
+                          (swing(20e-6, -1, 0.015, 0.0046), swing(80e-6, 1, 0.015, 0.002), 30.67)):
+        path = step_record(tmp_path, up, down)
+        assert rp.main(["step", "--wave", path, "--at", "20e-6", "--at", "80e-6"]) == 0
+        out = figures(capsys)
+        assert out["overshoot_pct"] == pytest.approx(pct, abs=0.3)
+        assert out["overshoots"] == 0  # no later lobe leaves the band
+    # a return that stays on the first deviation's side counts nothing, in the band or not
+    t = np.linspace(0, 60e-6, 60001)
+    v = 3.3 - 0.015 * np.exp(-((t - 13e-6) / 1.5e-6) ** 2) - 0.005 * np.exp(-((t - 30e-6) / 5e-6) ** 2)
+    assert rp.step_figures(t, v, 10e-6, 60e-6, 0.0066, -1)[1] == pytest.approx(0, abs=1e-6)
 
 
 def test_step_bench_ring_count_and_ratio_in_either_order(tmp_path, capsys):

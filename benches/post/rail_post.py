@@ -111,20 +111,21 @@ def settle_time(t, v, t0, band, final):
 
 
 def lobes(t, v, t0, band, final):
-    """Excursions outside final +- band after t0: [(sign, peak deviation)] in time order."""
+    """Excursions outside final +- band after t0: [(sign, peak deviation, index where it ends)] in
+    time order, the index counted in the samples from t0 on."""
     _, vw = window(t, v, t0, t[-1])
     dev = vw - final
     res, cur_sign, cur_peak = [], 0, 0.0
-    for d in dev:
+    for k, d in enumerate(dev):
         s = 1 if d > band else -1 if d < -band else 0
         if s != cur_sign:
             if cur_sign:
-                res.append((cur_sign, cur_peak))
+                res.append((cur_sign, cur_peak, k))
             cur_sign, cur_peak = s, 0.0
         if s:
             cur_peak = max(cur_peak, abs(d))
     if cur_sign:
-        res.append((cur_sign, cur_peak))
+        res.append((cur_sign, cur_peak, len(dev)))
     return res
 
 
@@ -140,31 +141,36 @@ def load_edge(t, iset, t0, delay=0.5e-6):
 
 
 def step_figures(t, v, t0, t_end, band, sign, span=8e-6):
-    """settle (s), overshoot (the largest later lobe over the first deviation), overshoots (the
-    count of later lobes outside the band) and the final value, for one load step at t0.
+    """settle (s), overshoot (the largest swing past the final value over the first deviation),
+    overshoots (the count of later lobes outside the band) and the final value, for one load step
+    at t0.
 
     sign is the side the output first moves to (-1 when the load rises). The final value is the
     mean of the last `span` before t_end. Where that mean differs from the mean of the span before
     it by more than a tenth of the band, the output is still moving at t_end: the final value is
     not known, and the settling is a Bound of the window's length. The first deviation is the
     first lobe outside the band on that side; a lobe before it on the other side is the level
-    held before the step, not a response. Every lobe after the first deviation counts, on either
-    side."""
+    held before the step, not a response. The overshoot counts every sample from the output's
+    first crossing of its final value after the first deviation, in the band or not, and every
+    later lobe outside the band, on either side."""
     if t_end - t0 < 3 * span:
         raise PostError(f"window {t0:g} to {t_end:g} s is shorter than three final spans of {span:g} s")
     tw, vw = window(t, v, t0, t_end)
     final = time_mean(*window(tw, vw, t_end - span, t_end))
     before = time_mean(*window(tw, vw, t_end - 2 * span, t_end - span))
     ls = lobes(tw, vw, t0, band, final)
-    first = next((k for k, (s, _) in enumerate(ls) if s == sign), None)
+    first = next((k for k, lobe in enumerate(ls) if lobe[0] == sign), None)
     if first is None:
         raise PostError(f"no deviation beyond {band:g} V on the expected side after the step at {t0:g} s")
-    later = [p for _, p in ls[first + 1:]]
+    later = [peak for _, peak, _ in ls[first + 1:]]
+    dev = vw - final
+    past = np.nonzero(sign * dev[ls[first][2]:] <= 0)[0]
+    swing = float(np.max(np.abs(dev[ls[first][2] + past[0]:]))) if len(past) else 0.0
     if abs(final - before) > band / 10:
         settle = Bound(t_end - t0)
     else:
         settle = settle_time(tw, vw, t0, band, final)
-    over = max(later) / ls[first][1] if later else 0.0
+    over = max(later + [swing]) / ls[first][1]
     return settle, over, len(later), final
 
 
