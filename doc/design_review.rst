@@ -145,6 +145,11 @@ that covers it. The figures of each row are in the README's results table and in
      - major
      - Open after four attempts. A load boost on ZC settles it in 6.1 us but put bench dc's shunt pulse after the input step at ss_cold into the level's old window; not rerun with the longer level (items 73, 75).
      - Rows steprep_settle, steprep_overshoot, steprep_ring.
+   * - S6
+     - A cold start at 5.4 V and 0.05 mA ends with the unload boost lifting VG to the well, and the coil reaches 5.6 V.
+     - major
+     - The boost is held off while DET stands high (doc/failures.md item 76).
+     - Rows stress_startlight, startlight_start, step_overshoot_fflo.
    * - S3
      - The extracted core would count the pass junctions twice.
      - major

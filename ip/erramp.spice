@@ -177,7 +177,15 @@ XMUL2 SG PB VSNS VSNS sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 * fired twice, 20 us apart (scratch deck, tt, 5.0 V). At 4 uA the light-load loop carried the
 * rest at ss_cold and 5.4 V in a lobe that took 31 us; at 6 uA ZC overshot 0.75 V at ff_hot.
 * Injected at XL it stepped VG by RZ x I at once and the start-up ended in a relaxation cycle.
-XMBO BO NB GND GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBO BO NB BOS GND sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost held off while DET stands a threshold high (the pass devices at the overdrive limit). At
+* the end of a cold start at 5.4 V and 0.05 mA the shunt fired while the coil still charged the
+* output at the limit, ZC went from 0.7 to 4.15 V, VG to 0.2 V under the well, and with both pass
+* devices off the coil ends climbed to 5.6 V (bench startlight, tt). BEN has the fixed 0.1 uA
+* pull-up of CUTN.
+XMBK BOS BEN GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBQ BEN CB VB VB sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBT BEN DET GND GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBS BD SG BO GND sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBD BD BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMBZ1 ZC BD VB VB sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -601,6 +601,53 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     step and part of a load step; it closes a path from VG through the coil and VB back to ZC that
     needs its own stability runs at every corner.
 
+76. **Two cases lost with the overdrive limit of item 72** (rows stress_startlight, new, and
+    step_overshoot_fflo; `signoff sim` of benches startlight and step on commit a923f9b, whose
+    circuit is that of fb6e076, extracted core; copies of the decks that also wrote VG, VB, XL, ZC,
+    DET, SG, LG, H, R, OA and the coil ends). No bench made a cold start at 5.4 V with a light
+    load, and bench step counted an overshoot only outside the 0.2 % band. Bench startlight now
+    makes that start at every corner, and bench step counts every swing past the final value after
+    the first deviation.
+    - Cold start at 5.4 V and 0.05 mA, tt: 5.61 V across the clamp pair (5.20 V ss_cold, 4.97 V
+      ff_hot). The output passes 3.3 V at about 27.7 us while the coil still charges it at the
+      overdrive limit (DET 1.7 V), and peaks at 3.340 V at 29 us. The unload shunt is on from
+      about 28 to 31 us, and with the integrator's own full swing its boost takes ZC from 0.70 V
+      to 4.15 V. VG rises to 4.57 V (VB 4.77 V), both pass devices stop, and the coil's peak
+      climbs from 4.1 V to 5.61 V at 34 us. H passes R at about 31.5 us, but OA, lifted with VB
+      from 3.6 to 4.8 V, is still only 1.0 V under VB at 40 us, so LG never leaves its carrier
+      ripple: the late limiter of item 58. The output then sits at 3.283 V while ZC comes down at
+      about 0.06 V/us. At ss_cold the same sequence takes ZC to 3.25 V and VG to 4.0 V (VB 4.5 V).
+    - The 2 to 0.05 mA step at ff_hot and 5.0 V: 31.7 %. The first deviation is +14.8 mV. The
+      integrator, at its full swing while the error is large, and the boost take ZC from 1.92 V to
+      2.98 V against a final 2.54 V, so the output comes back through its final value and reaches
+      4.7 mV under it near 150 us before the integrator takes the excess back over some 20 us.
+    Fix: the unload boost is held off while DET stands a threshold high (MBK in series with the
+    boost's sink, gate BEN; BEN pulled up by a fixed 0.1 uA from the CUTN mirror and down by MBT,
+    gate DET), as the circuit of commit f961554 held it through its cut. In the cold start at tt
+    DET falls under MBT's threshold near 30.5 us, and ZC still reaches 3.34 V, but VG rises only to
+    4.07 V (VB 4.39 V): 5.17 V at tt, 5.24 V ss_cold, 4.92 V ff_hot, start 29.9, 28.4 and 33.5 us.
+    Bench step at ff_hot and 5.0 V: 28.5 %, settling 8.38 us (8.40 us). There BEN stays high
+    through the step, and a boost pulse that leaves ZC 0.05 V lower (2.94 V at its peak) is the only
+    difference the traces show, so the row is met by a small margin.
+    The fix's other runs (`signoff sim` of the same commit with the fix, extracted core; the whole
+    run of commit 39b7e37 in brackets where it has the corner): bench step at ss_cold settling
+    17.05 us (16.97) and 18.37 us at 5.4 V (18.32), overshoot 45.7 % and 46.3 % with the new count,
+    stress 5.27 V and 5.49 V (5.49); bench steprep 20.07 us (20.01), overshoot 0.04 %; bench pdn
+    pd_output 13.1 us at ss_cold and 14.6 us at tt, pd_pg 23.0 and 20.0 us (23.0), stress_pdn
+    5.885 and 5.873 V (5.883); bench pdnhi at ss_cold 6.174 V (6.121); bench start at ss_cold
+    36.3 us (36.2), coil floor -0.230 V, inrush 25.1 mA, at ff_hot 48.6 us (48.6), 26.2 mA; bench
+    overload at tt 23.4 us (31.2; not traced);
+    bench pdnlong at tt 34.6 us, 5.458 V (5.465); bench startlate at tt 35.1 us, 5.495 V
+    (5.475), at ff_hot 42.7 us (42.7); bench dc at ss_cold regulation 0.519 % (0.526), line
+    0.115 % (0.119), at ff_hot efficiency 75.6 % (75.6), reverse 7.90 uA (7.89), unload_idle 0.
+    Bench startlate's peak lies at EN, before the new devices act: with the default trtol in
+    place of xtrtol 3 it reads 5.4849 V with the fix and 5.4846 V without, so the 20 mV moved
+    under xtrtol 3 is where the coarser steps sample the carrier's peak.
+    Tried, not kept (the fix above plus a smaller boost, same runs): four boost units (4 uA) read
+    20.5 % at ff_hot and 5.0 V, but at ss_cold and 5.4 V the up-step settled in 28.6 us with two
+    later lobes; three units read 12.1 %, with 30.7 and 32.4 us at ss_cold. ss_cold needs the
+    full boost after the way back.
+
 ## The core alone
 
 54. **A ramp of a few us a step read the limiter's knee 0.2 to 0.45 V high** (first cut of
