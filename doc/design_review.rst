@@ -93,7 +93,7 @@ that covers it. The figures of each row are in the README's results table and in
    * - R16
      - The integrator winds down while the detector cuts the sink, and the unload boost over-corrects.
      - critical
-     - The detector's limit holds the amplifier's output, and through RZ the integrator, at the floor (item 72); the boost ends with the shunt.
+     - The detector's limit holds the amplifier's output, and through RZ the integrator, at the floor (item 72); the boost ends with the shunt and is held off while DET stands high (item 76).
      - Rows cold_start, pdnlong_start, startlate_start, pd_output, pd_pg, unload_idle and the step rows.
    * - R17
      - Several figures were read wrongly (reverse current, step lobes, stab, regulation and line windows, iq, missing events).

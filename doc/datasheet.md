@@ -6,7 +6,7 @@ cross-coupled 5 V NMOS pair clamps the other end; the sequencer (1.8 V logic) se
 power-down and power-good.
 
 **Where the figures come from.** Every figure in the table below is from one run, `bash .ci/run`
-on a clean clone of commit 39b7e37 (2026-12-25): ngspice 45 with the kit's models (KLU solver), the corners
+on a clean clone of commit e734e0b (2026-12-25): ngspice 45 with the kit's models (KLU solver), the corners
 tt (5.2 V, 27 C), ss_cold (5.0 V, -40 C) and ff_hot (5.4 V, 125 C). The core (pass devices,
 clamps, well rectifier, field limiter) is simulated from its **extraction** (capacitance, the drawn
 layout/core.tcl); every other block from its **schematic** with estimated wire loads. No figure
@@ -34,45 +34,47 @@ The coil: 9.4 uH, Q 20 (20 ohm a side); the reader field rises and falls in 1 us
 
 | figure | limit | value | status |
 |---|---|---|---|
-| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.12 % tt, 0.12 % worst (tt) | met |
-| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.526 % (ss_cold) | met |
-| the same over 10 mismatch samples at tt | at most 2 % | 0.79 % | met |
+| regulation through a cold start and a burst, 1 mA (bench main) | at most 2 % | 0.08 % tt, 0.13 % worst (ss_cold) | met |
+| output error, 0.05 to 2 mA, 5.0 to 5.4 V (bench dc) | at most 2 % | 0.519 % (ss_cold) | met |
+| the same over 10 mismatch samples at tt | at most 2 % | 0.78 % | met |
 | line: 5.0 V against 5.4 V at 2 mA | at most 0.2 % | 0.12 % (ss_cold) | met |
 | line regulation (stretch) | at most 2 mV/V | 48 mV/V (ss_cold) | missed |
-| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 75.6 % (ff_hot; 79.6 % best) | met |
-| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.8 us tt; 18.3 us at 5.4 V, ss_cold; 8.4 us at 5.0 V, ff_hot) | met |
-| overshoot as a share of the first deviation | at most 30 % | 45.6 % ss_cold (46.6 % at 5.4 V) | missed |
-| the same at ff_hot and 5.0 V (bench step) | at most 30 % | 0 % | met |
-| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep) | at most 20 us | 20.01 us (not mended after four attempts, doc/failures.md item 73) | missed |
+| efficiency, 5.0 V, 2 mA, quiescent included | at least 70 % | 75.6 % (ff_hot; 79.5 % best) | met |
+| load step 0.05 to 2 mA and back: settling to 0.2 % | at most 20 us | 17.0 us ss_cold (13.8 us tt; 18.4 us at 5.4 V, ss_cold; 8.4 us at 5.0 V, ff_hot) | met |
+| overshoot as a share of the first deviation, any swing past the final value | at most 30 % | 45.7 % ss_cold (46.3 % at 5.4 V; 11.2 % tt, 25.5 % ff_hot) | missed |
+| the same at ff_hot and 5.0 V (bench step) | at most 30 % | 28.5 % | met |
+| a second up-step 60 us after the way back, ss_cold, 5.4 V: settling (bench steprep) | at most 20 us | 20.07 us (not mended after four attempts, doc/failures.md item 73) | missed |
 | cold start to 1 %, 5.0 V, 1 mA | at most 60 us | 48.6 us ff_hot | met |
-| output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.9 us ff_hot (14.5 us tt) | met |
+| cold start to 1 %, 5.4 V, 0.05 mA (bench startlight) | at most 60 us | 33.5 us ff_hot | met |
+| output within 1 % after EN rises (50 us power-down) | at most 25 us | 16.8 us ff_hot (14.6 us tt) | met |
 | PG high after EN rises | at most 25 us | 23.0 us ss_cold | met |
 | wake-up after a long power-down; EN 20 us after the carrier | at most 60 us | 42.4 us (ff_hot); 42.7 us (ff_hot) | met |
-| output pulled to 1 V and released | at most 60 us | 31.2 us (tt) | met |
+| output pulled to 1 V and released | at most 60 us | 26.4 us (ss_cold) | met |
 | current from the output beyond the load, tt | at most 120 uA | 89.0 uA | met |
 | power-down current at 125 C | at most 2 uA | 0.61 uA | met |
 | the same with one coil end preset to 3.3 V | at most 2 uA | 0.61 uA | met |
 | loop phase margin (bench stab) | at least 45 deg | 46.2 deg (tt) | met |
 | bias start-up | at most 2 us | 1.20 us (ss_cold) | met |
-| largest voltage across any MOS, bench main | at most 5.5 V | 4.80 V (ff_hot) | met |
-| largest voltage across any MOS, bench start | at most 5.5 V | 4.42 V (tt) | met |
-| largest voltage across any MOS, bench iq | at most 5.5 V | 5.20 V (tt) | met |
-| largest voltage across any MOS, bench ipd | at most 5.5 V | 3.33 V (ff_hot temp=125) | met |
-| largest voltage across any MOS, bench ipdhot | at most 5.5 V | 3.31 V (ff_hot temp=125) | met |
+| largest voltage across any MOS, bench main | at most 5.5 V | 4.79 V (ff_hot) | met |
+| largest voltage across any MOS, bench start | at most 5.5 V | 4.28 V (tt) | met |
+| largest voltage across any MOS, bench startlight (cold start, 5.4 V, 0.05 mA) | at most 5.5 V | 5.24 V (ss_cold; 5.17 V tt) | met |
+| largest voltage across any MOS, bench iq | at most 5.5 V | 5.22 V (tt) | met |
+| largest voltage across any MOS, bench ipd | at most 5.5 V | 3.49 V (tt temp=125) | met |
+| largest voltage across any MOS, bench ipdhot | at most 5.5 V | 3.36 V (ff_hot temp=125) | met |
 | largest voltage across any MOS, bench biasup | at most 5.5 V | 3.85 V (ff_hot) | met |
-| largest voltage across any MOS, bench overload | at most 5.5 V | 4.95 V (ss_cold) | met |
+| largest voltage across any MOS, bench overload | at most 5.5 V | 4.96 V (ss_cold) | met |
 | largest voltage across any MOS, bench pdnlong | at most 5.5 V | 5.46 V (tt) | met |
-| largest voltage across any MOS, bench startlate | at most 5.5 V | 5.47 V (tt) | met |
-| largest voltage across any MOS, bench dc | at most 5.5 V | 5.20 V (ss_cold) | met |
-| largest voltage across any MOS, bench step | at most 5.5 V | 5.24 V (ss_cold) | met |
+| largest voltage across any MOS, bench startlate | at most 5.5 V | 5.495 V (tt) | met |
+| largest voltage across any MOS, bench dc | at most 5.5 V | 5.18 V (ss_cold) | met |
+| largest voltage across any MOS, bench step | at most 5.5 V | 5.27 V (ss_cold) | met |
 | the same at 5.4 V, ss_cold | at most 5.5 V | 5.49 V | met |
-| largest voltage across any MOS, bench pdn | at most 5.5 V | 5.88 V (ss_cold) | missed |
-| largest voltage across any MOS, bench pdnhi (power-down at 5.4 V) | at most 5.5 V | 6.12 V (ss_cold) | missed |
-| lowest coil end at cold start | at least -0.3 V | -0.232 V (ss_cold) | met |
-| peak coil current at cold start | at most 30 mA | 26.3 mA (ff_hot; 25.5 mA tt) | met |
-| substrate current, share of the 2 mA load | at most 1 % | 0.86 % (ff_hot) | met |
+| largest voltage across any MOS, bench pdn | at most 5.5 V | 5.89 V (ss_cold) | missed |
+| largest voltage across any MOS, bench pdnhi (power-down at 5.4 V) | at most 5.5 V | 6.17 V (ss_cold) | missed |
+| lowest coil end at cold start | at least -0.3 V | -0.230 V (ss_cold) | met |
+| peak coil current at cold start | at most 30 mA | 26.2 mA (ff_hot; 25.5 mA tt) | met |
+| substrate current, share of the 2 mA load | at most 1 % | 0.85 % (ff_hot) | met |
 | mean reverse current of a pass device | at most 10 uA | 7.9 uA (ff_hot) | met |
-| unload shunt on in steady state | 0 | 0.00 of a level at every corner; bench dc holds the level after the step to 5.4 V 5 us longer than the others, and at ss_cold the pulse that ends the creep after that step ends about 4 us before the level's last 5 us (doc/ci_time.md, section "The third comparison") | met |
+| unload shunt on in steady state | 0 | 0.00 of a level at every corner; bench dc holds the level after the step to 5.4 V 5 us longer than the others, and at ss_cold the pulse that ends the creep after that step ended about 4 us before the level's last 5 us on the circuit before the unload boost was held off while DET stands high (doc/ci_time.md, section "The third comparison"; doc/failures.md item 76) | met |
 | PG high while the output is outside its window | 0 us | 0 us in benches main, start and pdn, in which the output stays in its window while PG is high | met |
 
 ![bench main at typical](main_tt.png)

@@ -647,6 +647,10 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     20.5 % at ff_hot and 5.0 V, but at ss_cold and 5.4 V the up-step settled in 28.6 us with two
     later lobes; three units read 12.1 %, with 30.7 and 32.4 us at ss_cold. ss_cold needs the
     full boost after the way back.
+    The whole run of commit e734e0b (the fix; 4,192 s here) reads the same as these runs in each
+    of the 60 figures that both have. In benches ipd and ipdhot the largest voltage across a MOS is
+    now VB to BEN (3.49 V at tt and 125 C, against 3.33 V before the fix): in power-down NB is absent
+    and DET is held low, so BEN floats.
 
 ## The core alone
 
