@@ -1,8 +1,7 @@
 adamant-rail bench startlight: cold start from 0 V at the high input and 0.05 mA, EN high
-* Bench start's timing at the other end of the input and load ranges: the output reaches its target
-* with the field at its highest and little load to take the charge that is still arriving, so the
-* amplifier lifts VG fast at the end of the wake-up and the coil ends climb while the pass devices
-* stop. 0 us carrier on (10-90 % in 1 us); 2.5 us EN rises; 80 us end.
+* Bench start's timing at the high input and light load: the output reaches its target while the
+* coil still charges it at the overdrive limit, and should VG then go to the well, the coil ends
+* climb with both pass devices off. 0 us carrier on (10-90 % in 1 us); 2.5 us EN rises; 80 us end.
 * t_us (post): from the carrier's start to the output's last entry into 3.3 V +- 1 %.
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ip/core.spice

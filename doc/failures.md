@@ -629,24 +629,23 @@ Scratch decks here are the analog blocks joined as in benches/loopgain.sp, witho
     Bench step at ff_hot and 5.0 V: 28.5 %, settling 8.38 us (8.40 us). There BEN stays high
     through the step, and a boost pulse that leaves ZC 0.05 V lower (2.94 V at its peak) is the only
     difference the traces show, so the row is met by a small margin.
-    The fix's other runs (`signoff sim` of the same commit with the fix, extracted core; the whole
-    run of commit 39b7e37 in brackets where it has the corner): bench step at ss_cold settling
-    17.05 us (16.97) and 18.37 us at 5.4 V (18.32), overshoot 45.7 % and 46.3 % with the new count,
-    stress 5.27 V and 5.49 V (5.49); bench steprep 20.07 us (20.01), overshoot 0.04 %; bench pdn
-    pd_output 13.1 us at ss_cold and 14.6 us at tt, pd_pg 23.0 and 20.0 us (23.0), stress_pdn
-    5.885 and 5.873 V (5.883); bench pdnhi at ss_cold 6.174 V (6.121); bench start at ss_cold
-    36.3 us (36.2), coil floor -0.230 V, inrush 25.1 mA, at ff_hot 48.6 us (48.6), 26.2 mA; bench
-    overload at tt 23.4 us (31.2; not traced);
-    bench pdnlong at tt 34.6 us, 5.458 V (5.465); bench startlate at tt 35.1 us, 5.495 V
-    (5.475), at ff_hot 42.7 us (42.7); bench dc at ss_cold regulation 0.519 % (0.526), line
-    0.115 % (0.119), at ff_hot efficiency 75.6 % (75.6), reverse 7.90 uA (7.89), unload_idle 0.
-    Bench startlate's peak lies at EN, before the new devices act: with the default trtol in
-    place of xtrtol 3 it reads 5.4849 V with the fix and 5.4846 V without, so the 20 mV moved
-    under xtrtol 3 is where the coarser steps sample the carrier's peak.
+    The fix's other runs (`signoff sim` of commit a923f9b with the fix, extracted core; the whole
+    run of commit 39b7e37 in brackets where it has the corner): bench step at ss_cold settling 17.05
+    us (16.97) and 18.37 us at 5.4 V (18.32), overshoot 45.7 % and 46.3 % with swings inside the
+    band counted, stress 5.27 V and 5.49 V (5.49); bench steprep 20.07 us (20.01), overshoot 0.04 %;
+    bench pdn pd_output 13.1 us at ss_cold and 14.6 us at tt, pd_pg 23.0 and 20.0 us (23.0),
+    stress_pdn 5.885 and 5.873 V (5.883); bench pdnhi at ss_cold 6.174 V (6.121); bench start at
+    ss_cold 36.3 us (36.2), coil floor -0.230 V, inrush 25.1 mA, at ff_hot 48.6 us (48.6), 26.2 mA;
+    bench overload at tt 23.4 us (31.2; not traced); bench pdnlong at tt 34.6 us, 5.458 V (5.465);
+    bench startlate at tt 35.1 us, 5.495 V (5.475), at ff_hot 42.7 us (42.7); bench dc at ss_cold
+    regulation 0.519 % (0.526), line 0.115 % (0.119), at ff_hot efficiency 75.6 % (75.6), reverse
+    7.90 uA (7.89), unload_idle 0. Bench startlate's peak lies at EN, before the unload shunt has
+    fired: with the default trtol in place of xtrtol 3 it reads 5.4849 V with the fix and 5.4846 V
+    without, so the 20 mV moved under xtrtol 3 is where the coarser steps sample the carrier's peak.
     Tried, not kept (the fix above plus a smaller boost, same runs): four boost units (4 uA) read
-    20.5 % at ff_hot and 5.0 V, but at ss_cold and 5.4 V the up-step settled in 28.6 us with two
-    later lobes; three units read 12.1 %, with 30.7 and 32.4 us at ss_cold. ss_cold needs the
-    full boost after the way back.
+    20.5 % at ff_hot and 5.0 V, but at ss_cold and 5.4 V the 2 to 0.05 mA step settled in 28.6 us
+    with two later lobes; three units read 12.1 %, with that step settling in 30.7 us at 5.0 V and
+    32.4 us at 5.4 V at ss_cold. The way back at ss_cold needs the full boost.
     The whole run of commit e734e0b (the fix; 4,192 s here) reads the same as these runs in each
     of the 60 figures that both have. In benches ipd and ipdhot the largest voltage across a MOS is
     now VB to BEN (3.49 V at tt and 125 C, against 3.33 V before the fix): in power-down NB is absent
